@@ -1,0 +1,230 @@
+* tuning_loop: constant-resistance tuning loop for the MOSFET-C filter resistors
+.subckt tuning_loop vtune body trim0 trim1 trim2 trim3 vcm ib vdd vss
+
+* BIAS
+xpref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode on ib, 10 uA
+xpcopy nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 uA
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ nmos unit, 10 uA
+xnpbias pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 40 uA, so the large pbias gate settles quickly at power-up
+xnmirror mirror_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 40 uA
+* The replica mirror has its own strong diode, so its 30 pF of gate settles in well under a microsecond.
+xpmirror mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=16 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xpbias1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ pmos unit, 5 uA at low vdsat
+xpbias2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpcas1 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpcas2 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xncast vcas vcas cascode_foot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of xacas
+xncasb cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of xadrive, so amp_cascode sits at the level of amp_diode
+
+* REPLICA AND CHAIN CURRENTS
+* The replica source is fifty copies of the chain unit rather than one wide device.
+* A single wide device falls in another model bin and skews the 50:1 ratio by up to 2 %.
+xptap tap15 mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 uA, long for 0.5 % current matching
+xprep1 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 100 uA in all, 150 mV across 1.5 kohm
+xprep2 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep3 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep4 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep5 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep6 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep7 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep8 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep9 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep10 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep11 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep12 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep13 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep14 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep15 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep16 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep17 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep18 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep19 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep20 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep21 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep22 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep23 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep24 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep25 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep26 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep27 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep28 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep29 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep30 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep31 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep32 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep33 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep34 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep35 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep36 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep37 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep38 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep39 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep40 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep41 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep42 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep43 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep44 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep45 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep46 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep47 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep48 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep49 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep50 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* REPLICA
+xreplica replica_top return replica_mid vtune vtune vtune vtune vtune vtune body triode_res
+
+* REPLICA COMMON-MODE SERVO
+xstail1 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
+xstail2 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsin1 servo_diode replica_mid servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsin2 sink_gate vcm servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsload1 servo_diode servo_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsload2 sink_gate servo_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink return sink_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 102 uA, short to keep its gate small beside the Miller capacitor
+xccomp sink_gate return sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ Miller compensation
+
+* LOOP AMPLIFIER
+* Every current ratio in the amplifier is built from whole units to keep its offset low.
+xatail1 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 40 uA in all
+xatail2 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail3 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail4 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail5 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail6 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail7 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail8 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xain1 amp_diode sel amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ large for 0.9 mV pair offset, weak inversion
+xain2 amp_out replica_top amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xaload1a amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload1b amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload2a amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload2b amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* The servo moves the return node by half of every change in the replica drop. Without xcboot,
+* sel lags that move behind the chain resistance and the pair gate, and the tuning loop loses its margin.
+xcboot sel return sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7  $ 4 pF, well above the sel capacitance
+xrgain amp_diode amp_out vss sky130_fd_pr__res_high_po w=1 l=42  $ first stage gain near 1.3 keeps its pole far above the loop crossover
+xadrive amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 10 uA
+xacas vtune vcas amp_cascode vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xapull1 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
+xapull2 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* RESERVOIR
+xcres1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7  $ 12 pF in all, holds the five-pin dip below 0.1 V
+xcres2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xcres3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xcres4 vtune vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+
+* TRIM INVERTERS
+xinvn0 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinvp0 trim0_b trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn1 trim1_b trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinvp1 trim1_b trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn2 trim2_b trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinvp2 trim2_b trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinvn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xinvp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* TAP CHAIN
+* Segments are 3.5 um wide and long enough that the heads stay below 2 % of every tap.
+xrbase1 return base vss sky130_fd_pr__res_high_po w=3.5 l=329.56
+xrbase2 base tap0 vss sky130_fd_pr__res_high_po w=3.5 l=329.56
+xrstep1 tap0 tap1 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep2 tap1 tap2 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep3 tap2 tap3 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep4 tap3 tap4 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep5 tap4 tap5 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep6 tap5 tap6 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep7 tap6 tap7 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep8 tap7 tap8 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep9 tap8 tap9 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep10 tap9 tap10 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep11 tap10 tap11 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep12 tap11 tap12 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep13 tap12 tap13 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep14 tap13 tap14 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+xrstep15 tap14 tap15 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+
+* SELECTION TREE
+* Each level passes the lower tap of a pair while its trim bit is low. The tree only feeds a gate.
+xn1_0 tap0 trim0_b pick1_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_0 tap0 trim0 pick1_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_1 tap1 trim0 pick1_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_1 tap1 trim0_b pick1_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_2 tap2 trim0_b pick1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_2 tap2 trim0 pick1_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_3 tap3 trim0 pick1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_3 tap3 trim0_b pick1_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_4 tap4 trim0_b pick1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_4 tap4 trim0 pick1_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_5 tap5 trim0 pick1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_5 tap5 trim0_b pick1_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_6 tap6 trim0_b pick1_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_6 tap6 trim0 pick1_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_7 tap7 trim0 pick1_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_7 tap7 trim0_b pick1_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_8 tap8 trim0_b pick1_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_8 tap8 trim0 pick1_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_9 tap9 trim0 pick1_4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_9 tap9 trim0_b pick1_4 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_10 tap10 trim0_b pick1_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_10 tap10 trim0 pick1_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_11 tap11 trim0 pick1_5 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_11 tap11 trim0_b pick1_5 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_12 tap12 trim0_b pick1_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_12 tap12 trim0 pick1_6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_13 tap13 trim0 pick1_6 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_13 tap13 trim0_b pick1_6 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_14 tap14 trim0_b pick1_7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_14 tap14 trim0 pick1_7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1_15 tap15 trim0 pick1_7 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp1_15 tap15 trim0_b pick1_7 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xn2_0 pick1_0 trim1_b pick2_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_0 pick1_0 trim1 pick2_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_1 pick1_1 trim1 pick2_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_1 pick1_1 trim1_b pick2_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_2 pick1_2 trim1_b pick2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_2 pick1_2 trim1 pick2_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_3 pick1_3 trim1 pick2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_3 pick1_3 trim1_b pick2_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_4 pick1_4 trim1_b pick2_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_4 pick1_4 trim1 pick2_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_5 pick1_5 trim1 pick2_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_5 pick1_5 trim1_b pick2_2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_6 pick1_6 trim1_b pick2_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_6 pick1_6 trim1 pick2_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn2_7 pick1_7 trim1 pick2_3 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2_7 pick1_7 trim1_b pick2_3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xn3_0 pick2_0 trim2_b pick3_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3_0 pick2_0 trim2 pick3_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3_1 pick2_1 trim2 pick3_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3_1 pick2_1 trim2_b pick3_0 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3_2 pick2_2 trim2_b pick3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3_2 pick2_2 trim2 pick3_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn3_3 pick2_3 trim2 pick3_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp3_3 pick2_3 trim2_b pick3_1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+xn4_0 pick3_0 trim3_b sel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4_0 pick3_0 trim3 sel vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn4_1 pick3_1 trim3 sel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp4_1 pick3_1 trim3_b sel vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* BODY BUFFER
+* Follower from vcm for the deep n-well p-wells of every triode unit. The wells
+* draw only leakage, so a 10 uA five-transistor stage does, and the bypass
+* capacitor makes the output its dominant pole.
+xbtail1 body_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
+xbtail2 body_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xbin1 body_diode vcm body_tail body_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbin2 body body body_tail body_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbload1 body_diode body_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbload2 body body_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcbody body vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
+.ends tuning_loop

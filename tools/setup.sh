@@ -1,0 +1,15 @@
+#!/usr/bin/env bash
+# Installs what the tests and benches import. ngspice, signoff and the SKY130 PDK come with the machine.
+set -euo pipefail
+
+if ! command -v make >/dev/null || ! command -v git >/dev/null; then
+  export DEBIAN_FRONTEND=noninteractive
+  apt-get install -y --no-install-recommends make git || { apt-get update && apt-get install -y --no-install-recommends make git; }
+fi
+
+python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+
+for tool in ngspice signoff; do
+  command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
+done
+[ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }
