@@ -22,5 +22,8 @@ signoff:
 design:
 	$(PYTHON) design/sections.py
 
+plots:
+	$(PYTHON) -m tools.plot_response build/signoff/tatrim/spec/trim/tt doc/response_tt.png
+
 clean:
 	rm -rf build

@@ -71,19 +71,24 @@ def _magnitude_db(response, name):
 
 # FREQUENCY RESPONSE
 
+def _first_drop(x, relative_db, depth):
+    """x where relative_db first falls depth dB below zero, interpolated linearly; None if never."""
+    below = np.nonzero(relative_db <= -depth)[0]
+    if below.size == 0:
+        return None
+    upper = below[0]
+    lower = upper - 1
+    fraction = (-depth - relative_db[lower]) / (relative_db[upper] - relative_db[lower])
+    return x[lower] + fraction * (x[upper] - x[lower])
+
+
 def f3db(freq, gain):
     """First frequency where |gain| is 3 dB below its value at the lowest frequency."""
     freq, gain = _sweep(freq, gain, "gain")
     level = _magnitude_db(gain, "gain")
-    level = level - level[0]
-    below = np.nonzero(level <= -3.0)[0]
-    if below.size == 0:
+    log_freq = _first_drop(np.log10(freq), level - level[0], 3.0)
+    if log_freq is None:
         raise MeasurementError("gain never falls 3 dB below its low-frequency value")
-
-    upper = below[0]
-    lower = upper - 1
-    fraction = (-3.0 - level[lower]) / (level[upper] - level[lower])
-    log_freq = np.log10(freq[lower]) + fraction * np.log10(freq[upper] / freq[lower])
     return float(10 ** log_freq)
 
 
@@ -252,13 +257,7 @@ def p1db(amplitude_in, amplitude_out):
 
     level_in = 20 * np.log10(amplitude_in)
     gain = 20 * np.log10(amplitude_out) - level_in
-    drop = gain - gain[0]
-    compressed = np.nonzero(drop <= -1.0)[0]
-    if compressed.size == 0:
+    level = _first_drop(level_in, gain - gain[0], 1.0)
+    if level is None:
         raise MeasurementError("gain never compresses by 1 dB over the input range")
-
-    upper = compressed[0]
-    lower = upper - 1
-    fraction = (-1.0 - drop[lower]) / (drop[upper] - drop[lower])
-    level = level_in[lower] + fraction * (level_in[upper] - level_in[lower])
     return float(10 ** (level / 20))
