@@ -1,11 +1,11 @@
 Design review of the plan
 =========================
 
-The plan was worked through case by case before the first circuit, and again
-on a second reading of the plan and the specification. Each failing case that
-held is kept below with the fix that the design carries and the bench or run
-that shows it. Figures named here come from the benches of ``signoff/tatrim.toml``
-at the corner given.
+This table keeps the failing cases found in the plan before the first circuit
+and on a second reading of the plan, together with those that the first cut
+met on its own, each with the fix that the design carries and the bench or
+run that covers it. Figures named here come from the benches of
+``signoff/tatrim.toml`` in the CI run that the README names.
 
 .. list-table::
    :header-rows: 1
