@@ -3,8 +3,6 @@
 import os
 from pathlib import Path
 
-import numpy as np
-
 from tatrim import measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent

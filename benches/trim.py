@@ -7,7 +7,7 @@ from benches import common, tracking
 
 def main():
     corner = common.Corner()
-    result, measured = common.trim_step(corner)
+    result, _ = common.trim_step(corner)
     figures = {"trim_code": result.code, "trim_saturated": int(result.saturated), "trim_scale": result.scale}
     figures |= {f"trim_ratio_{code}": result.ratios[code] for code in common.TRIM_CODES}
     figures |= {"trim_spread_pct": result.spread_pct, "trim_fit_residual_pct": result.fit_residual_pct,

@@ -114,7 +114,7 @@ def main():
             f0, quality = pole_pair(c1, c2, units, arguments.gbw[index], SOURCE_OHM if index == 0 else 0.0)
             print(f"  code {units}: f0 {f0 / 1e6:.3f} MHz ({100 * (f0 / (units * 1e6) - 1):+.2f} %), Q {quality:.4f}")
     freq = np.logspace(4, 7, 600)
-    gains, shares = cascade(freq, sections, 10, arguments.gbw, arguments.temperature)
+    _, shares = cascade(freq, sections, 10, arguments.gbw, arguments.temperature)
     total = 0.0
     for name, share in shares.items():
         vrms = math.sqrt(np.trapezoid(share, freq))

@@ -17,7 +17,7 @@ tatrim is a hard macro for the analog baseband of a multistandard satellite and 
 
 ## Results
 
-Schematic figures from `signoff run signoff/tatrim.toml` (signoff 1.6c, run of 2026-12-23 on this commit, 1453 s for the spec check on 6 cores). Worst over the five corners unless the row is typical only. Rows marked open stand on `signoff/pending` with their reason.
+Schematic figures from `signoff run signoff/tatrim.toml` (signoff 1.6c, the CI run of `bash .ci/run` on a clean clone, 2026-12-23, spec check 1141 s on 8 cores). Worst over the five corners unless the row is typical only. Rows marked open stand on `signoff/pending` with their reason.
 
 | Row | Figure | Limit | Worst, corner | Status |
 | --- | --- | --- | --- | --- |
