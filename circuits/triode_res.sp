@@ -4,8 +4,9 @@
 * the replica servo senses its midpoint.
 * The body is an isolated p-well in deep n-well held at vcm. With the body
 * there instead of at vss, Vt falls by about 0.1 V, so the same vtune gives
-* about 40 % more Vgst and 11 dB less IM3 (first cut: -41 dBc at tt with the
-* body at vss). Cell W/L = 1.4/0.75: 15 kohm per unit at vtune near 1.30 V.
+* about 40 % more Vgst. The im3 bench at tt read -41.2 dBc with the body at
+* vss and -46.3 dBc here. Cell W/L = 1.4/0.75: 15 kohm per unit at vtune near
+* 1.30 V.
 
 * UNITS 1 TO 5, ALWAYS ON
 xa1 a vt mid body sky130_fd_pr__nfet_01v8_lvt w=1.4 l=0.75 ad=0.406 as=0.406 pd=3.38 ps=3.38
