@@ -12,6 +12,8 @@ Attempts, each run with the im3 bench:
 | 2 | four cells of W/L = 4/0.75 in series per unit | -37.6 dBc | not run |
 | 3 | two cells of W/L = 1.4/0.75, body in deep n-well at vcm through a follower | -46.6 dBc | -43.1 dBc |
 
+Attempt 3 was run before the capacitors were scaled back to code 6. The CI run afterwards reads -46.3 dBc at tt, -45.5 at ss_cold, -49.0 at ss_hot, -43.2 at ff_cold and -42.5 at ff_hot.
+
 Attempt 2 was worse: a string of equal cells on one gate is electrically one longer channel, so splitting a unit into more cells does not lower the voltage that matters, and it added channel capacitance. Attempt 3 is kept. With the body at vcm the threshold falls by about 0.1 V, so the same vtune gives about 40 % more Vgst.
 
-The row stays on the pending list with -43.1 dBc at ff_cold as its best figure so far. Left to try: a replica drop and trim range that let ff_cold run at a higher Vgst, since there the trim saturates at code 15 and asks for the lowest Vgst of any corner.
+The row stays on the pending list with -42.5 dBc at ff_hot as its worst figure in the CI run. Left to try: a replica drop and trim range that let ff_cold run at a higher Vgst, since there the trim saturates at code 15 and asks for the lowest Vgst of any corner.
