@@ -45,7 +45,7 @@ def trim_bits(code):
     return [(code >> bit) & 1 == 1 for bit in range(4)]
 
 
-def static_pins(tag, code, trim_code):
+def static_pins(code, trim_code):
     """Channel and trim pins tied straight to the rails, for AC and noise runs."""
     channels = " ".join("vdd" if high else "0" for high in pins_high(code))
     trims = " ".join("vdd" if high else "0" for high in trim_bits(trim_code))
@@ -54,7 +54,7 @@ def static_pins(tag, code, trim_code):
 
 def ac_macro(tag, code, trim_code):
     """One macro driven by a 100 ohm differential source with an AC input of 1 V differential."""
-    channels, trims = static_pins(tag, code, trim_code)
+    channels, trims = static_pins(code, trim_code)
     return f"""
 * MACRO {tag}: CODE {code}, TRIM {trim_code}
 vs{tag}p s{tag}p 0 dc 0.5 ac 0.5

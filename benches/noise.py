@@ -13,7 +13,7 @@ BLOCKS = {"biquad_q193": ".xs1.", "biquad_q071": ".xs2.", "biquad_q052": ".xs3."
 def main():
     corner = common.Corner()
     result, _ = common.trim_step(corner)
-    channels, trims = common.static_pins("a", 10, result.code)
+    channels, trims = common.static_pins(10, result.code)
     body = f"""
 vdd vdd 0 dc {{vdd}}
 vcm vcm 0 dc 0.5

@@ -117,7 +117,7 @@ def probed_netlist(corner):
 def run_configuration(corner, code, trim_code, probes, loops):
     name = f"loops_c{code}_t{trim_code}"
     tags = sorted({probe.tag for sides, _ in loops.values() for probe in sides})
-    channels, trims = common.static_pins("a", code, trim_code)
+    channels, trims = common.static_pins(code, trim_code)
     lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', probes]
     lines.append(".param " + " ".join(f"inj_v_{tag}=0 inj_i_{tag}=0" for tag in tags))
     lines.append(common.SUPPLIES)

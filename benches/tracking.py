@@ -17,7 +17,7 @@ TEMPERATURES = (0.0, 27.0, 85.0)
 def measure(corner):
     loop = (common.ROOT / "circuits" / "tuning_loop.sp").read_text()
     loop = split_node(loop, "replica_top", transistor_drain, "meter")
-    _, trims = common.static_pins("a", 10, common.NOMINAL_TRIM)
+    _, trims = common.static_pins(10, common.NOMINAL_TRIM)
     figures = {}
     for temperature in TEMPERATURES:
         name = f"tracking_{temperature:.0f}c"

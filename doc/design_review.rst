@@ -38,8 +38,10 @@ run that covers it. Figures named here come from the benches of
        10 sit apart and the ratio spread can trip the trim's refusal.
      - serious
      - Predistortion at 7.5 MHz, refusal threshold 10 %. The first
-       amplifier's in-circuit unity-gain frequency is above 400 MHz at
-       ss_hot.
+       amplifier's in-circuit unity-gain frequency is 707 MHz at ss_hot in
+       its worst configuration (stability bench), against the 400 MHz floor.
+       The trim ratios spread by 0.59 to 0.78 % at the five corners (trim
+       bench), against the 10 % refusal.
      - ``trim`` bench (spread), ``stability`` bench (unity-gain frequency
        beside each margin).
    * - Resistors ratioed by width fall in different model bins and drift
