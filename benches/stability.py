@@ -3,7 +3,7 @@
 A loop is broken where every one of its paths passes: the amplifier outputs,
 between the output stage and all that it drives (the CM sense included), for
 the differential and common-mode loops; the loop amplifier output for the
-tuning loop; the input gate of the replica servo and of the body buffer. The bench simulates
+tuning loop; the input gate of the replica servo. The bench simulates
 copies of the cells with these probes, so no probe enters the product netlist.
 """
 
@@ -19,7 +19,6 @@ CONFIGURATIONS = [(code, trim_code) for code in (5, 10) for trim_code in (0, 15)
 SECTIONS = [("q193", "biquad_q193", "fd_amp"), ("q071", "biquad_q071", "fd_amp_lite"), ("q052", "biquad_q052", "fd_amp_lite")]
 SENSE_PREFIX = "xsense"           # CM sense resistors and their bypass stay on the load side
 SERVO_INPUT = "xsin1"
-BODY_INPUT = "xbin2"              # body buffer, gate on its own output
 SWEEP = "ac dec 20 100 10g"
 
 
@@ -107,8 +106,6 @@ def probed_netlist(corner):
     loops["tune"] = ([Probe("xdut.xloop", "vtune", "tune", internal_is_load=False)], [1])
     loop, gate = break_gate(loop, SERVO_INPUT, "servo")
     loops["servo"] = ([Probe("xdut.xloop", gate, "servo", internal_is_load=True)], [1])
-    loop, gate = break_gate(loop, BODY_INPUT, "body")
-    loops["body"] = ([Probe("xdut.xloop", gate, "body", internal_is_load=True)], [1])
     texts.append(loop)
     texts.append((common.ROOT / "circuits" / "tatrim.sp").read_text())
     return "\n".join(texts), loops
@@ -188,8 +185,7 @@ def main():
         figures[f"{loop}_worst_trim"] = trim_code
     figures["pm_diff_deg"] = min(worst[f"{name}_diff"][1] for name, _, _ in SECTIONS)
     figures["pm_cm_deg"] = min(worst[f"{name}_cm"][1] for name, _, _ in SECTIONS)
-    # the body buffer sits in the tuning loop block, so its margin counts here too
-    figures["pm_tune_deg"] = min(worst["tune"][1], worst["servo"][1], worst["body"][1])
+    figures["pm_tune_deg"] = min(worst["tune"][1], worst["servo"][1])
     common.report(figures)
 
 

@@ -1,7 +1,7 @@
 """Filter resistor against the replica at 0, 27 and 85 C, and the replica midpoint, for the trim bench.
 
-The tuning loop and one filter resistor (a copy of triode_res with its gate on
-vtune and its body on the body net) run at 0, 27 and 85 C at the corner's process
+The tuning loop and one filter resistor (a triode_res with its gate on vtune,
+its body on its own midpoint) run at 0, 27 and 85 C at the corner's process
 and supply, trim code 6. An ammeter is spliced into a copy of the loop to read
 the replica current.
 """
@@ -30,11 +30,11 @@ xbias iref ib1 ib2 ib3 ibloop vdd 0 bias
 vib1 ib1 0 dc 1
 vib2 ib2 0 dc 1
 vib3 ib3 0 dc 1
-xloop vt body {trims} vcm ibloop vdd 0 tuning_loop
+xloop vt {trims} vcm ibloop vdd 0 tuning_loop
 * one filter resistor at the filter's 0.5 V common mode
 vpa pa 0 dc 0.5 ac 1
 vpb pb 0 dc 0.5
-xunit pa pb pm vt vt vt vt vt vt body triode_res
+xunit pa pb pm vt vt vt vt vt vt triode_res
 {common.FAST_SOLVER}
 .control
 set num_threads=1

@@ -1,5 +1,5 @@
 * biquad_q052: balanced Rauch low-pass section, Q = 0.518
-.subckt biquad_q052 inp inn outp outn vtune body ch0 ch1 ch2 ch3 ch4 vcm ib vdd vss
+.subckt biquad_q052 inp inn outp outn vtune ch0 ch1 ch2 ch3 ch4 m1p m1n m2p m2n m3p m3n vcm ib vdd vss
 * R1 = R2 = R3, each one triode_res of ten units. C1 and C2 come from the
 * predistortion at 7.5 MHz and the noise integral of design/sections.py,
 * scaled by its MACRO_SCALE so that the typical macro trims to code 6.
@@ -12,12 +12,12 @@ xg9 ch3 g9 vtune vdd vss gate_switch
 xg10 ch4 g10 vtune vdd vss gate_switch
 
 * RESISTORS
-xr1p inp xp m1p vtune g6 g7 g8 g9 g10 body triode_res
-xr1n inn xn m1n vtune g6 g7 g8 g9 g10 body triode_res
-xr2p xp outn m2p vtune g6 g7 g8 g9 g10 body triode_res
-xr2n xn outp m2n vtune g6 g7 g8 g9 g10 body triode_res
-xr3p xp sp m3p vtune g6 g7 g8 g9 g10 body triode_res
-xr3n xn sn m3n vtune g6 g7 g8 g9 g10 body triode_res
+xr1p inp xp m1p vtune g6 g7 g8 g9 g10 triode_res
+xr1n inn xn m1n vtune g6 g7 g8 g9 g10 triode_res
+xr2p xp outn m2p vtune g6 g7 g8 g9 g10 triode_res
+xr2n xn outp m2n vtune g6 g7 g8 g9 g10 triode_res
+xr3p xp sp m3p vtune g6 g7 g8 g9 g10 triode_res
+xr3n xn sn m3n vtune g6 g7 g8 g9 g10 triode_res
 
 * CAPACITORS
 xc1 xp xn sky130_fd_pr__cap_mim_m3_1 w=63.94 l=63.94  $ 8.215 pF

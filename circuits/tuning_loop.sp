@@ -1,5 +1,5 @@
 * tuning_loop: constant-resistance tuning loop for the MOSFET-C filter resistors
-.subckt tuning_loop vtune body trim0 trim1 trim2 trim3 vcm ib vdd vss
+.subckt tuning_loop vtune trim0 trim1 trim2 trim3 vcm ib vdd vss
 
 * BIAS
 xpref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode on ib, 10 uA
@@ -78,7 +78,8 @@ xprep49 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=
 xprep50 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REPLICA
-xreplica replica_top return replica_mid vtune vtune vtune vtune vtune vtune body triode_res
+xreplica replica_top return replica_mid vtune vtune vtune vtune vtune vtune triode_res
+cpocket replica_mid vdd 43f  $ pocket junction estimate, as in tatrim
 
 * REPLICA COMMON-MODE SERVO
 xstail1 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
@@ -216,15 +217,4 @@ xn4_0 pick3_0 trim3_b sel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xp4_0 pick3_0 trim3 sel vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn4_1 pick3_1 trim3 sel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp4_1 pick3_1 trim3_b sel vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* BODY BUFFER
-* Follower from vcm for the deep n-well p-wells of every triode unit. The wells
-* draw only leakage, so a 10 uA five-transistor stage does, and the bypass
-* capacitor makes the output its dominant pole.
-xbtail1 body_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
-xbtail2 body_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xbin1 body_diode vcm body_tail body_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbin2 body body body_tail body_tail sky130_fd_pr__pfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbload1 body_diode body_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbload2 body body_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcbody body vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ 2 pF
 .ends tuning_loop

@@ -1,6 +1,7 @@
 import numbers
 
 import numpy as np
+from scipy import interpolate, optimize
 
 COHERENCE_TOLERANCE = 1e-6
 
@@ -83,13 +84,26 @@ def _first_drop(x, relative_db, depth):
 
 
 def f3db(freq, gain):
-    """First frequency where |gain| is 3 dB below its value at the lowest frequency."""
+    """First frequency where |gain| is 3 dB below its value at the lowest frequency.
+
+    A straight line of dB between points 40 a decade apart reads a sixth-order
+    edge up to 0.3 % low, so the crossing is taken from a cubic spline of dB
+    against log frequency over the bracketing interval.
+    """
     freq, gain = _sweep(freq, gain, "gain")
     level = _magnitude_db(gain, "gain")
-    log_freq = _first_drop(np.log10(freq), level - level[0], 3.0)
-    if log_freq is None:
+    relative = level - level[0]
+    log_freq = np.log10(freq)
+    below = np.nonzero(relative <= -3.0)[0]
+    if below.size == 0:
         raise MeasurementError("gain never falls 3 dB below its low-frequency value")
-    return float(10 ** log_freq)
+    upper = below[0]
+    if upper == 0:
+        raise MeasurementError("gain is 3 dB down at the first point")
+    if freq.size < 4:
+        return float(10 ** _first_drop(log_freq, relative, 3.0))
+    spline = interpolate.CubicSpline(log_freq, relative + 3.0)
+    return float(10 ** optimize.brentq(spline, log_freq[upper - 1], log_freq[upper], xtol=1e-12))
 
 
 def attenuation_db(freq, gain, f):

@@ -18,6 +18,11 @@ from tatrim.measure import (
 THREE_DB = 10 ** 0.3 - 1  # |H|^2 = 1 / (1 + x) at exactly -3 dB
 
 
+def first_order_f3db(cutoff, first_point):
+    """-3 dB of a first-order pole against its gain at the sweep's first point."""
+    return cutoff * (10 ** 0.3 * (1 + (first_point / cutoff) ** 2) - 1) ** 0.5
+
+
 def butterworth(freq, cutoff, order, dc_gain=1.0):
     b, a = signal.butter(order, 2 * np.pi * cutoff, analog=True)
     _, response = signal.freqs(b, a, worN=2 * np.pi * freq)
@@ -34,13 +39,22 @@ def sweep():
 def test_f3db_first_order(sweep):
     cutoff = 7e6
     gain = 1 / (1 + 1j * sweep / cutoff)
-    assert f3db(sweep, gain) == pytest.approx(cutoff * THREE_DB ** 0.5, rel=1e-4)
+    assert f3db(sweep, gain) == pytest.approx(first_order_f3db(cutoff, sweep[0]), rel=1e-5)
 
 
 @pytest.mark.parametrize("cutoff", [5e6, 8e6, 10e6])
 def test_f3db_sixth_order_butterworth(sweep, cutoff):
     gain = butterworth(sweep, cutoff, 6)
     assert f3db(sweep, gain) == pytest.approx(cutoff * THREE_DB ** (1 / 12), rel=1e-4)
+
+
+@pytest.mark.parametrize("cutoff", [5e6, 7.3e6, 10e6])
+@pytest.mark.parametrize("offset", [0.0, 0.3, 0.7])
+def test_f3db_sixth_order_at_40_points_a_decade(cutoff, offset):
+    # the sweep of the trim bench: a straight line of dB between these points reads up to 0.3 % low
+    freq = 10 ** np.arange(5 + offset / 40, 8, 1 / 40)
+    gain = butterworth(freq, cutoff, 6)
+    assert f3db(freq, gain) == pytest.approx(cutoff * THREE_DB ** (1 / 12), rel=5e-4)
 
 
 def test_f3db_magnitude_and_gain_scale(sweep):
@@ -52,7 +66,7 @@ def test_f3db_magnitude_and_gain_scale(sweep):
 
 def test_f3db_takes_first_crossing(sweep):
     gain = 1 / (1 + 1j * sweep / 1e6) + 0.9 * np.exp(-((np.log10(sweep) - 8) ** 2) / 0.01)
-    assert f3db(sweep, gain) == pytest.approx(1e6 * THREE_DB ** 0.5, rel=1e-4)
+    assert f3db(sweep, gain) == pytest.approx(first_order_f3db(1e6, sweep[0]), rel=1e-5)
 
 
 def test_f3db_never_crosses():
