@@ -3,7 +3,7 @@ CONFIG := signoff/tatrim.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all setup test sim signoff design plots clean
+.PHONY: all setup test sim signoff design plots crossings offset-200 clean
 
 all: test signoff
 
@@ -24,6 +24,21 @@ design:
 
 plots:
 	$(PYTHON) -m tools.plot_response build/signoff/tatrim/spec/trim/tt doc/response_tt.png
+
+# Outside CI: the crossings of the ranges and the 200-sample offset, recorded in doc/
+CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_ff_hirc_hot_lv x_ff_hirc_hot_hv x_tt_hirc_hot_lv x_ss_lorc_cold_lv x_ss_lorc_cold_hv
+CROSSING_BENCHES := trim stability function supply
+JOBS ?= 8
+
+crossings:
+	mkdir -p build/crossings
+	printf '%s\n' $(CROSSINGS) | xargs -P $(JOBS) -I{} sh -c \
+		'signoff sim signoff/crossings/tatrim_crossings.toml $(CROSSING_BENCHES) --corner {} --samples 0 -j 1 --out build/crossings/{} > build/crossings.{}.log 2>&1 || true'
+	$(PYTHON) -m tools.crossings_record build/crossings
+
+offset-200:
+	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/offset200
+	$(PYTHON) -m tools.offset_stats build/offset200/spec/offset --samples 200 --record doc/offset_200.md
 
 clean:
 	rm -rf build
