@@ -1,0 +1,612 @@
+import re
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# CAPACITOR UNIT
+# C2p and C2n are 6 units each and C1 is 97 units, split 49 + 48 with the
+# plates swapped so that xp and xn see the same bottom-plate load. A tuning
+# rescale edits UNIT_SIDE here and the unit lines of circuits/biquad_q193.sp.
+UNIT_SIDE = 12.2
+C1_UNITS = (49, 48)
+C2_UNITS = 6
+
+# AMPLIFIER DEVICES
+# name: (W, L, fingers). Nets come from circuits/fd_amp.sp, whose W and L
+# must equal these; LVS merges the fingers back into one device.
+AMPLIFIER = {
+    "xreference": (10, 1, 2),
+    "xtail_a": (576, 1, 72),
+    "xtail_b": (576, 1, 72),
+    "xload_p": (480, 1, 60),
+    "xload_n": (480, 1, 60),
+    "xcmfb_tail": (30, 1, 6),
+    "xnbias_source": (10, 1, 2),
+    "xnbias_replica": (4.18, 2, 1),
+    "xinput_p": (560, 0.5, 56),
+    "xinput_n": (560, 0.5, 56),
+    "xfixed_p": (240, 2, 24),
+    "xfixed_n": (240, 2, 24),
+    "xtrim_p": (6, 0.5, 2),
+    "xtrim_n": (6, 0.5, 2),
+    "xdriver_p": (250, 0.5, 20),
+    "xdriver_n": (250, 0.5, 20),
+    "xcmfb_sense": (15, 0.75, 4),
+    "xcmfb_ref": (15, 0.75, 4),
+    "xcmfb_mirror": (8, 2, 2),
+    "xcmfb_diode": (8, 2, 2),
+}
+
+# LAYERS
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "polyres": (66, 13), "licon": (66, 44), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "li": (67, 20), "mcon": (67, 44), "m1": (68, 20), "via1": (68, 44),
+    "m2": (69, 20), "via2": (69, 44), "m3": (70, 20), "via3": (70, 44),
+    "m4": (71, 20), "capm": (89, 44), "m3text": (70, 5), "m3pin": (70, 16),
+}
+
+PORTS = ("inp inn outp outn vtune ch0 ch1 ch2 ch3 ch4 m1p m1n m2p m2n m3p m3n "
+         "vcm ib vdd vss").split()
+WIDE = {"vdd": 1.0, "vss": 1.0, "xamp_tail": 1.0, "outp": 0.8, "outn": 0.8}
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("biquad_q193")
+index = {name: layout.layer(*number) for name, number in LAYERS.items()}
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def box(layer, x1, y1, x2, y2):
+    top.shapes(index[layer]).insert(db.DBox(snap(min(x1, x2)), snap(min(y1, y2)),
+                                            snap(max(x1, x2)), snap(max(y1, y2))))
+
+
+def centred(layer, x, y, width, height):
+    box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def spread(length, size, pitch, margin):
+    """Centres of as many cuts of size at pitch as fit in length less margin at each end."""
+    count = max(1, int((length - 2 * margin - size) / pitch + 1e-6) + 1)
+    start = (length - (count - 1) * pitch) / 2
+    return [start + number * pitch for number in range(count)]
+
+
+# NETLISTS
+def subcircuit(name):
+    text = (ROOT / "circuits" / f"{name}.sp").read_text()
+    block = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.S | re.M)
+    devices = {}
+    for line in block.group(2).splitlines():
+        line = line.split(";")[0].split("$")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        values = dict(word.split("=") for word in words if "=" in word)
+        nets = [word for word in words[1:] if "=" not in word]
+        devices[words[0]] = {"model": nets[-1], "nets": nets[:-1],
+                             "w": float(values.get("w", 0)), "l": float(values.get("l", 0))}
+    return block.group(1).split(), devices
+
+
+def instance(name, ports, prefix):
+    """Devices of a subcircuit with its nets renamed for one instance."""
+    names, devices = subcircuit(name)
+    nets = dict(zip(names, ports))
+    result = {}
+    for device, data in devices.items():
+        renamed = [nets.get(net, f"{prefix}_{net}") for net in data["nets"]]
+        result[device] = dict(data, nets=renamed)
+    return result
+
+
+# TRANSISTOR ROWS
+# A row is a line of diffusion islands on one baseline. Every source or drain
+# gets a vertical met1 strap down to a met2 bus of its net below the row, and
+# every gate a strap up to a bus above it. Buses of nets used elsewhere run
+# left to a met3 trunk of the net in the channel at x < 0.
+
+links = []          # (net, layer, y, x) pieces that must reach the net's trunk
+REGION = 0.29
+BUS_PITCH = 0.45
+
+
+def region_width(length):
+    return max(REGION, 0.54 - length)
+
+
+def island(kind, width, length, regions, gates, body, lvt=True):
+    assert len(regions) == len(gates) + 1
+    return {"kind": kind, "w": width, "l": length, "regions": regions, "gates": gates,
+            "body": body, "lvt": lvt}
+
+
+def paired(kind, width, length, sequence, devices, body, dummy=None, lvt=True):
+    """One island of finger pairs: each pair of a device shares its drain, and
+    neighbouring pairs share their source. dummy = (rail, gate) for end pairs."""
+    regions, gates = [], []
+    for name in sequence:
+        if name == "dummy":
+            drain, gate, source = dummy[0], dummy[1], dummy[0]
+        else:
+            drain, gate, source = devices[name]["nets"][:3]
+        if regions:
+            assert regions[-1] == source, (name, regions[-1], source)
+        else:
+            regions.append(source)
+        regions += [drain, source]
+        gates += [gate, gate]
+    return island(kind, width, length, regions, gates, body, lvt)
+
+
+def stack_height(nets):
+    return sum(WIDE.get(net, 0.4) + BUS_PITCH for net in nets)
+
+
+def draw_row(x0, floor, islands, pocket=False, top_tap=None, gap=0.6, group_gap=2.6):
+    """Draws a row above floor and returns the top of what it used."""
+    row = len(row_tops)
+    below = list(dict.fromkeys(net for item in islands for net in item["regions"]))
+    y0 = floor + stack_height(below) + 1.4 + (2.0 if pocket else 0.0)
+    height = max(item["w"] for item in islands)
+    down, up = {}, {}            # net -> x of straps to the lower and upper buses
+    groups = []
+    x = x0
+    for item in islands:
+        key = (item["kind"], item["body"])
+        if groups and groups[-1]["key"] == key:
+            x += gap
+            groups[-1]["islands"].append(item)
+        else:
+            if groups:
+                x += group_gap
+            groups.append({"key": key, "islands": [item], "x1": x})
+        draw_island(item, x, y0, down, up)
+        x = item["x2"]
+        groups[-1]["x2"] = x
+
+    # taps, implants and wells of each group
+    holes = []
+    for group in groups:
+        kind, body = group["key"]
+        x1, x2 = group["x1"], group["x2"]
+        top_w = max(item["w"] for item in group["islands"])
+        tap_kind = "psdm" if kind == "n" else "nsdm"
+        diff_kind = "nsdm" if kind == "n" else "psdm"
+        box("tap", x1, y0 - 0.71, x2, y0 - 0.30)
+        box("li", x1, y0 - 0.67, x2, y0 - 0.34)
+        for xc in spread(x2 - x1, 0.17, 0.5, 0.1):
+            centred("licon", x1 + xc, y0 - 0.505, 0.17, 0.17)
+        box(tap_kind, x1 - 0.125, y0 - 0.835, x2 + 0.125, y0 - 0.15)
+        box(diff_kind, x1 - 0.125, y0 - 0.15, x2 + 0.125, y0 + top_w + 0.125)
+        if all(item["lvt"] for item in group["islands"]):
+            box("lvtn", x1 - 0.18, y0 - 0.18, x2 + 0.18, y0 + top_w + 0.18)
+        if kind == "p":
+            box("nwell", x1 - 0.3, y0 - 1.0, x2 + 0.3, y0 + top_w + 0.3)
+        if not any(body in item["regions"] for item in group["islands"]):
+            raise ValueError(f"tap group {group['key']} has no region on its body net")
+        if pocket:
+            holes.append((x1 - 0.6, y0 - 1.3, x2 + 0.6, y0 + top_w + 0.8))
+
+    # buses
+    xmax = x + 0.5
+    y = y0 - 1.4
+    for net in below:
+        width = WIDE.get(net, 0.4)
+        centre = y - width / 2
+        y -= width + BUS_PITCH
+        for xs, end in down[net]:
+            box("m1", xs - 0.13, centre - 0.16, xs + 0.13, end)
+            centred("via1", xs, centre, 0.15, 0.15)
+        bus(net, row, centre, width, min(xs for xs, _ in down[net]), max(xs for xs, _ in down[net]))
+    y = y0 + height + 1.2
+    for net in up:
+        width = WIDE.get(net, 0.4)
+        centre = y + width / 2
+        y += width + BUS_PITCH
+        for xs, start in up[net]:
+            box("m1", xs - 0.13, start, xs + 0.13, centre + 0.16)
+            centred("via1", xs, centre, 0.15, 0.15)
+        bus(net, row, centre, width, min(xs for xs, _ in up[net]), max(xs for xs, _ in up[net]))
+
+    # a separate tap strip above the gate buses
+    if top_tap:
+        kind, net = top_tap
+        ty = y + 0.4
+        box("tap", x0, ty, xmax, ty + 0.41)
+        box("li", x0, ty + 0.04, xmax, ty + 0.37)
+        box("m1", x0, ty + 0.02, xmax, ty + 0.39)
+        for xc in spread(xmax - x0, 0.17, 0.5, 0.1):
+            centred("licon", x0 + xc, ty + 0.205, 0.17, 0.17)
+            centred("mcon", x0 + xc, ty + 0.205, 0.17, 0.17)
+        box("nsdm" if kind == "n" else "psdm", x0 - 0.125, ty - 0.125, xmax + 0.125, ty + 0.535)
+        links.append((net, "m1", ty + 0.205, x0))
+        y = ty + 0.41 + 0.5
+
+    if pocket:
+        # one deep n-well, n-well everywhere on it but the p-well holes
+        hx1 = min(hole[0] for hole in holes) - 1.6
+        hy1 = min(hole[1] for hole in holes) - 1.6
+        hx2 = max(hole[2] for hole in holes) + 1.6
+        hy2 = y + 0.6
+        box("dnwell", hx1, hy1, hx2, hy2)
+        ring = db.Region(db.DBox(hx1 - 0.4, hy1 - 0.4, hx2 + 0.4, hy2 + 0.4).to_itype(layout.dbu))
+        for hole in holes:
+            ring -= db.Region(db.DBox(*hole).to_itype(layout.dbu))
+        top.shapes(index["nwell"]).insert(ring)
+        y = hy2 + 0.4
+    row_tops.append(y)
+    return y
+
+
+buses = {}      # net -> list of (row, y, width, x1, x2)
+row_tops = []
+
+
+def bus(net, row, centre, width, x1, x2):
+    buses.setdefault(net, []).append((row, centre, width, x1 - 0.3, x2 + 0.3))
+
+
+def draw_island(item, x, y0, down, up):
+    width, length = item["w"], item["l"]
+    region = region_width(length)
+    count = len(item["gates"])
+    x2 = x + (count + 1) * region + count * length
+    item["x2"] = x2
+    box("diff", x, y0, x2, y0 + width)
+    licons = spread(width, 0.17, 0.34, 0.125)
+    li_low, li_high = licons[0] - 0.085 - 0.08, licons[-1] + 0.085 + 0.08
+    mcons = spread(li_high - li_low, 0.17, 0.36, 0.0)
+    for number, net in enumerate(item["regions"]):
+        xc = x + number * (region + length) + region / 2
+        for yc in licons:
+            centred("licon", xc, y0 + yc, 0.17, 0.17)
+        low = -0.5 if net == item["body"] else li_low
+        box("li", xc - 0.085, y0 + low, xc + 0.085, y0 + li_high)
+        for yc in mcons:
+            centred("mcon", xc, y0 + li_low + yc, 0.17, 0.17)
+        down.setdefault(net, []).append((xc, y0 + li_high + 0.06))
+    first = x + region
+    for number, net in enumerate(item["gates"]):
+        gx = first + number * (region + length)
+        xc = gx + length / 2
+        box("poly", gx, y0 - 0.13, gx + length, y0 + width + 0.5)
+        if length < 0.33:
+            box("poly", xc - 0.165, y0 + width + 0.17, xc + 0.165, y0 + width + 0.5)
+        centred("licon", xc, y0 + width + 0.335, 0.17, 0.17)
+        box("li", xc - 0.085, y0 + width + 0.17, xc + 0.085, y0 + width + 0.5)
+        centred("mcon", xc, y0 + width + 0.335, 0.17, 0.17)
+        up.setdefault(net, []).append((xc, y0 + width + 0.19))
+    head = max(length, 0.33) / 2
+    box("npc", first + length / 2 - head - 0.1, y0 + width + 0.15,
+        first + (count - 1) * (region + length) + length / 2 + head + 0.1, y0 + width + 0.52)
+
+
+# RESISTOR ROW
+def draw_resistors(x0, floor, resistors):
+    """res_high_po bodies side by side: first terminal at the foot, second at the head."""
+    row = len(row_tops)
+    below = list(dict.fromkeys(nets[0] for _, _, _, nets in resistors))
+    y0 = floor + stack_height(below) + 1.2
+    down, up = {}, {}
+    x = x0
+    tallest = max(length for _, _, length, _ in resistors)
+    for name, width, length, nets in resistors:
+        for low in (y0, y0 + 2.08 + length):
+            for xc in spread(width, 0.19, 0.71, 0.275 if width > 0.9 else 0.0):
+                box("licon", x + xc - 0.095, low + 0.08, x + xc + 0.095, low + 2.0)
+            box("li", x, low - (0.08 if low > y0 else 0.0), x + width, low + 2.08 + (0.08 if low == y0 else 0.0))
+            box("m1", x + 0.02, low + 0.03, x + width - 0.02, low + 2.05)
+            for xc in spread(width, 0.17, 0.36, 0.06):
+                for yc in spread(2.08, 0.17, 0.36, 0.06):
+                    centred("mcon", x + xc, low + yc, 0.17, 0.17)
+        box("poly", x, y0, x + width, y0 + 4.16 + length)
+        box("polyres", x, y0 + 2.08, x + width, y0 + 2.08 + length)
+        down.setdefault(nets[0], []).append(x + width / 2)
+        up.setdefault(nets[1], []).append((x + width / 2, y0 + 4.16 + length - 0.1))
+        x += width + 2.0
+    x2 = x - 2.0
+    box("rpm", x0 - 0.2, y0 - 0.2, x2 + 0.2, y0 + 4.16 + tallest + 0.2)
+    box("psdm", x0 - 0.11, y0 - 0.11, x2 + 0.11, y0 + 4.16 + tallest + 0.11)
+    box("npc", x0 - 0.095, y0 - 0.095, x2 + 0.095, y0 + 4.16 + tallest + 0.095)
+
+    y = y0 - 1.2
+    for net in below:
+        centre = y - 0.2
+        y -= 0.4 + BUS_PITCH
+        for xs in down[net]:
+            box("m1", xs - 0.13, centre - 0.16, xs + 0.13, y0 + 0.5)
+            centred("via1", xs, centre, 0.15, 0.15)
+        bus(net, row, centre, 0.4, min(down[net]), max(down[net]))
+    y = y0 + 4.16 + tallest + 1.2
+    for net in up:
+        centre = y + 0.2
+        y += 0.4 + BUS_PITCH
+        for xs, start in up[net]:
+            box("m1", xs - 0.13, start, xs + 0.13, centre + 0.16)
+            centred("via1", xs, centre, 0.15, 0.15)
+        bus(net, row, centre, 0.4, min(xs for xs, _ in up[net]), max(xs for xs, _ in up[net]))
+    row_tops.append(y)
+    return y
+
+
+# MIM CAPACITORS
+def mim_unit(x, y, width, length):
+    """capm with its lower left corner at x, y, its top plate on met4."""
+    box("capm", x, y, x + width, y + length)
+    box("m4", x + 0.2, y + 0.2, x + width - 0.2, y + length - 0.2)
+    for xc in spread(width, 0.2, 0.4, 0.4):
+        centred("via3", x + xc, y + length / 2, 0.2, 0.2)
+
+
+def via3_row(x1, x2, y):
+    for xc in spread(x2 - x1, 0.2, 0.4, 0.2):
+        centred("via3", x1 + xc, y, 0.2, 0.2)
+
+
+def mim_array(x, y, columns, count, width, length, top_net, bottom_net, gap=1.5):
+    """count units on one bottom plate, top plates joined along each line and
+    by a spine on the right. Returns the height used."""
+    rows = -(-count // columns)
+    span = columns * (width + gap) - gap
+    base = y + 3.0
+    height = rows * (length + gap) - gap
+    box("m3", x - 0.3, y, x + span + 0.3, base + height + 0.3)
+    via3_row(x, x + span, y + 0.9)
+    box("m4", x - 0.3, y + 0.5, x + span + 0.3, y + 1.3)
+    links.append((bottom_net, "m4", y + 0.9, x + span + 0.3))
+    spine = x + span + 1.5
+    placed = 0
+    for row in range(rows):
+        cy = base + row * (length + gap)
+        used = min(columns, count - placed)
+        for column in range(used):
+            mim_unit(x + column * (width + gap), cy, width, length)
+        placed += used
+        box("m4", x + 0.2, cy + length / 2 - 0.5, spine + 1.0, cy + length / 2 + 0.5)
+    box("m4", spine, base + length / 2 - 0.5, spine + 1.0, base + (rows - 1) * (length + gap) + length / 2 + 0.5)
+    links.append((top_net, "m4", base + length / 2, spine + 1.0))
+    return base + height + 0.3 - y
+
+
+def mim_pair(x, y, count, side, first, second, gap=2.0):
+    """Two capacitors of count units each in one line, ABBA, each unit on its own
+    bottom plate. first and second are (top net, bottom net). Returns the height used."""
+    pattern = ("ABBA" * count)[:2 * count]
+    pitch = side + gap
+    span = 2 * count * pitch - gap
+    base = y + 6.0
+    straps = {"A": (base + side + 4.6, base + side + 2.0), "B": (y + 0.5, y + 3.1)}
+    for number, which in enumerate(pattern):
+        ux = x + number * pitch
+        mim_unit(ux, base, side, side)
+        box("m3", ux - 0.2, base - 0.2, ux + side + 0.2, base + side + 0.2)
+        top_strap, bottom_strap = straps[which]
+        if which == "A":
+            box("m4", ux + side - 2.0, base + side - 0.2, ux + side - 1.0, top_strap + 0.5)
+            box("m3", ux + 1.0, base + side, ux + 2.0, bottom_strap + 0.5)
+        else:
+            box("m4", ux + side - 2.0, top_strap - 0.5, ux + side - 1.0, base + 0.2)
+            box("m3", ux + 1.0, bottom_strap - 0.5, ux + 2.0, base)
+    for which, (top_net, bottom_net) in (("A", first), ("B", second)):
+        top_strap, bottom_strap = straps[which]
+        box("m4", x, top_strap - 0.5, x + span + 3.0, top_strap + 0.5)
+        box("m3", x, bottom_strap - 0.5, x + span + 1.0, bottom_strap + 0.5)
+        box("m4", x + span, bottom_strap - 0.5, x + span + 3.0, bottom_strap + 0.5)
+        via3_row(x + span, x + span + 1.0, bottom_strap)
+        links.append((top_net, "m4", top_strap, x + span + 3.0))
+        links.append((bottom_net, "m4", bottom_strap, x + span + 3.0))
+    return straps["A"][0] + 0.5 - y
+
+
+# SECTION NETLIST
+section_ports, section = subcircuit("biquad_q193")
+assert section_ports == PORTS, section_ports
+resistors = {name: instance("triode_res", data["nets"], name)
+             for name, data in section.items() if data["model"] == "triode_res"}
+switches = {name: instance("gate_switch", data["nets"], name)
+            for name, data in section.items() if data["model"] == "gate_switch"}
+amp = instance("fd_amp", section["xamp"]["nets"], "xamp")
+for name, (width, length, count) in AMPLIFIER.items():
+    assert abs(amp[name]["w"] - width) < 1e-6 and abs(amp[name]["l"] - length) < 1e-6, name
+transistors = [name for name, data in amp.items() if "fet" in data["model"]]
+assert sorted(transistors) == sorted(AMPLIFIER), "amplifier table and netlist differ"
+
+# RESISTOR POCKETS
+# Each resistor is split into two halves of five units (odd and even), placed
+# ABBA with its partner: R1p odd, R1n odd, R1n even, R1p even, and so on. The
+# two halves of the inner resistor share one pocket.
+pockets = []
+for pair in ("xr1", "xr2", "xr3"):
+    for side, half in (("p", 1), ("n", 1), ("n", 2), ("p", 2)):
+        devices = resistors[pair + side]
+        end, mid = devices["xa1"]["nets"][0], devices["xa1"]["nets"][2]
+        other = devices["xb1"]["nets"][2]
+        regions, gates = [end], []
+        for unit in range(half, 11, 2):
+            gate = devices[f"xa{unit}"]["nets"][1]
+            regions += [mid, other if regions[-1] == end else end]
+            gates += [gate, gate]
+        pockets.append(island("n", 1.4, 0.75, regions, gates, mid))
+
+y = draw_row(0.0, 0.0, pockets, pocket=True, group_gap=3.0, top_tap=("n", "vdd")) + 2.0
+
+# CHANNEL GATE DRIVERS
+# The p and n devices of one driver share a row and its buses.
+for name in ("xg6", "xg7", "xg8", "xg9", "xg10"):
+    net = {key: value["nets"] for key, value in switches[name].items()}
+
+    def single(kind, device, width):
+        drain, gate, source, body = net[device]
+        return island(kind, width, 0.15, [source, drain], [gate], body, lvt=False)
+
+    def series(kind, first, second, width):
+        drain, gate, source, body = net[first]
+        drain2, gate2, source2, _ = net[second]
+        assert drain == source2
+        return island(kind, width, 0.15, [source, drain, drain2], [gate, gate2], body, lvt=False)
+
+    def parallel(kind, first, second, width):
+        drain, gate, source, body = net[first]
+        drain2, gate2, source2, _ = net[second]
+        assert drain == drain2
+        return island(kind, width, 0.15, [source, drain, source2], [gate, gate2], body, lvt=False)
+
+    tgate, pull = net["xtn"], net["xpull"]
+    assert tgate[2] == pull[0]
+    row = [
+        single("p", "xpi", 0.84), series("p", "xpo1", "xpo2", 1.68), series("p", "xpf1", "xpf2", 1.68),
+        single("p", "xpd1", 0.84), single("p", "xpd2", 0.84), single("p", "xpd3", 0.84),
+        single("p", "xpd4", 0.84), single("p", "xtp", 2.0),
+        single("n", "xni", 0.42), parallel("n", "xno1", "xno2", 0.42), parallel("n", "xnf1", "xnf2", 0.42),
+        single("n", "xnd1", 0.42), single("n", "xnd2", 0.42), single("n", "xnd3", 0.42), single("n", "xnd4", 0.42),
+        island("n", 1.0, 0.15, [tgate[0], tgate[2], pull[2]], [tgate[1], pull[1]], "vss", lvt=False),
+    ]
+    y = draw_row(0.0, y, row) + 2.0
+
+
+# AMPLIFIER
+def fingers(name):
+    width, length, count = AMPLIFIER[name]
+    return width / count, length, count
+
+
+def abba(first, second, count):
+    """count finger pairs of each device, in ABBA order."""
+    return [(first, second)[number % 4 in (1, 2)] for number in range(2 * count)]
+
+
+# pmos current sources, L = 1
+w, l, n = fingers("xtail_a")
+row = [paired("p", w, l, ["xtail_a"] * (n // 2) + ["xtail_b"] * (n // 2), amp, "vdd")]
+w, l, n = fingers("xreference")
+row.append(paired("p", w, l, ["xreference", "xnbias_source"] + ["xcmfb_tail"] * 3, amp, "vdd"))
+y = draw_row(0.0, y, row) + 2.0
+
+w, l, n = fingers("xload_p")
+row = [paired("p", w, l, ["dummy"] + abba("xload_p", "xload_n", n // 2) + ["dummy"], amp, "vdd", dummy=("vdd", "vdd"))]
+y = draw_row(0.0, y, row) + 2.0
+
+# input pair and CMFB pair, each in an n-well of its own source
+w, l, n = fingers("xinput_p")
+row = [paired("p", w, l, ["dummy"] + abba("xinput_p", "xinput_n", n // 2) + ["dummy"], amp, "xamp_tail",
+              dummy=("xamp_tail", "xamp_tail"))]
+w, l, n = fingers("xcmfb_sense")
+row.append(paired("p", w, l, ["dummy"] + abba("xcmfb_sense", "xcmfb_ref", n // 2) + ["dummy"], amp,
+                  "xamp_cmfb_tail", dummy=("xamp_cmfb_tail", "xamp_cmfb_tail")))
+y = draw_row(0.0, y, row) + 2.0
+
+# first-stage loads: a finger pair per island, since each side has its own source resistor
+w, l, n = fingers("xfixed_p")
+row = [paired("n", w, l, ["dummy"], amp, "vss", dummy=("vss", "vss"))]
+row += [paired("n", w, l, [name], amp, "vss") for name in abba("xfixed_p", "xfixed_n", n // 2)]
+row.append(paired("n", w, l, ["dummy"], amp, "vss", dummy=("vss", "vss")))
+w, l, n = fingers("xcmfb_mirror")
+row.append(paired("n", w, l, ["xcmfb_mirror", "xcmfb_diode"], amp, "vss"))
+w, l, n = fingers("xnbias_replica")
+drain, gate, source, body = amp["xnbias_replica"]["nets"]
+row.append(island("n", w, l, [source, drain], [gate], body))
+y = draw_row(0.0, y, row) + 2.0
+
+# output stage and trim loads, L = 0.5
+w, l, n = fingers("xdriver_p")
+row = [paired("n", w, l, abba("xdriver_p", "xdriver_n", n // 2), amp, "vss")]
+w, l, n = fingers("xtrim_p")
+row.append(paired("n", w, l, ["xtrim_p", "xtrim_n"], amp, "vss"))
+y = draw_row(0.0, y, row) + 2.0
+
+polys = [(name, data["w"], data["l"], data["nets"][:2]) for name, data in amp.items()
+         if data["model"] == "sky130_fd_pr__res_high_po"]
+y = draw_resistors(0.0, y, polys)
+
+# CAPACITORS
+# Drawn in a cell of their own left of x = 0, then moved left of the channel.
+devices_cell = top
+top = layout.create_cell("capacitors")
+cap_links = len(links)
+y = 0.0
+y += mim_array(0.0, y, 7, C1_UNITS[0], UNIT_SIDE, UNIT_SIDE, "xp", "xn") + 4.0
+y += mim_array(0.0, y, 7, C1_UNITS[1], UNIT_SIDE, UNIT_SIDE, "xn", "xp") + 4.0
+y += mim_pair(0.0, y, C2_UNITS, UNIT_SIDE, ("sp", "outn"), ("sn", "outp")) + 4.0
+for name, data in amp.items():
+    if data["model"] == "sky130_fd_pr__cap_mim_m3_1":
+        y += mim_array(0.0, y, 1, 1, data["w"], data["l"], *data["nets"][:2]) + 4.0
+caps_width = top.dbbox().right
+top = devices_cell
+
+# CHANNEL
+# One met3 trunk for every port and every net with more than one bus or strap,
+# on tracks left of x = 0.
+# Nets whose spans do not overlap share a track.
+pieces = {net: len(found) for net, found in buses.items()}
+for net, *_ in links:
+    pieces[net] = pieces.get(net, 0) + 1
+trunked = [net for net in pieces if pieces[net] > 1 or net in PORTS]
+spans = {}
+for net in trunked:
+    ys = [centre for _, centre, *_ in buses.get(net, [])] + [y for name, _, y, _ in links if name == net]
+    spans[net] = (min(ys) - 1.5, max(ys) + 1.5)
+tracks = []
+track_of = {}
+for net in sorted(trunked, key=lambda name: spans[name][0]):
+    low, high = spans[net]
+    for number, used in enumerate(tracks):
+        if all(high < start or low > end for start, end in used):
+            used.append((low, high))
+            track_of[net] = number
+            break
+    else:
+        tracks.append([(low, high)])
+        track_of[net] = len(tracks) - 1
+TRACK = 2.6
+trunk_x = {net: -3.0 - number * TRACK for net, number in track_of.items()}
+channel_left = -3.0 - len(tracks) * TRACK
+
+caps_x = channel_left - 4.0 - caps_width
+top.insert(db.DCellInstArray(layout.cell("capacitors").cell_index(), db.DTrans(caps_x, 0.0)))
+top.flatten(-1, True)
+links = links[:cap_links] + [(net, layer, y, x + caps_x) for net, layer, y, x in links[cap_links:]]
+
+for net in trunked:
+    x = trunk_x[net]
+    width = 1.6 if net in ("vdd", "vss") else 1.2
+    low, high = spans[net]
+    box("m3", x - width / 2, low + 1.0, x + width / 2, high - 1.0)
+for net, pieces in buses.items():
+    for _, centre, width, x1, x2 in pieces:
+        if net in trunk_x:
+            x1 = trunk_x[net] - 0.3
+            centred("via2", trunk_x[net], centre, 0.2, 0.2)
+        box("m2", x1, centre - width / 2, x2, centre + width / 2)
+for net, layer, y, x in links:
+    xt = trunk_x[net]
+    if layer == "m1":
+        box("m1", xt - 0.3, y - 0.185, x + 0.3, y + 0.185)
+        centred("via1", xt, y, 0.15, 0.15)
+        centred("m2", xt, y, 0.5, 0.5)
+        centred("via2", xt, y, 0.2, 0.2)
+    else:
+        box("m4", x - 0.3, y - 0.5, xt + 0.5, y + 0.5)
+        centred("via3", xt, y, 0.2, 0.2)
+
+# PORT LABELS
+for net in PORTS:
+    x = trunk_x[net]
+    low, high = spans[net]
+    label_y = (low + high) / 2
+    centred("m3pin", x, label_y, 0.6, 0.6)
+    top.shapes(index["m3text"]).insert(db.DText(net, db.DTrans(x, label_y)))
+
+output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/biquad_q193.gds"
+output.parent.mkdir(parents=True, exist_ok=True)
+layout.write(str(output))
+box_ = top.dbbox()
+print(f"biquad_q193: {box_.width():.1f} x {box_.height():.1f} um, {len(tracks)} channel tracks -> {output}")
