@@ -1,5 +1,4 @@
 * biquad_q193 gain: passband gain of the first section alone at 100 kHz, code 10
-.param vdd=1.8
 vdd vdd 0 dc {vdd}
 vcm vcm 0 dc 0.5
 vtune vtune 0 dc 1.3
@@ -27,6 +26,10 @@ rlp outp load 1.5k
 rln outn load 1.5k
 clp outp 0 1p
 cln outn 0 1p
+
+* The section has a second DC state with both outputs near vdd and the CMFB
+* output at vss, which gmin stepping can find. The outputs start at vcm.
+.nodeset v(outp)=0.5 v(outn)=0.5
 
 .option klu
 .control

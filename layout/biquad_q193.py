@@ -16,13 +16,15 @@ C2_UNITS = 6
 
 # AMPLIFIER DEVICES
 # name: (W, L, fingers). Nets come from circuits/fd_amp.sp, whose W and L
-# must equal these; LVS merges the fingers back into one device.
+# must equal these; LVS merges the fingers back into one device. Every mirror
+# on ib keeps fingers near 5 um wide: with 8 um tail fingers against 5 um
+# reference fingers the ratio moved enough that the section latched at ss_hot.
 AMPLIFIER = {
     "xreference": (10, 1, 2),
-    "xtail_a": (576, 1, 72),
-    "xtail_b": (576, 1, 72),
-    "xload_p": (480, 1, 60),
-    "xload_n": (480, 1, 60),
+    "xtail_a": (576, 1, 120),
+    "xtail_b": (576, 1, 120),
+    "xload_p": (480, 1, 100),
+    "xload_n": (480, 1, 100),
     "xcmfb_tail": (30, 1, 6),
     "xnbias_source": (10, 1, 2),
     "xnbias_replica": (4.18, 2, 1),
@@ -486,14 +488,18 @@ def abba(first, second, count):
 
 # pmos current sources, L = 1
 w, l, n = fingers("xtail_a")
-row = [paired("p", w, l, ["xtail_a"] * (n // 2) + ["xtail_b"] * (n // 2), amp, "vdd")]
+y = draw_row(0.0, y, [paired("p", w, l, ["xtail_a"] * (n // 2), amp, "vdd")]) + 2.0
+row = [paired("p", w, l, ["xtail_b"] * (n // 2), amp, "vdd")]
 w, l, n = fingers("xreference")
 row.append(paired("p", w, l, ["xreference", "xnbias_source"] + ["xcmfb_tail"] * 3, amp, "vdd"))
 y = draw_row(0.0, y, row) + 2.0
 
+# output current sources, ABBA over two rows
 w, l, n = fingers("xload_p")
-row = [paired("p", w, l, ["dummy"] + abba("xload_p", "xload_n", n // 2) + ["dummy"], amp, "vdd", dummy=("vdd", "vdd"))]
-y = draw_row(0.0, y, row) + 2.0
+for _ in range(2):
+    row = [paired("p", w, l, ["dummy"] + abba("xload_p", "xload_n", n // 4) + ["dummy"], amp, "vdd",
+                  dummy=("vdd", "vdd"))]
+    y = draw_row(0.0, y, row) + 2.0
 
 # input pair and CMFB pair, each in an n-well of its own source
 w, l, n = fingers("xinput_p")
