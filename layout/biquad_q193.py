@@ -10,7 +10,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # C2p and C2n are 6 units each and C1 is 97 units, split 49 + 48 with the
 # plates swapped so that xp and xn see the same bottom-plate load. A tuning
 # rescale edits UNIT_SIDE here and the unit lines of circuits/biquad_q193.sp.
-UNIT_SIDE = 12.2
+UNIT_SIDE = 11.945
 C1_UNITS = (49, 48)
 C2_UNITS = 6
 
