@@ -72,13 +72,14 @@ def box(layer, x1, y1, x2, y2):
 
 
 def centred(layer, x, y, width, height):
+    x, y = snap(x), snap(y)
     box(layer, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
 
 
 def spread(length, size, pitch, margin):
     """Centres of as many cuts of size at pitch as fit in length less margin at each end."""
     count = max(1, int((length - 2 * margin - size) / pitch + 1e-6) + 1)
-    start = (length - (count - 1) * pitch) / 2
+    start = snap((length - (count - 1) * pitch) / 2)
     return [start + number * pitch for number in range(count)]
 
 
@@ -163,7 +164,7 @@ def draw_row(x0, floor, islands, pocket=False, top_tap=None, gap=0.6, group_gap=
     groups = []
     x = x0
     for item in islands:
-        key = (item["kind"], item["body"])
+        key = (item["kind"], item["body"], item.get("well"))
         if groups and groups[-1]["key"] == key:
             x += gap
             groups[-1]["islands"].append(item)
@@ -178,7 +179,7 @@ def draw_row(x0, floor, islands, pocket=False, top_tap=None, gap=0.6, group_gap=
     # taps, implants and wells of each group
     holes = []
     for group in groups:
-        kind, body = group["key"]
+        kind, body, _ = group["key"]
         x1, x2 = group["x1"], group["x2"]
         top_w = max(item["w"] for item in group["islands"])
         tap_kind = "psdm" if kind == "n" else "nsdm"
@@ -424,8 +425,9 @@ assert sorted(transistors) == sorted(AMPLIFIER), "amplifier table and netlist di
 
 # RESISTOR POCKETS
 # Each resistor is split into two halves of five units (odd and even), placed
-# ABBA with its partner: R1p odd, R1n odd, R1n even, R1p even, and so on. The
-# two halves of the inner resistor share one pocket.
+# ABBA with its partner: R1p odd, R1n odd, R1n even, R1p even, and so on.
+# Every half has a p-well hole of its own, so that the p and n resistors have
+# the same pocket area and edge, and so the same junction load at the midpoint.
 pockets = []
 for pair in ("xr1", "xr2", "xr3"):
     for side, half in (("p", 1), ("n", 1), ("n", 2), ("p", 2)):
@@ -437,7 +439,7 @@ for pair in ("xr1", "xr2", "xr3"):
             gate = devices[f"xa{unit}"]["nets"][1]
             regions += [mid, other if regions[-1] == end else end]
             gates += [gate, gate]
-        pockets.append(island("n", 1.4, 0.75, regions, gates, mid))
+        pockets.append(dict(island("n", 1.4, 0.75, regions, gates, mid), well=len(pockets)))
 
 y = draw_row(0.0, 0.0, pockets, pocket=True, group_gap=3.0, top_tap=("n", "vdd")) + 2.0
 
