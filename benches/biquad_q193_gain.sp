@@ -27,10 +27,6 @@ rln outn load 1.5k
 clp outp 0 1p
 cln outn 0 1p
 
-* The section has a second DC state with both outputs near vdd and the CMFB
-* output at vss, which gmin stepping can find. The outputs start at vcm.
-.nodeset v(outp)=0.5 v(outn)=0.5
-
 .option klu
 .control
 set num_threads=1
