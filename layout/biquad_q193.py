@@ -17,30 +17,31 @@ C2_UNITS = 6
 # AMPLIFIER DEVICES
 # name: (W, L, fingers). Nets come from circuits/fd_amp.sp, whose W and L
 # must equal these; LVS merges the fingers back into one device. Every mirror
-# on ib keeps fingers near 5 um wide: with 8 um tail fingers against 5 um
-# reference fingers the ratio moved enough that the section latched at ss_hot.
+# on ib keeps one finger width: with 8 um tail fingers against 5 um reference
+# fingers the ratio moved enough that the section latched at ss_hot.
 AMPLIFIER = {
-    "xreference": (10, 1, 2),
-    "xtail_a": (576, 1, 120),
-    "xtail_b": (576, 1, 120),
-    "xload_p": (480, 1, 100),
-    "xload_n": (480, 1, 100),
-    "xcmfb_tail": (30, 1, 6),
-    "xnbias_source": (10, 1, 2),
-    "xnbias_replica": (4.18, 2, 1),
-    "xinput_p": (560, 0.5, 56),
-    "xinput_n": (560, 0.5, 56),
-    "xfixed_p": (240, 2, 24),
-    "xfixed_n": (240, 2, 24),
-    "xtrim_p": (6, 0.5, 2),
-    "xtrim_n": (6, 0.5, 2),
-    "xdriver_p": (250, 0.5, 20),
-    "xdriver_n": (250, 0.5, 20),
+    "xreference": (10, 1, 1),
+    "xtail_a": (500, 1, 50),
+    "xtail_b": (500, 1, 50),
+    "xload_p": (640, 1, 64),
+    "xload_n": (640, 1, 64),
+    "xcmfb_tail": (20, 1, 2),
+    "xnbias_source": (10, 1, 1),
+    "xnbias_replica": (8.2, 3, 1),
+    "xinput_p": (1000, 1, 100),
+    "xinput_n": (1000, 1, 100),
+    "xfixed_p": (360, 3, 36),
+    "xfixed_n": (360, 3, 36),
+    "xtrim_p": (10, 0.5, 2),
+    "xtrim_n": (10, 0.5, 2),
+    "xdriver_p": (700, 0.5, 70),
+    "xdriver_n": (700, 0.5, 70),
     "xcmfb_sense": (15, 0.75, 4),
     "xcmfb_ref": (15, 0.75, 4),
-    "xcmfb_mirror": (8, 2, 2),
-    "xcmfb_diode": (8, 2, 2),
+    "xcmfb_mirror": (2, 0.5, 1),
+    "xcmfb_diode": (2, 0.5, 1),
 }
+ROWS = {"xinput_p": 2, "xfixed_p": 2}      # matched pairs drawn over more than one row
 
 # LAYERS
 LAYERS = {
@@ -488,47 +489,75 @@ def abba(first, second, count):
     return [(first, second)[number % 4 in (1, 2)] for number in range(2 * count)]
 
 
+def chain(kind, names, body):
+    """Single fingers of devices of one width in one island, each turned so
+    that it shares a source or drain with the finger before it."""
+    widths = {fingers(name)[:2] for name in names}
+    assert len(widths) == 1, names
+    (width, length), = widths
+    regions = []
+    for number, name in enumerate(names):
+        drain, gate, source = amp[name]["nets"][:3]
+        if not regions:
+            after = amp[names[1]]["nets"] if len(names) > 1 else [source]
+            regions = [drain, source] if source in after else [source, drain]
+        else:
+            assert regions[-1] in (drain, source), names
+            regions.append(source if regions[-1] == drain else drain)
+    gates = [amp[name]["nets"][1] for name in names]
+    return island(kind, width, length, regions, gates, body)
+
+
+def matched(kind, first, second, body, dummy):
+    """Rows of an ABBA pair with dummies at both ends."""
+    width, length, count = fingers(first)
+    rows = ROWS.get(first, 1)
+    assert count % (2 * rows) == 0, first
+    return [paired(kind, width, length, ["dummy"] + abba(first, second, count // (2 * rows)) + ["dummy"],
+                   amp, body, dummy=dummy) for _ in range(rows)]
+
+
+def per_pair(kind, first, second, body, dummy):
+    """Rows of an ABBA pair whose sources differ: one island per finger pair."""
+    width, length, count = fingers(first)
+    rows = ROWS.get(first, 1)
+    assert count % (2 * rows) == 0, first
+    result = []
+    for _ in range(rows):
+        row = [paired(kind, width, length, ["dummy"], amp, body, dummy=dummy)]
+        row += [paired(kind, width, length, [name], amp, body) for name in abba(first, second, count // (2 * rows))]
+        row.append(paired(kind, width, length, ["dummy"], amp, body, dummy=dummy))
+        result.append(row)
+    return result
+
+
 # pmos current sources, L = 1
 w, l, n = fingers("xtail_a")
-y = draw_row(0.0, y, [paired("p", w, l, ["xtail_a"] * (n // 2), amp, "vdd")]) + 2.0
-row = [paired("p", w, l, ["xtail_b"] * (n // 2), amp, "vdd")]
-w, l, n = fingers("xreference")
-row.append(paired("p", w, l, ["xreference", "xnbias_source"] + ["xcmfb_tail"] * 3, amp, "vdd"))
+row = [paired("p", w, l, ["xtail_a"] * (n // 2) + ["xtail_b"] * (fingers("xtail_b")[2] // 2), amp, "vdd")]
+count = fingers("xcmfb_tail")[2]
+row.append(chain("p", ["xreference"] + ["xcmfb_tail"] * count + ["xnbias_source"], "vdd"))
 y = draw_row(0.0, y, row) + 2.0
-
-# output current sources, ABBA over two rows
-w, l, n = fingers("xload_p")
-for _ in range(2):
-    row = [paired("p", w, l, ["dummy"] + abba("xload_p", "xload_n", n // 4) + ["dummy"], amp, "vdd",
-                  dummy=("vdd", "vdd"))]
-    y = draw_row(0.0, y, row) + 2.0
+for item in matched("p", "xload_p", "xload_n", "vdd", ("vdd", "vdd")):
+    y = draw_row(0.0, y, [item]) + 2.0
 
 # input pair and CMFB pair, each in an n-well of its own source
-w, l, n = fingers("xinput_p")
-row = [paired("p", w, l, ["dummy"] + abba("xinput_p", "xinput_n", n // 2) + ["dummy"], amp, "xamp_tail",
-              dummy=("xamp_tail", "xamp_tail"))]
-w, l, n = fingers("xcmfb_sense")
-row.append(paired("p", w, l, ["dummy"] + abba("xcmfb_sense", "xcmfb_ref", n // 2) + ["dummy"], amp,
-                  "xamp_cmfb_tail", dummy=("xamp_cmfb_tail", "xamp_cmfb_tail")))
-y = draw_row(0.0, y, row) + 2.0
+rows = [[item] for item in matched("p", "xinput_p", "xinput_n", "xamp_tail", ("xamp_tail", "xamp_tail"))]
+rows[-1] += matched("p", "xcmfb_sense", "xcmfb_ref", "xamp_cmfb_tail", ("xamp_cmfb_tail", "xamp_cmfb_tail"))
+for row in rows:
+    y = draw_row(0.0, y, row) + 2.0
 
-# first-stage loads: a finger pair per island, since each side has its own source resistor
-w, l, n = fingers("xfixed_p")
-row = [paired("n", w, l, ["dummy"], amp, "vss", dummy=("vss", "vss"))]
-row += [paired("n", w, l, [name], amp, "vss") for name in abba("xfixed_p", "xfixed_n", n // 2)]
-row.append(paired("n", w, l, ["dummy"], amp, "vss", dummy=("vss", "vss")))
-w, l, n = fingers("xcmfb_mirror")
-row.append(paired("n", w, l, ["xcmfb_mirror", "xcmfb_diode"], amp, "vss"))
-w, l, n = fingers("xnbias_replica")
-drain, gate, source, body = amp["xnbias_replica"]["nets"]
-row.append(island("n", w, l, [source, drain], [gate], body))
-y = draw_row(0.0, y, row) + 2.0
+# first-stage loads
+rows = per_pair("n", "xfixed_p", "xfixed_n", "vss", ("vss", "vss"))
+rows[-1].append(chain("n", ["xnbias_replica"], "vss"))
+for row in rows:
+    y = draw_row(0.0, y, row) + 2.0
 
-# output stage and trim loads, L = 0.5
+# output stage, trim loads and CMFB mirror, L = 0.5
 w, l, n = fingers("xdriver_p")
 row = [paired("n", w, l, abba("xdriver_p", "xdriver_n", n // 2), amp, "vss")]
 w, l, n = fingers("xtrim_p")
-row.append(paired("n", w, l, ["xtrim_p", "xtrim_n"], amp, "vss"))
+row.append(paired("n", w, l, abba("xtrim_p", "xtrim_n", n // 2), amp, "vss"))
+row.append(chain("n", ["xcmfb_mirror", "xcmfb_diode"], "vss"))
 y = draw_row(0.0, y, row) + 2.0
 
 polys = [(name, data["w"], data["l"], data["nets"][:2]) for name, data in amp.items()

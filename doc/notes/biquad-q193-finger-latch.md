@@ -6,4 +6,6 @@ Cause: the section has a second DC state. With the outputs high, R2 and R3 pull 
 
 Fix: every mirror on ib is drawn with fingers near 5 um (tail and loads 4.8 um, reference, CMFB tail and nbias source 5 um), so the drawn ratios stay close to the schematic's. The gain row of the extraction (2201e36, `signoff sim` at each corner, capacitor unit 12.2 um) then read -0.438 dB at tt, -0.450 dB at ss_hot and -0.484 dB at ff_cold (schematic -0.429, -0.441 and -0.463 dB).
 
+The settled amplifier (amp branch 5b9c7b4) has every mirror on ib in 10 um fingers, the reference and the nbias source as one finger each. Its extraction reads -0.309 dB at tt, -0.244 dB at ss_hot and -0.380 dB at ff_cold on the same row (schematic -0.308, -0.254 and -0.370 dB).
+
 The margin of the good state is small. Any resize of fd_amp should keep the mirror widths on ib a whole number of one finger, and the amplifier schematic should be checked at ss_hot with its devices split as drawn, not only as single wide devices.
