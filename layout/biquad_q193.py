@@ -17,8 +17,8 @@ C2_UNITS = 6
 # AMPLIFIER DEVICES
 # name: (W, L, fingers). Nets come from circuits/fd_amp.sp, whose W and L
 # must equal these; LVS merges the fingers back into one device. Every mirror
-# on ib keeps one finger width: with 8 um tail fingers against 5 um reference
-# fingers the ratio moved enough that the section latched at ss_hot.
+# on ib keeps one finger width. With 8 um tail fingers against 5 um reference
+# fingers, the ratio moved enough that the section latched at ss_hot.
 AMPLIFIER = {
     "xreference": (10, 1, 1),
     "xtail_a": (500, 1, 50),
@@ -440,40 +440,42 @@ for pair in ("xr1", "xr2", "xr3"):
             gate = devices[f"xa{unit}"]["nets"][1]
             regions += [mid, other if regions[-1] == end else end]
             gates += [gate, gate]
-        pockets.append(dict(island("n", 1.4, 0.75, regions, gates, mid), well=len(pockets)))
+        cell = devices["xa1"]
+        pockets.append(dict(island("n", cell["w"], cell["l"], regions, gates, mid), well=len(pockets)))
 
 y = draw_row(0.0, 0.0, pockets, pocket=True, group_gap=3.0, top_tap=("n", "vdd")) + 2.0
 
 # CHANNEL GATE DRIVERS
 # The p and n devices of one driver share a row and its buses.
 for name in ("xg6", "xg7", "xg8", "xg9", "xg10"):
-    net = {key: value["nets"] for key, value in switches[name].items()}
+    devices = switches[name]
 
-    def single(kind, device, width):
-        drain, gate, source, body = net[device]
-        return island(kind, width, 0.15, [source, drain], [gate], body, lvt=False)
+    def fingers_of(kind, *names):
+        """One island of single fingers of equal size, each sharing a source or
+        drain with the one before it."""
+        sizes = {(devices[device]["w"], devices[device]["l"]) for device in names}
+        assert len(sizes) == 1, names
+        (width, length), = sizes
+        drain, gate, source, body = devices[names[0]]["nets"]
+        regions = [source, drain]
+        if len(names) > 1:
+            after = devices[names[1]]["nets"]
+            if drain not in (after[0], after[2]):
+                regions = [drain, source]
+        for device in names[1:]:
+            drain, gate, source, _ = devices[device]["nets"]
+            assert regions[-1] in (drain, source), names
+            regions.append(source if regions[-1] == drain else drain)
+        gates = [devices[device]["nets"][1] for device in names]
+        return island(kind, width, length, regions, gates, body, lvt=False)
 
-    def series(kind, first, second, width):
-        drain, gate, source, body = net[first]
-        drain2, gate2, source2, _ = net[second]
-        assert drain == source2
-        return island(kind, width, 0.15, [source, drain, drain2], [gate, gate2], body, lvt=False)
-
-    def parallel(kind, first, second, width):
-        drain, gate, source, body = net[first]
-        drain2, gate2, source2, _ = net[second]
-        assert drain == drain2
-        return island(kind, width, 0.15, [source, drain, source2], [gate, gate2], body, lvt=False)
-
-    tgate, pull = net["xtn"], net["xpull"]
-    assert tgate[2] == pull[0]
     row = [
-        single("p", "xpi", 0.84), series("p", "xpo1", "xpo2", 1.68), series("p", "xpf1", "xpf2", 1.68),
-        single("p", "xpd1", 0.84), single("p", "xpd2", 0.84), single("p", "xpd3", 0.84),
-        single("p", "xpd4", 0.84), single("p", "xtp", 2.0),
-        single("n", "xni", 0.42), parallel("n", "xno1", "xno2", 0.42), parallel("n", "xnf1", "xnf2", 0.42),
-        single("n", "xnd1", 0.42), single("n", "xnd2", 0.42), single("n", "xnd3", 0.42), single("n", "xnd4", 0.42),
-        island("n", 1.0, 0.15, [tgate[0], tgate[2], pull[2]], [tgate[1], pull[1]], "vss", lvt=False),
+        fingers_of("p", "xpi"), fingers_of("p", "xpo1", "xpo2"), fingers_of("p", "xpf1", "xpf2"),
+        fingers_of("p", "xpd1"), fingers_of("p", "xpd2"), fingers_of("p", "xpd3"), fingers_of("p", "xpd4"),
+        fingers_of("p", "xtp"),
+        fingers_of("n", "xni"), fingers_of("n", "xno1", "xno2"), fingers_of("n", "xnf1", "xnf2"),
+        fingers_of("n", "xnd1"), fingers_of("n", "xnd2"), fingers_of("n", "xnd3"), fingers_of("n", "xnd4"),
+        fingers_of("n", "xtn", "xpull"),
     ]
     y = draw_row(0.0, y, row) + 2.0
 
