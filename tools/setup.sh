@@ -7,7 +7,7 @@ if ! command -v make >/dev/null || ! command -v git >/dev/null; then
   apt-get install -y --no-install-recommends make git || { apt-get update && apt-get install -y --no-install-recommends make git; }
 fi
 
-python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib
+python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib klayout==0.30.12
 
 for tool in ngspice signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
