@@ -9,28 +9,28 @@ xs2 a1p a1n a2p a2n vtune ch0 ch1 ch2 ch3 ch4 s2m1p s2m1n s2m2p s2m2n s2m3p s2m3
 xs3 a2p a2n outp outn vtune ch0 ch1 ch2 ch3 ch4 s3m1p s3m1n s3m2p s3m2n s3m3p s3m3n vcm ib3 vdd vss biquad_q052
 
 * POCKET JUNCTIONS
-* Each resistor's p-well pocket meets the deep n-well over about 120 um2 and
-* 44 um of edge, 43 fF at 1.3 V of reverse bias by the kit's pw2dn model. Magic
-* extracts no such junction, so the estimate sits here for every section. The
-* kit's diode itself stalls the transient at its first step.
-cj1m1p s1m1p vdd 43f
-cj1m1n s1m1n vdd 43f
-cj1m2p s1m2p vdd 43f
-cj1m2n s1m2n vdd 43f
-cj1m3p s1m3p vdd 43f
-cj1m3n s1m3n vdd 43f
-cj2m1p s2m1p vdd 43f
-cj2m1n s2m1n vdd 43f
-cj2m2p s2m2p vdd 43f
-cj2m2n s2m2n vdd 43f
-cj2m3p s2m3p vdd 43f
-cj2m3n s2m3n vdd 43f
-cj3m1p s3m1p vdd 43f
-cj3m1n s3m1n vdd 43f
-cj3m2p s3m2p vdd 43f
-cj3m2n s3m2n vdd 43f
-cj3m3p s3m3p vdd 43f
-cj3m3n s3m3n vdd 43f
+* Each resistor's p-well pockets meet the deep n-well over 83.2 um2 and 61.6 um
+* of edge as drawn in biquad_q193, 38.7 fF at 1.3 V of reverse bias by the
+* kit's pw2dn model. Magic extracts no such junction, so the estimate sits here
+* for every section. The kit's diode itself stalls the transient at its first step.
+cj1m1p s1m1p vdd 38.7f
+cj1m1n s1m1n vdd 38.7f
+cj1m2p s1m2p vdd 38.7f
+cj1m2n s1m2n vdd 38.7f
+cj1m3p s1m3p vdd 38.7f
+cj1m3n s1m3n vdd 38.7f
+cj2m1p s2m1p vdd 38.7f
+cj2m1n s2m1n vdd 38.7f
+cj2m2p s2m2p vdd 38.7f
+cj2m2n s2m2n vdd 38.7f
+cj2m3p s2m3p vdd 38.7f
+cj2m3n s2m3n vdd 38.7f
+cj3m1p s3m1p vdd 38.7f
+cj3m1n s3m1n vdd 38.7f
+cj3m2p s3m2p vdd 38.7f
+cj3m2n s3m2n vdd 38.7f
+cj3m3p s3m3p vdd 38.7f
+cj3m3n s3m3n vdd 38.7f
 
 * TUNING
 xloop vtune trim0 trim1 trim2 trim3 vcm ibloop vdd vss tuning_loop
