@@ -5,6 +5,8 @@ between the output stage and all that it drives (the CM sense included), for
 the differential and common-mode loops; the loop amplifier output for the
 tuning loop; the input gate of the replica servo. The bench simulates
 copies of the cells with these probes, so no probe enters the product netlist.
+A drawn section is probed inside its flat extraction, whose nets keep their
+schematic names (xamp/first_p becomes xamp_first_p).
 """
 
 import re
@@ -19,6 +21,9 @@ CONFIGURATIONS = [(code, trim_code) for code in (5, 10) for trim_code in (0, 15)
 SECTIONS = [("q193", "biquad_q193", "fd_amp"), ("q071", "biquad_q071", "fd_amp_lite"), ("q052", "biquad_q052", "fd_amp_lite")]
 SENSE_PREFIX = "xsense"           # CM sense resistors and their bypass stay on the load side
 SERVO_INPUT = "xsin1"
+TRIODE_GATES = {"vtune", "g6", "g7", "g8", "g9", "g10"}
+AMPLIFIER_NETS = "xamp_"          # nets inside the amplifier of a flat extracted section
+SENSE_NETS = "xamp_sense"
 SWEEP = "ac dec 20 100 10g"
 
 
@@ -37,6 +42,20 @@ def probe_lines(load, driver, tag):
 def amplifier_output(words, node):
     """The output stage: every device on the output but the CM sense."""
     return node in words[1:] and not words[0].lower().startswith(SENSE_PREFIX)
+
+
+def extracted_output(words, node):
+    """The output stage in a flat extraction: every MOSFET on the node but the
+    triode cells, and any other device from the node into the amplifier but its CM sense."""
+    model = next((word for word in words[1:] if word.startswith("sky130_")), None)
+    if model is None or node not in words[1:words.index(model)]:
+        return False
+    terminals = words[1:words.index(model)]
+    if "fet" in model:
+        drain, gate, source = terminals[:3]
+        return node in (drain, source) and gate not in TRIODE_GATES
+    others = [net for net in terminals if net != node]
+    return any(net.startswith(AMPLIFIER_NETS) and not net.startswith(SENSE_NETS) for net in others)
 
 
 def transistor_drain(words, node):
@@ -87,27 +106,36 @@ class Probe:
 def probed_netlist(corner):
     """Probe copies of the amplifiers, sections and tuning loop, and the loops they open."""
     cells = corner.netlist.read_text()
+    top = (common.ROOT / "circuits" / "tatrim.sp").read_text()
     texts, loops = [], {}
     for index, (name, section, amplifier) in enumerate(SECTIONS, start=1):
-        copy = subcircuit(cells, amplifier)
-        copy = re.sub(rf"(?im)^(\.(?:subckt|ends)\s+){amplifier}\b", rf"\g<1>{amplifier}_probe{index}", copy)
-        path = f"xdut.xs{index}.xamp"
+        drawn = re.search(rf"(?im)^\.subckt\s+{section}\s", cells) is not None
+        if drawn:
+            copy = subcircuit(cells, section)
+            copy = re.sub(rf"(?im)^(\.(?:subckt|ends)\s+){section}\b", rf"\g<1>{section}_probe{index}", copy)
+            top = re.sub(rf"(?im)^(xs{index}\s.*\s){section}\s*$", rf"\g<1>{section}_probe{index}", top)
+            path, is_driver = f"xdut.xs{index}", extracted_output
+        else:
+            copy = subcircuit(cells, amplifier)
+            copy = re.sub(rf"(?im)^(\.(?:subckt|ends)\s+){amplifier}\b", rf"\g<1>{amplifier}_probe{index}", copy)
+            path, is_driver = f"xdut.xs{index}.xamp", amplifier_output
         sides = []
         for node, side in (("outp", "p"), ("outn", "n")):
-            copy = split_node(copy, node, amplifier_output, f"s{index}{side}")
+            copy = split_node(copy, node, is_driver, f"s{index}{side}")
             sides.append(Probe(path, node, f"s{index}{side}", internal_is_load=False))
         loops[f"{name}_diff"] = (sides, [1, -1])
         loops[f"{name}_cm"] = (sides, [1, 1])
         texts.append(copy)
-        biquad = (common.ROOT / "circuits" / f"{section}.sp").read_text()
-        texts.append(re.sub(rf"(?im)^(xamp\s.*\s){amplifier}\s*$", rf"\g<1>{amplifier}_probe{index}", biquad))
+        if not drawn:
+            biquad = (common.ROOT / "circuits" / f"{section}.sp").read_text()
+            texts.append(re.sub(rf"(?im)^(xamp\s.*\s){amplifier}\s*$", rf"\g<1>{amplifier}_probe{index}", biquad))
     loop = (common.ROOT / "circuits" / "tuning_loop.sp").read_text()
     loop = split_node(loop, "vtune", transistor_drain, "tune")
     loops["tune"] = ([Probe("xdut.xloop", "vtune", "tune", internal_is_load=False)], [1])
     loop, gate = break_gate(loop, SERVO_INPUT, "servo")
     loops["servo"] = ([Probe("xdut.xloop", gate, "servo", internal_is_load=True)], [1])
     texts.append(loop)
-    texts.append((common.ROOT / "circuits" / "tatrim.sp").read_text())
+    texts.append(top)
     return "\n".join(texts), loops
 
 
