@@ -1,9 +1,8 @@
 """Filter resistor against the replica at 0, 27 and 85 C, and the replica midpoint, for the trim bench.
 
-The tuning loop and one filter resistor (a triode_res with its gate on vtune,
-its body on its own midpoint) run at 0, 27 and 85 C at the corner's process
-and supply, trim code 6. An ammeter is spliced into a copy of the loop to read
-the replica current.
+One tuning loop per trim code (the code that the trim chose, 0 and 15) runs
+with one filter resistor on its vtune, at the corner's process and supply. An
+ammeter spliced into a copy of the loop reads the replica current.
 """
 
 from tatrim import spice
@@ -12,50 +11,66 @@ from benches import common
 from benches.stability import split_node, transistor_drain
 
 TEMPERATURES = (0.0, 27.0, 85.0)
+EDGE_CODES = (0, 15)
 
 
-def measure(corner):
+def loop_instance(code):
+    """A bias copy, a tuning loop at trim code and one filter resistor at the filter's 0.5 V common mode."""
+    _, trims = common.static_pins(10, code)
+    tag = f"t{code}"
+    return f"""
+* TRIM CODE {code}
+iref{tag} 0 iref{tag} dc 10u
+xbias{tag} iref{tag} ib1{tag} ib2{tag} ib3{tag} ibloop{tag} vdd 0 bias
+* the amplifiers' bias pins held where the amplifiers would hold them
+vib1{tag} ib1{tag} 0 dc 1
+vib2{tag} ib2{tag} 0 dc 1
+vib3{tag} ib3{tag} 0 dc 1
+xloop{tag} vt{tag} {trims} vcm ibloop{tag} vdd 0 tuning_loop
+vpa{tag} pa{tag} 0 dc 0.5 ac 1
+vpb{tag} pb{tag} 0 dc 0.5
+xunit{tag} pa{tag} pb{tag} pm{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{tag} triode_res
+"""
+
+
+def measure(corner, chosen):
+    """Unit against replica and midpoint against vcm at the chosen trim code and at codes 0 and 15."""
     loop = (common.ROOT / "circuits" / "tuning_loop.sp").read_text()
     loop = split_node(loop, "replica_top", transistor_drain, "meter")
-    _, trims = common.static_pins(10, common.NOMINAL_TRIM)
+    codes = sorted({chosen, *EDGE_CODES})
     figures = {}
+    worst_tracking, worst_mid = 0.0, 0.0
     for temperature in TEMPERATURES:
         name = f"tracking_{temperature:.0f}c"
-        body = f"""{loop}
-.param inj_v_meter=0 inj_i_meter=0
-{common.SUPPLIES}
-iref 0 iref dc 10u
-xbias iref ib1 ib2 ib3 ibloop vdd 0 bias
-* the amplifiers' bias pins held where the amplifiers would hold them
-vib1 ib1 0 dc 1
-vib2 ib2 0 dc 1
-vib3 ib3 0 dc 1
-xloop vt {trims} vcm ibloop vdd 0 tuning_loop
-* one filter resistor at the filter's 0.5 V common mode
-vpa pa 0 dc 0.5 ac 1
-vpb pb 0 dc 0.5
-xunit pa pb pm vt vt vt vt vt vt triode_res
-{common.FAST_SOLVER}
-.control
-set num_threads=1
-save all
-op
-let drop = v(xloop.replica_top) - v(xloop.return)
-let meter = v.xloop.vprobe_meter#branch
-let replica = -drop / meter
-let mid = v(xloop.replica_mid) - v(vcm)
-print v(vt) drop meter replica mid
-ac lin 1 1k 1k
-let unit = 1 / mag(i(vpa))
-print unit
-.endc
-"""
+        control = [common.FAST_SOLVER, ".control", "set num_threads=1", "save all", "op"]
+        for code in codes:
+            tag = f"t{code}"
+            control += [f"let drop{tag} = v(xloop{tag}.replica_top) - v(xloop{tag}.return)",
+                        f"let replica{tag} = -drop{tag} / v.xloop{tag}.vprobe_meter#branch",
+                        f"let mid{tag} = v(xloop{tag}.replica_mid) - v(vcm)",
+                        f"print v(vt{tag}) drop{tag} replica{tag} mid{tag}"]
+        control.append("ac lin 1 1k 1k")
+        for code in codes:
+            control += [f"let unit{code} = 1 / mag(i(vpat{code}))", f"print unit{code}"]
+        control.append(".endc")
+        body = "\n".join([loop, ".param inj_v_meter=0 inj_i_meter=0", common.SUPPLIES,
+                          *(loop_instance(code) for code in codes), *control])
         text = common.deck(corner, f"{name} at {corner.name}", body, temp=temperature, parents=[])
-        values, _ = spice.run(text, corner.folder, name, timeout_s=900, expect=["replica", "unit", "mid"])
+        expect = [f"{kind}t{code}" for code in codes for kind in ("replica", "mid", "drop")] + [f"unit{code}" for code in codes]
+        values, _ = spice.run(text, corner.folder, name, timeout_s=900, expect=expect)
+
         label = f"{temperature:.0f}c"
-        figures[f"vtune_{label}_v"] = values["v(vt)"]
-        figures[f"replica_{label}_ohm"] = values["replica"]
-        figures[f"unit_{label}_ohm"] = values["unit"]
-        figures[f"mid_minus_vcm_{label}_mv"] = 1e3 * values["mid"]
-        figures[f"unit_vs_replica_{label}_pct"] = 100 * (values["unit"] / values["replica"] - 1)
+        for code in codes:
+            tag = f"t{code}"
+            replica, unit = values[f"replica{tag}"], values[f"unit{code}"]
+            tracking = 100 * (unit / replica - 1)
+            mid = 1e3 * values[f"mid{tag}"]
+            figures[f"vtune_code{code}_{label}_v"] = values[f"v(vt{tag})"]
+            figures[f"drop_code{code}_{label}_mv"] = 1e3 * values[f"drop{tag}"]
+            figures[f"unit_vs_replica_code{code}_{label}_pct"] = tracking
+            figures[f"mid_minus_vcm_code{code}_{label}_mv"] = mid
+            worst_tracking = max(worst_tracking, abs(tracking))
+            worst_mid = max(worst_mid, abs(mid))
+    figures["unit_vs_replica_worst_pct"] = worst_tracking
+    figures["mid_minus_vcm_worst_mv"] = worst_mid
     return figures

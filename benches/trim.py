@@ -1,8 +1,52 @@
 """Trim at 27 C, then f-3dB of every channel code and the attenuation at twice the cutoff."""
 
-from tatrim import measure
+from tatrim import measure, spice
 
 from benches import common, tracking
+
+SECTION_OUTPUTS = {"q193": ("a1p", "a1n"), "q071": ("a2p", "a2n"), "q052": ("op", "on")}
+
+
+def check_at_trim_temperature(corner, result):
+    """The trim codes again at 27 C with the chosen trim code: the residual that the procedure predicted."""
+    macros = [(f"c{code}", code, result.code) for code in common.TRIM_CODES]
+    responses, _ = common.ac_sweep(corner, "check27", macros, temp=common.TRIM_TEMP)
+    errors = {code: 100 * (measure.f3db(*responses[f"c{code}"]) / (code * 1e6) - 1) for code in common.TRIM_CODES}
+    figures = {f"check27_error_code{code}_pct": value for code, value in errors.items()}
+    figures["check27_error_pct"] = sum(errors.values()) / len(errors)
+    return figures
+
+
+def common_modes(corner, code):
+    """Each section's output common mode and the replica midpoint against vcm, code 10, at the corner."""
+    channels, trims = common.static_pins(10, code)
+    body = f"""{common.SUPPLIES}
+vsp sp 0 dc 0.5
+vsn sn 0 dc 0.5
+rsp sp ip 50
+rsn sn in 50
+iref 0 iref dc 10u
+xdut ip in op on vdd 0 iref vcm {channels} {trims} vt tatrim
+clp op 0 1p
+cln on 0 1p
+{common.FAST_SOLVER}
+.control
+set num_threads=1
+op
+"""
+    names = []
+    for section, (positive, negative) in SECTION_OUTPUTS.items():
+        nodes = [node if node in ("op", "on") else f"xdut.{node}" for node in (positive, negative)]
+        body += f"let cm_{section} = (v({nodes[0]}) + v({nodes[1]})) / 2 - v(vcm)\n"
+        names.append(f"cm_{section}")
+    body += "let cm_mid = v(xdut.xloop.replica_mid) - v(vcm)\n"
+    names.append("cm_mid")
+    body += f"print {' '.join(names)}\n.endc\n"
+    text = common.deck(corner, f"common_modes at {corner.name}", body)
+    values, _ = spice.run(text, corner.folder, "common_modes", timeout_s=900, expect=names)
+    figures = {f"{name[3:]}_cm_minus_vcm_mv": 1e3 * values[name] for name in names if name != "cm_mid"}
+    figures["servo_mid_minus_vcm_mv"] = 1e3 * values["cm_mid"]
+    return figures
 
 
 def main():
@@ -12,6 +56,7 @@ def main():
     figures |= {f"trim_ratio_{code}": result.ratios[code] for code in common.TRIM_CODES}
     figures |= {"trim_spread_pct": result.spread_pct, "trim_fit_residual_pct": result.fit_residual_pct,
                 "trim_predicted_pct": result.predicted_residual_pct}
+    figures |= check_at_trim_temperature(corner, result)
 
     # RESPONSE AFTER TRIM
     codes = range(5, 11)
@@ -30,7 +75,10 @@ def main():
     lowest, highest = min(vtune.values()), max(vtune.values())
     figures["vtune_v"] = highest
     figures["vtune_margin_mv"] = 1e3 * min(lowest, corner.vdd - highest)
-    figures |= tracking.measure(corner)
+
+    # COMMON MODES AND TRACKING
+    figures |= common_modes(corner, result.code)
+    figures |= tracking.measure(corner, result.code)
     common.report(figures)
 
 

@@ -6,9 +6,9 @@ xpref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 ad=5.8 as=5.8 pd=40.58
 xpcopy nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 uA
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ nmos unit, 10 uA
 xnpbias pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 40 uA, so the large pbias gate settles quickly at power-up
-xnmirror mirror_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 40 uA
-* The replica mirror has its own strong diode, so its 30 pF of gate settles in well under a microsecond.
-xpmirror mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=16 ad=23.2 as=23.2 pd=160.58 ps=160.58
+xnmirror mirror_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 20 uA
+* The replica mirror has its own diode, so its 40 pF of gate settles within a microsecond.
+xpmirror mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 1 uA per w=4 unit
 xpbias1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ pmos unit, 5 uA at low vdsat
 xpbias2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpbias3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -20,62 +20,43 @@ xpbias8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=
 xpcas1 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpcas2 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xncast vcas vcas cascode_foot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of xacas
-xncasb cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of xadrive, so amp_cascode sits at the level of amp_diode
+xncasb cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of xadrive, so amp_cascode sits at the level of amp_diode
 
 * REPLICA AND CHAIN CURRENTS
-* The replica source is fifty copies of the chain unit rather than one wide device.
-* A single wide device falls in another model bin and skews the 50:1 ratio by up to 2 %.
-xptap tap15 mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 uA, long for 0.5 % current matching
-xprep1 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 100 uA in all, 150 mV across 1.5 kohm
-xprep2 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep3 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep4 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep5 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep6 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep7 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep8 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep9 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep10 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep11 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep12 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep13 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep14 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep15 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep16 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep17 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep18 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep19 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep20 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep21 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep22 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep23 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep24 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep25 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep26 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep27 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep28 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep29 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep30 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep31 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep32 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep33 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep34 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep35 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep36 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep37 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep38 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep39 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep40 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep41 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep42 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep43 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep44 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep45 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep46 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep47 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep48 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep49 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xprep50 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Units of 1 uA, long for current matching. The tap takes two and the replica thirty, so
+* the ratio holds in mismatch. A single wide device falls in another model bin.
+xptap1 tap15 mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 2 uA in all
+xptap2 tap15 mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep1 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 30 uA in all, 45 mV across 1.5 kohm
+xprep2 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep3 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep4 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep5 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep6 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep7 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep8 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep9 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep10 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep11 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep12 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep13 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep14 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep15 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep16 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep17 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep18 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep19 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep20 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep21 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep22 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep23 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep24 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep25 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep26 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep27 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep28 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep29 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xprep30 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * REPLICA
 xreplica replica_top return replica_mid vtune vtune vtune vtune vtune vtune triode_res
@@ -84,12 +65,12 @@ cpocket replica_mid vdd 43f  $ pocket junction estimate, as in tatrim
 * REPLICA COMMON-MODE SERVO
 xstail1 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
 xstail2 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsin1 servo_diode replica_mid servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsin2 sink_gate vcm servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsload1 servo_diode servo_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsload2 sink_gate servo_diode vss vss sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsink return sink_gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 102 uA, short to keep its gate small beside the Miller capacitor
-xccomp sink_gate return sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6  $ Miller compensation
+xsin1 servo_diode replica_mid servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ 0.35 mV pair sigma
+xsin2 sink_gate vcm servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xsload1 servo_diode servo_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsload2 sink_gate servo_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink return sink_gate vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98  $ 32 uA with its gate near servo_diode, so the servo has no built-in offset
+xccomp sink_gate return sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF Miller compensation, servo crossover near 1 MHz below the return node pole
 
 * LOOP AMPLIFIER
 * Every current ratio in the amplifier is built from whole units to keep its offset low.
@@ -101,17 +82,17 @@ xatail5 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 
 xatail6 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xatail7 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xatail8 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xain1 amp_diode sel amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ large for 0.9 mV pair offset, weak inversion
-xain2 amp_out replica_top amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=80 l=4 ad=23.2 as=23.2 pd=160.58 ps=160.58
-xaload1a amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xaload1b amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xaload2a amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xaload2b amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xain1 amp_diode sel amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=640 l=8 ad=185.6 as=185.6 pd=1280.58 ps=1280.58  $ 0.18 mV pair sigma against a 45 mV drop
+xain2 amp_out replica_top amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=640 l=8 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
+xaload1a amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload1b amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload2a amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload2b amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * The servo moves the return node by half of every change in the replica drop. Without xcboot,
 * sel lags that move behind the chain resistance and the pair gate, and the tuning loop loses its margin.
-xcboot sel return sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7  $ 4 pF, well above the sel capacitance
-xrgain amp_diode amp_out vss sky130_fd_pr__res_high_po w=1 l=42  $ first stage gain near 1.3 keeps its pole far above the loop crossover
-xadrive amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 10 uA
+xcboot sel return sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2  $ 8 pF, well above the sel capacitance
+xrgain amp_diode amp_out vss sky130_fd_pr__res_high_po w=1 l=150  $ first stage gain well above one, so the output stage adds little offset
+xadrive amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 10 uA
 xacas vtune vcas amp_cascode vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xapull1 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
 xapull2 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -133,24 +114,24 @@ xinvn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xinvp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAP CHAIN
-* Segments are 3.5 um wide and long enough that the heads stay below 2 % of every tap.
-xrbase1 return base vss sky130_fd_pr__res_high_po w=3.5 l=329.56
-xrbase2 base tap0 vss sky130_fd_pr__res_high_po w=3.5 l=329.56
-xrstep1 tap0 tap1 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep2 tap1 tap2 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep3 tap2 tap3 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep4 tap3 tap4 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep5 tap4 tap5 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep6 tap5 tap6 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep7 tap6 tap7 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep8 tap7 tap8 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep9 tap8 tap9 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep10 tap9 tap10 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep11 tap10 tap11 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep12 tap11 tap12 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep13 tap12 tap13 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep14 tap13 tap14 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
-xrstep15 tap14 tap15 vss sky130_fd_pr__res_high_po w=3.5 l=23.24
+* Segments are 10.5 um wide, so the 17 heads below tap 15 stay under 2 % of it.
+xrbase1 return base vss sky130_fd_pr__res_high_po w=10.5 l=292.54
+xrbase2 base tap0 vss sky130_fd_pr__res_high_po w=10.5 l=292.54
+xrstep1 tap0 tap1 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep2 tap1 tap2 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep3 tap2 tap3 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep4 tap3 tap4 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep5 tap4 tap5 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep6 tap5 tap6 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep7 tap6 tap7 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep8 tap7 tap8 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep9 tap8 tap9 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep10 tap9 tap10 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep11 tap10 tap11 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep12 tap11 tap12 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep13 tap12 tap13 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep14 tap13 tap14 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+xrstep15 tap14 tap15 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
 
 * SELECTION TREE
 * Each level passes the lower tap of a pair while its trim bit is low. The tree only feeds a gate.
@@ -217,4 +198,55 @@ xn4_0 pick3_0 trim3_b sel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29
 xp4_0 pick3_0 trim3 sel vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn4_1 pick3_1 trim3 sel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp4_1 pick3_1 trim3_b sel vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* WIRE LOADS
+* Estimates until the loop is drawn, at about 0.1 fF per um of metal 2 with
+* fringe. vtune runs to all three sections, the tap lines from a chain about
+* 300 um long into the tree, and the mirror and bias gates across every copy.
+cwvtune vtune vss 300f
+cwtop replica_top vss 50f
+cwreturn return vss 50f
+cwmid replica_mid vss 20f
+cwsel sel vss 30f
+cwmirror mirror_gate vss 100f
+cwpbias pbias vss 100f
+cwnbias nbias vss 30f
+cwvcas vcas vss 20f
+cwtail amp_tail vss 30f
+cwdiode amp_diode vss 20f
+cwout amp_out vss 20f
+cwcascode amp_cascode vss 5f
+cwservotail servo_tail vss 20f
+cwservodiode servo_diode vss 20f
+cwsink sink_gate vss 20f
+cwtap0 tap0 vss 10f
+cwtap1 tap1 vss 10f
+cwtap2 tap2 vss 10f
+cwtap3 tap3 vss 10f
+cwtap4 tap4 vss 10f
+cwtap5 tap5 vss 10f
+cwtap6 tap6 vss 10f
+cwtap7 tap7 vss 10f
+cwtap8 tap8 vss 10f
+cwtap9 tap9 vss 10f
+cwtap10 tap10 vss 10f
+cwtap11 tap11 vss 10f
+cwtap12 tap12 vss 10f
+cwtap13 tap13 vss 10f
+cwtap14 tap14 vss 10f
+cwtap15 tap15 vss 10f
+cwpick1_0 pick1_0 vss 5f
+cwpick1_1 pick1_1 vss 5f
+cwpick1_2 pick1_2 vss 5f
+cwpick1_3 pick1_3 vss 5f
+cwpick1_4 pick1_4 vss 5f
+cwpick1_5 pick1_5 vss 5f
+cwpick1_6 pick1_6 vss 5f
+cwpick1_7 pick1_7 vss 5f
+cwpick2_0 pick2_0 vss 5f
+cwpick2_1 pick2_1 vss 5f
+cwpick2_2 pick2_2 vss 5f
+cwpick2_3 pick2_3 vss 5f
+cwpick3_0 pick3_0 vss 5f
+cwpick3_1 pick3_1 vss 5f
 .ends tuning_loop

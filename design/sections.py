@@ -13,8 +13,10 @@ SOURCE_OHM = 50.0        # source resistance per side, seen by the first section
 F_PREDISTORT = 7.5e6
 # The whole macro at tt, trim code 6, ran 4.07 % fast with the bare values and
 # then 1.62 % slow once the triode cell moved to W = 1.4 um with its body at
-# vcm (trim bench at tt both times), so every capacitor is drawn this much larger.
-MACRO_SCALE = 1.0407 * 0.98377
+# vcm (trim bench at tt both times). With the 45 mV replica drop it ran 3.08 %
+# slow (trim scale 0.9692, trim bench at tt), and the window leans toward slow
+# RC, so the typical macro is set 1.1 % fast at code 6.
+MACRO_SCALE = 1.0407 * 0.98377 * 0.95865
 
 
 def cascade(freq, sections, units, gbw_list, temperature=300.15, amp_noise=3e-9):

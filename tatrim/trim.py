@@ -5,6 +5,8 @@ from dataclasses import dataclass
 
 NOMINAL_CODE = 6
 CODE_COUNT = 16
+TAP_BASE = 0.76          # R(0) / R0, the window leans toward slow RC
+TAP_STEP = 0.03
 CHANNEL_CODES = range(5, 11)
 CHANNEL_STEP_HZ = 1e6
 MAX_SPREAD_PCT = 10.0
@@ -28,7 +30,7 @@ class TrimResult:
 
 def tap_resistance(code, r0=1.0):
     """Tap resistance for trim code 0..15, in units of r0."""
-    return r0 * (0.81 + 0.03 * code)
+    return r0 * (TAP_BASE + TAP_STEP * code)
 
 
 def code_bits(code):

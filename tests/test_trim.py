@@ -25,12 +25,14 @@ def bench(scale, codes=BENCH_CODES):
 @pytest.mark.parametrize(
     "scale, code, bits, saturated",
     [
-        (0.8, 0, (0, 0, 0, 0), True),
+        (0.78, 0, (0, 0, 0, 0), True),
+        (0.8, 0, (0, 0, 0, 0), False),
         (0.9, 3, (0, 0, 1, 1), False),
         (1.0, 6, (0, 1, 1, 0), False),
         (1.1, 9, (1, 0, 0, 1), False),
         (1.25, 14, (1, 1, 1, 0), False),
-        (1.3, 15, (1, 1, 1, 1), True),
+        (1.3, 15, (1, 1, 1, 1), False),
+        (1.33, 15, (1, 1, 1, 1), True),
     ],
 )
 def test_butterworth_channels(scale, code, bits, saturated):
@@ -52,7 +54,7 @@ def test_exact_scale():
     assert result.scale == pytest.approx(1.1)
     assert result.ratios == pytest.approx({5: 1.1, 8: 1.1, 10: 1.1})
     assert result.code == 9
-    assert result.predicted_residual_pct == pytest.approx(100 * (1.089 / 1.08 - 1))
+    assert result.predicted_residual_pct == pytest.approx(100 * (1.1 * 0.94 / 1.03 - 1))
     assert result.spread_pct == pytest.approx(0, abs=1e-9)
 
 
@@ -111,3 +113,13 @@ def test_refusals(measured):
 def test_spread_message():
     with pytest.raises(TrimError, match="spread"):
         trim({5: 5e6, 8: 8e6, 10: 11.2e6})
+
+
+# TAP LAW
+
+def test_tap_law():
+    assert tap_resistance(0) == pytest.approx(0.76)
+    assert tap_resistance(6, r0=2.0) == pytest.approx(1.88)
+    assert tap_resistance(15) / tap_resistance(0) == pytest.approx(1.21 / 0.76)
+    steps = np.diff([tap_resistance(code) for code in range(16)])
+    assert steps == pytest.approx(np.full(15, 0.03))
