@@ -20,7 +20,7 @@ xpbias8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=
 xpcas1 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpcas2 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xncast vcas vcas cascode_foot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of xacas
-xncasb cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of xadrive, so amp_cascode sits at the level of amp_diode
+xncasb cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of xadrive, so amp_cascode sits at the level of amp_diode
 
 * REPLICA AND CHAIN CURRENTS
 * Units of 1 uA, long for current matching. The tap takes two and the replica thirty, so
@@ -67,13 +67,16 @@ xstail1 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.
 xstail2 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xsin1 servo_diode replica_mid servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ 0.35 mV pair sigma
 xsin2 sink_gate vcm servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
-xsload1 servo_diode servo_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsload2 sink_gate servo_diode vss vss sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xsink return sink_gate vss vss sky130_fd_pr__nfet_01v8 w=5.2 l=1 ad=1.508 as=1.508 pd=10.98 ps=10.98  $ 32 uA with its gate near servo_diode, so the servo has no built-in offset
+* lvt loads keep the pair's drains well below its tail at 85 C. With nfet_01v8 loads the pair
+* left saturation at ff_hot, and the midpoint sat 6 mV below vcm.
+xsload1 servo_diode servo_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsload2 sink_gate servo_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xsink return sink_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=1 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ 32 uA with its gate at the level of servo_diode, so the servo has no built-in offset
 xccomp sink_gate return sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF Miller compensation, servo crossover near 1 MHz below the return node pole
 
 * LOOP AMPLIFIER
 * Every current ratio in the amplifier is built from whole units to keep its offset low.
+* The loads are lvt for the same headroom reason as the servo's.
 xatail1 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 40 uA in all
 xatail2 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xatail3 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -84,15 +87,15 @@ xatail7 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 
 xatail8 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xain1 amp_diode sel amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=640 l=8 ad=185.6 as=185.6 pd=1280.58 ps=1280.58  $ 0.18 mV pair sigma against a 45 mV drop
 xain2 amp_out replica_top amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=640 l=8 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
-xaload1a amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xaload1b amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xaload2a amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xaload2b amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload1a amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload1b amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload2a amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload2b amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * The servo moves the return node by half of every change in the replica drop. Without xcboot,
 * sel lags that move behind the chain resistance and the pair gate, and the tuning loop loses its margin.
 xcboot sel return sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2  $ 8 pF, well above the sel capacitance
 xrgain amp_diode amp_out vss sky130_fd_pr__res_high_po w=1 l=150  $ first stage gain well above one, so the output stage adds little offset
-xadrive amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8 w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 10 uA
+xadrive amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 10 uA
 xacas vtune vcas amp_cascode vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xapull1 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
 xapull2 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
