@@ -20,9 +20,9 @@ xr3p xp sp m3p vtune g6 g7 g8 g9 g10 triode_res
 xr3n xn sn m3n vtune g6 g7 g8 g9 g10 triode_res
 
 * CAPACITORS
-xc1 xp xn sky130_fd_pr__cap_mim_m3_1 w=62.60 l=62.60  $ 7.875 pF
-xc2p sp outn sky130_fd_pr__cap_mim_m3_1 w=57.37 l=57.37  $ 6.618 pF
-xc2n sn outp sky130_fd_pr__cap_mim_m3_1 w=57.37 l=57.37
+xc1 xp xn sky130_fd_pr__cap_mim_m3_1 w=62.47 l=62.47  $ 7.841 pF
+xc2p sp outn sky130_fd_pr__cap_mim_m3_1 w=57.25 l=57.25  $ 6.589 pF
+xc2n sn outp sky130_fd_pr__cap_mim_m3_1 w=57.25 l=57.25
 
 * AMPLIFIER
 * Each side feeds back from the opposite output, so the section keeps the

@@ -20,9 +20,9 @@ xr3p xp sp m3p vtune g6 g7 g8 g9 g10 triode_res
 xr3n xn sn m3n vtune g6 g7 g8 g9 g10 triode_res
 
 * CAPACITORS
-xc1 xp xn sky130_fd_pr__cap_mim_m3_1 w=72.88 l=72.88  $ 10.667 pF
-xc2p sp outn sky130_fd_pr__cap_mim_m3_1 w=48.93 l=48.93  $ 4.818 pF
-xc2n sn outp sky130_fd_pr__cap_mim_m3_1 w=48.93 l=48.93
+xc1 xp xn sky130_fd_pr__cap_mim_m3_1 w=72.72 l=72.72  $ 10.621 pF
+xc2p sp outn sky130_fd_pr__cap_mim_m3_1 w=48.82 l=48.82  $ 4.797 pF
+xc2n sn outp sky130_fd_pr__cap_mim_m3_1 w=48.82 l=48.82
 
 * AMPLIFIER
 * Each side feeds back from the opposite output, so the section keeps the

@@ -21,9 +21,9 @@ xr3p xp sp m3p vtune g6 g7 g8 g9 g10 triode_res
 xr3n xn sn m3n vtune g6 g7 g8 g9 g10 triode_res
 
 * CAPACITORS
-xc1 xp xn sky130_fd_pr__cap_mim_m3_1 w=118.90 l=118.90  $ 28.346 pF
-xc2p sp outn sky130_fd_pr__cap_mim_m3_1 w=29.48 l=29.48  $ 1.756 pF
-xc2n sn outp sky130_fd_pr__cap_mim_m3_1 w=29.48 l=29.48
+xc1 xp xn sky130_fd_pr__cap_mim_m3_1 w=118.64 l=118.64  $ 28.224 pF
+xc2p sp outn sky130_fd_pr__cap_mim_m3_1 w=29.42 l=29.42  $ 1.748 pF
+xc2n sn outp sky130_fd_pr__cap_mim_m3_1 w=29.42 l=29.42
 
 * AMPLIFIER
 * Each side feeds back from the opposite output, so the section keeps the
