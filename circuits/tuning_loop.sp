@@ -7,7 +7,7 @@ xpcopy nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 ad=5.8 as=5.8 pd=4
 xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ nmos unit, 10 uA
 xnpbias pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 40 uA, so the large pbias gate settles quickly at power-up
 xnmirror mirror_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 20 uA
-* The replica mirror has its own diode, so its 40 pF of gate settles within a microsecond.
+* The replica mirror has its own diode, so its 30 pF of gate settles within a microsecond.
 xpmirror mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 1 uA per w=4 unit
 xpbias1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ pmos unit, 5 uA at low vdsat
 xpbias2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58

@@ -8,4 +8,20 @@ The planned budget had -3.2 % of drift from 27 to 85 C, from the tap chain's +51
 - a filter unit's small-signal resistance sits 4.3 % below the replica's large-signal value at 0 C, 3.3 % at 27 C and 1.9 % at 85 C, so the unit rises 1.4 % more than the replica;
 - the amplifiers lose bandwidth when hot, which adds about 1 % at code 10.
 
-First step taken: the capacitors were scaled so that the typical macro trims to code 6 again. That moved ss_hot to 10.05 % and ff_cold to 8.84 % in the CI run. The row stands on the pending list until the replica drop is reduced or the drift otherwise budgeted.
+## Attempts
+
+| Attempt | Change | ss_hot | ff_cold | Run |
+| --- | --- | --- | --- | --- |
+| 1 | capacitors scaled so that tt trims to code 6 | -10.05 % | +8.84 % | CI run before d63166d |
+| 2 | each resistor's body on its own midpoint | -9.95 % | +9.62 % | trim bench, d63166d |
+| 3 | 45 mV replica drop, lvt loads in the loop, window a = 0.76, capacitors 0.95865 | -6.60 % | +5.74 % | trim bench, bf796e2 |
+| 4 | capacitors a further 0.99572, typical set about 1.5 % fast at code 6 | -6.20 % | +6.19 % | trim bench, cc68b8e |
+
+Attempt 3 removed most of the replica difference (see replica-tracking.md), so the filter follows the tap chain alone and the drift at ss_hot fell to the chain's own. At cc68b8e ss_hot reads -1.21 % at 27 C with the chosen code 0 against a predicted -0.82 %, and -5.03 to -6.20 % at 85 C. ff_cold reads +3.98 % at 27 C with code 15 (saturated) against a predicted +3.35 %, and +5.46 to +6.19 % at 0 C.
+
+The window now spans 0.76 to 1.21 of R0, and the typical macro trims to code 6 with a scale of 1.015 (expected from attempt 4, run pending). Both stacked corners end near 6.2 %, inside the 10 % row and 0.2 % outside the 6 % stretch row.
+
+## What is left
+
+- The loop amplifier carries 0.59 mV of built-in offset at ss_hot against 0.16 mV at tt (operating point of the loop alone). The tail and the output pull-up come from the same pbias line, and the pull-up loses about 5 % of its current with only 0.22 V across it at vtune = 1.40 V and 1.62 V supply. The tail loses about 2.6 %, so the ratio is off by 2.3 %, which costs about 1.4 % of cutoff at ss_hot. A longer tail and pull-up did not change it. A pull-up on a bias of its own at a quarter of the density made it worse (0.77 mV), because the tail's own loss was then no longer matched.
+- Drift of the tap chain (about -3.6 % from 27 to 85 C) stays the largest term at ss_hot.
