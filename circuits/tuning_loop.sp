@@ -93,12 +93,16 @@ xaload2a amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48
 xaload2b amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * The servo moves the return node by half of every change in the replica drop. Without xcboot,
 * sel lags that move behind the chain resistance and the pair gate, and the tuning loop loses its margin.
-xcboot sel return sky130_fd_pr__cap_mim_m3_1 w=63.2 l=63.2  $ 8 pF, well above the sel capacitance
-xrgain amp_diode amp_out vss sky130_fd_pr__res_high_po w=1 l=150  $ first stage gain well above one, so the output stage adds little offset
-xadrive amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 10 uA
-xacas vtune vcas amp_cascode vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xapull1 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
+xcboot sel return sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7  $ 6 pF, above the sel capacitance; 8 pF cost margin at ss_cold, trim 15
+xrgain amp_diode amp_out vss sky130_fd_pr__res_high_po w=1 l=100  $ first stage gain well above one, so the output stage adds little offset
+xadrive1 amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 20 uA in all, two copies of a load
+xadrive2 amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xacas vtune vcas amp_cascode vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* 20 uA lets vtune recover within 2 us from the kick that the sections give it as they start.
+xapull1 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 20 uA in all
 xapull2 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xapull3 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xapull4 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * RESERVOIR
 xcres1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7  $ 12 pF in all, holds the five-pin dip below 0.1 V

@@ -19,7 +19,7 @@ The planned budget had -3.2 % of drift from 27 to 85 C, from the tap chain's +51
 
 Attempt 3 removed most of the replica difference (see replica-tracking.md), so the filter follows the tap chain alone and the drift at ss_hot fell to the chain's own. At cc68b8e ss_hot reads -1.21 % at 27 C with the chosen code 0 against a predicted -0.82 %, and -5.03 to -6.20 % at 85 C. ff_cold reads +3.98 % at 27 C with code 15 (saturated) against a predicted +3.35 %, and +5.46 to +6.19 % at 0 C.
 
-The window now spans 0.76 to 1.21 of R0, and the typical macro trims to code 6 with a scale of 1.015 (expected from attempt 4, run pending). Both stacked corners end near 6.2 %, inside the 10 % row and 0.2 % outside the 6 % stretch row.
+The window now spans 0.76 to 1.21 of R0. The typical macro reads a scale of 1.016 at code 6, halfway between codes 6 and 7, and the procedure picks code 7 (trim bench, tt, cc68b8e: worst -1.69 %). Both stacked corners end near 6.2 %, inside the 10 % row and 0.2 % outside the 6 % stretch row. ss_cold reads +0.87 % and ff_hot -1.71 % at the same commit.
 
 ## What is left
 
