@@ -16,6 +16,7 @@ The planned budget had -3.2 % of drift from 27 to 85 C, from the tap chain's +51
 | 2 | each resistor's body on its own midpoint | -9.95 % | +9.62 % | trim bench, d63166d |
 | 3 | 45 mV replica drop, lvt loads in the loop, window a = 0.76, capacitors 0.95865 | -6.60 % | +5.74 % | trim bench, bf796e2 |
 | 4 | capacitors a further 0.99572, typical set about 1.5 % fast at code 6 | -6.20 % | +6.19 % | trim bench, cc68b8e |
+| 5 | loop output stage at 20 uA and lower first stage gain, for start-up at tt | -6.74 % | +6.06 % | trim bench, 12d0d34 |
 
 Attempt 3 removed most of the replica difference (see replica-tracking.md), so the filter follows the tap chain alone and the drift at ss_hot fell to the chain's own. At cc68b8e ss_hot reads -1.21 % at 27 C with the chosen code 0 against a predicted -0.82 %, and -5.03 to -6.20 % at 85 C. ff_cold reads +3.98 % at 27 C with code 15 (saturated) against a predicted +3.35 %, and +5.46 to +6.19 % at 0 C.
 
