@@ -1,45 +1,47 @@
-* fd_amp_lite: fd_amp scaled to about half the current for the low-Q sections
+* fd_amp_lite: fd_amp with a lighter first stage for the low-Q sections
 .subckt fd_amp_lite inp inn outp outn vcm ib vdd vss
 
 * BIAS
 * Every mirror on ib shares L = 1 so the tail tracks the reference across the
 * tail drain swing.
 xreference ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20 uA at 2 uA/um
-xtail tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=520 l=1 ad=150.8 as=150.8 pd=1040.58 ps=1040.58 ; 1.04 mA
-xload_p outp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58 ; 0.6 mA per side
-xload_n outn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=300 l=1 ad=87 as=87 pd=600.58 ps=600.58
-xcmfb_tail cmfb_tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; 60 uA
+xtail_a tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 ; 0.8 mA tail with xtail_b
+xtail_b tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
+xload_p outp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 ad=145 as=145 pd=1000.58 ps=1000.58 ; 1 mA per side
+xload_n outn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 ad=145 as=145 pd=1000.58 ps=1000.58
+xcmfb_tail cmfb_tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 uA
 xnbias_source nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* Replica of one fixed load at 1/26 of its current, same 0.26 V degeneration
-xnbias_replica nbias nbias nbias_source vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=2 ad=1.232 as=1.232 pd=9.08 ps=9.08
-xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=37.76
+* Replica of one fixed load at 1/17.6 of its current, same 0.13 V degeneration
+xnbias_replica nbias nbias nbias_source vss sky130_fd_pr__nfet_01v8_lvt w=8.2 l=3 ad=2.378 as=2.378 pd=16.98 ps=16.98
+xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=19.16 ; 6.6 kohm
 
 * INPUT PAIR
-* 120 um2 per side keeps the lvt pair near 1.4 mV offset sigma.
-xinput_p first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
-xinput_n first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 ad=69.6 as=69.6 pd=480.58 ps=480.58
+xinput_p first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
+xinput_n first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
 
 * FIRST-STAGE LOADS
-xfixed_p first_p nbias source_p vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.58 ps=220.58
-xfixed_n first_n nbias source_n vss sky130_fd_pr__nfet_01v8_lvt w=110 l=2 ad=31.9 as=31.9 pd=220.58 ps=220.58
-xdegeneration_p source_p vss vss sky130_fd_pr__res_high_po w=8 l=11.91
-xdegeneration_n source_n vss vss sky130_fd_pr__res_high_po w=8 l=11.91
+* Fixed loads at 85 % of the pair current, as in fd_amp
+xfixed_p first_p nbias source_p vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xfixed_n first_n nbias source_n vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xdegeneration_p source_p vss vss sky130_fd_pr__res_high_po w=8 l=7.94 ; 375 ohm
+xdegeneration_n source_n vss vss sky130_fd_pr__res_high_po w=8 l=7.94
 
-xtrim_p first_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; CMFB-controlled, 30 to 45 uA
-xtrim_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtrim_p first_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; CMFB-controlled, 45 to 75 uA
+xtrim_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
-* 0.6 mA per side still sources the 0.4 mA that a 0.3 V swing draws from
-* the 750 ohm section load.
-xdriver_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
-xdriver_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=150 l=0.5 ad=43.5 as=43.5 pd=300.58 ps=300.58
+* The output stage takes most of the current. In biquad_q052 the 6.6 pF C2 and
+* the 1 pF pin hold the output pole near 0.45 GHz, and 1 mA with a short
+* gate is what keeps it clear of the 0.3 GHz crossover at the ff corners.
+xdriver_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=470 l=0.35 ad=136.3 as=136.3 pd=940.58 ps=940.58
+xdriver_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=470 l=0.35 ad=136.3 as=136.3 pd=940.58 ps=940.58
 
 * MILLER COMPENSATION
-xmiller_p outp miller_p sky130_fd_pr__cap_mim_m3_1 w=26 l=26 ; 1.35 pF
-xmiller_n outn miller_n sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xnulling_p miller_p first_p vss sky130_fd_pr__res_high_po w=5 l=6.5 ; 500 ohm
-xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=6.5
+xmiller_p outp miller_p sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 ; 1.3 pF
+xmiller_n outn miller_n sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+xnulling_p miller_p first_p vss sky130_fd_pr__res_high_po w=5 l=3.336 ; 300 ohm
+xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=3.336
 
 * COMMON-MODE SENSE
 xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24 ; 40 kohm
@@ -50,8 +52,29 @@ xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * CMFB AMPLIFIER
 xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=14.4
 xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+
+* ESTIMATED WIRE LOADS
+* This cell stays a schematic. The largest are the first-stage outputs, which
+* run to the 470 um drivers and the nulling resistors, the outputs, which run
+* to C2, R2 and the next section, and the tail, shared by 80 pair fingers.
+cwire_first_p first_p vss 30f
+cwire_first_n first_n vss 30f
+cwire_outp outp vss 40f
+cwire_outn outn vss 40f
+cwire_tail tail vss 20f
+cwire_inp inp vss 10f
+cwire_inn inn vss 10f
+cwire_miller_p miller_p vss 8f
+cwire_miller_n miller_n vss 8f
+cwire_source_p source_p vss 5f
+cwire_source_n source_n vss 5f
+cwire_nbias nbias vss 15f
+cwire_cmfb cmfb vss 10f
+cwire_cmfb_ref cmfb_ref vss 5f
+cwire_cmfb_tail cmfb_tail vss 5f
+cwire_sense sense vss 8f
 .ends fd_amp_lite
