@@ -5,6 +5,15 @@ between the output stage and all that it drives (the CM sense included), for
 the differential and common-mode loops; the loop amplifier output for the
 tuning loop; the input gate of the replica servo. The bench simulates
 copies of the cells with these probes, so no probe enters the product netlist.
+
+Beside each amplifier's margin the bench prints its Miller zero, its open-loop
+gain into the section's own load and its unity-gain frequency in circuit, and
+the section's gain error at code 10. The zero comes from gm of the driver at the
+operating point and from the nulling branch's impedance, read through a 0 V
+source in series with it at 1 GHz, so the temperature coefficient of the poly
+is included. The gain error is 1/(1 + 1/T) at 100 kHz, T being the differential
+loop gain: the section's gain against the one it would have with an ideal
+amplifier, the source's 50 ohm per side included in biquad_q193.
 """
 
 import re
@@ -20,6 +29,14 @@ SECTIONS = [("q193", "biquad_q193", "fd_amp"), ("q071", "biquad_q071", "fd_amp_l
 SENSE_PREFIX = "xsense"           # CM sense resistors and their bypass stay on the load side
 SERVO_INPUT = "xsin1"
 SWEEP = "ac dec 20 100 10g"
+DRIVE_SWEEP = "ac dec 20 100k 10g"
+DRIVER = "xdriver_p"
+NULLING = "xnulling_p"
+MILLER_NODE = "miller_p"
+SECTION_OUTPUTS = [("xdut.a1p", "xdut.a1n"), ("xdut.a2p", "xdut.a2n"), ("op", "on")]
+GAIN_FREQUENCY = 1e5
+ZERO_FREQUENCY = 1e9
+UNITY_READ = 10.0                 # |A| where A f is read as the unity-gain frequency
 
 
 def subcircuit(text, name):
@@ -59,6 +76,16 @@ def split_node(text, node, is_driver, tag):
     return "\n".join(lines)
 
 
+def series_probe(text, instance, node, tag):
+    """Insert a 0 V source between node and instance, so its branch current can be read."""
+    pattern = re.compile(rf"(?im)^({re.escape(instance)}\s.*)$")
+    match = pattern.search(text)
+    if not match or node not in match[1].split()[1:]:
+        raise ValueError(f"no instance {instance} on {node} to probe")
+    line = " ".join(word if word != node else f"{node}_{tag}" for word in match[1].split())
+    return pattern.sub(lambda found: f"{line}\nv{tag} {node} {node}_{tag} dc 0", text, count=1)
+
+
 def break_gate(text, instance, tag):
     """Move the gate of instance onto gate_tag, with the probe between the driver and it."""
     pattern = re.compile(rf"(?im)^({re.escape(instance)}\s+\S+\s+)(\S+)(\s.*)$")
@@ -96,6 +123,7 @@ def probed_netlist(corner):
         for node, side in (("outp", "p"), ("outn", "n")):
             copy = split_node(copy, node, amplifier_output, f"s{index}{side}")
             sides.append(Probe(path, node, f"s{index}{side}", internal_is_load=False))
+        copy = series_probe(copy, NULLING, MILLER_NODE, f"zero{index}")
         loops[f"{name}_diff"] = (sides, [1, -1])
         loops[f"{name}_cm"] = (sides, [1, 1])
         texts.append(copy)
@@ -116,10 +144,10 @@ def run_configuration(corner, code, trim_code, probes, loops):
     tags = sorted({probe.tag for sides, _ in loops.values() for probe in sides})
     channels, trims = common.static_pins(code, trim_code)
     lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', probes]
-    lines.append(".param " + " ".join(f"inj_v_{tag}=0 inj_i_{tag}=0" for tag in tags))
+    lines.append(".param " + " ".join(f"inj_v_{tag}=0 inj_i_{tag}=0" for tag in tags) + " drive_p=0 drive_n=0")
     lines.append(common.SUPPLIES)
-    lines.append(f"""vsp sp 0 dc 0.5
-vsn sn 0 dc 0.5
+    lines.append(f"""vsp sp 0 dc 0.5 ac {{drive_p}}
+vsn sn 0 dc 0.5 ac {{drive_n}}
 rsp sp ip 50
 rsn sn in 50
 iref 0 iref dc 10u
@@ -127,6 +155,9 @@ xdut ip in op on vdd 0 iref vcm {channels} {trims} vt tatrim
 clp op 0 1p
 cln on 0 1p""")
     control = [common.FAST_SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "op", "print v(vt)"]
+    for index in range(1, len(SECTIONS) + 1):
+        control.append(f"let gm2_s{index} = @m.xdut.xs{index}.xamp.{DRIVER}.msky130_fd_pr__nfet_01v8_lvt[gm]")
+        control.append(f"print gm2_s{index}")
     for loop, (sides, signs) in loops.items():
         for kind in ("v", "i"):
             control += [f"alterparam inj_{other}_{tag}=0" for tag in tags for other in "vi"]
@@ -134,9 +165,20 @@ cln on 0 1p""")
             control += ["reset", SWEEP]
             columns = " ".join(f"real({vector}) imag({vector})" for probe in sides for vector in (probe.node, probe.current))
             control.append(f"wrdata {name}_{loop}_{kind}.txt {columns}")
+
+    # SECTIONS DRIVEN FROM THE SOURCE
+    control += [f"alterparam inj_{other}_{tag}=0" for tag in tags for other in "vi"]
+    control += ["alterparam drive_p=0.5", "alterparam drive_n=-0.5", "reset", DRIVE_SWEEP]
+    columns = ["v(sp)", "v(sn)"]
+    for index, (out_p, out_n) in enumerate(SECTION_OUTPUTS, start=1):
+        path = f"xdut.xs{index}"
+        columns += [f"v({path}.sp)", f"v({path}.sn)", f"v({out_p})", f"v({out_n})",
+                    f"v({path}.xamp.outp_s{index}p)", f"v({path}.xamp.first_p)", f"i(v.{path}.xamp.vzero{index})"]
+    control.append(f"wrdata {name}_drive.txt " + " ".join(f"real({c}) imag({c})" for c in columns))
     control.append(".endc")
     text = "\n".join([f"* {name} at {corner.name}", *lines, *control, ".end", ""])
-    spice.run(text, corner.folder, name, timeout_s=3600, expect=["v(vt)"])
+    gm_names = [f"gm2_s{index}" for index in range(1, len(SECTIONS) + 1)]
+    operating_point, _ = spice.run(text, corner.folder, name, timeout_s=3600, expect=["v(vt)", *gm_names])
 
     results = {}
     for loop, (sides, signs) in loops.items():
@@ -166,23 +208,93 @@ cln on 0 1p""")
             results[loop] = measure.phase_margin(frequency, gain)
         except measure.MeasurementError as error:
             raise measure.MeasurementError(f"loop {loop} at code {code}, trim {trim_code}: {error}") from None
+        if loop.endswith("_diff"):
+            results[f"{loop}_gain"] = gain_error_db(frequency, gain)
+
+    table = spice.read_table(corner.folder / f"{name}_drive.txt", 1 + 2 * (2 + 7 * len(SECTIONS)))
+    drive = amplifier_figures(table, [operating_point[gm] for gm in gm_names])
+    for (section, _, _), figures in zip(SECTIONS, drive):
+        results[f"{section}_amp"] = figures
     return results
+
+
+def gain_error_db(frequency, loop_gain):
+    """Section gain against its ideal, 20 log |T / (1 + T)|, at GAIN_FREQUENCY."""
+    at = complex(np.interp(np.log(GAIN_FREQUENCY), np.log(frequency), loop_gain.real),
+                 np.interp(np.log(GAIN_FREQUENCY), np.log(frequency), loop_gain.imag))
+    return float(20 * np.log10(abs(at / (1 + at))))
+
+
+def amplifier_figures(table, gm2_values):
+    """Per section: open-loop gain and section gain at GAIN_FREQUENCY, unity-gain frequency, Miller zero."""
+    frequency = table[:, 0]
+    values = table[:, 1::2] + 1j * table[:, 2::2]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise measure.MeasurementError("drive sweep frequencies are not increasing")
+    low = int(np.argmin(abs(np.log(frequency / GAIN_FREQUENCY))))
+    high = int(np.argmin(abs(np.log(frequency / ZERO_FREQUENCY))))
+    section_input = values[:, 0] - values[:, 1]
+    figures = []
+    for index, gm2 in enumerate(gm2_values):
+        columns = values[:, 2 + 7 * index: 9 + 7 * index]
+        amplifier_input = columns[:, 0] - columns[:, 1]
+        output = columns[:, 2] - columns[:, 3]
+        open_loop = abs(output / amplifier_input)
+        below = np.nonzero(open_loop < UNITY_READ)[0]
+        if below.size == 0 or below[0] == 0:
+            raise measure.MeasurementError(f"section {index + 1}: |A| never falls through {UNITY_READ}")
+        pair = slice(below[0] - 1, below[0] + 1)
+        crossing = np.interp(0.0, -np.log(open_loop[pair] / UNITY_READ), np.log(frequency[pair]))
+        # nulling branch: Z = Rz + 1 / (s Cc), read where the two terms are comparable
+        branch = (columns[high, 4] - columns[high, 5]) / columns[high, 6]
+        nulling = branch.real
+        miller = -1 / (2 * np.pi * frequency[high] * branch.imag)
+        if not (gm2 > 0 and nulling > 0 and miller > 0):
+            raise measure.MeasurementError(f"section {index + 1}: gm2 {gm2}, Rz {nulling}, Cc {miller} are not all positive")
+        difference = nulling - 1 / gm2
+        zero = 1 / (2 * np.pi * miller * difference) if difference != 0 else np.inf
+        figures.append({
+            "aol_db": float(20 * np.log10(open_loop[low])),
+            "gain_db": float(20 * np.log10(abs(output[low] / section_input[low]))),
+            "amp_ugf_mhz": float(UNITY_READ * np.exp(crossing) / 1e6),
+            "zero_mhz": float(zero / 1e6),
+            "rz_ohm": float(nulling),
+            "inv_gm2_ohm": float(1 / gm2),
+            "cc_pf": float(miller * 1e12),
+        })
+        section_input = output
+    return figures
 
 
 def main():
     corner = common.Corner()
     probes, loops = probed_netlist(corner)
-    worst = {}
+    worst, amplifiers = {}, {name: {} for name, _, _ in SECTIONS}
     for code, trim_code in CONFIGURATIONS:
-        for loop, (ugf, margin) in run_configuration(corner, code, trim_code, probes, loops).items():
+        results = run_configuration(corner, code, trim_code, probes, loops)
+        for loop in loops:
+            ugf, margin = results[loop]
             if loop not in worst or margin < worst[loop][1]:
                 worst[loop] = (ugf, margin, code, trim_code)
+        for name, _, _ in SECTIONS:
+            amplifiers[name][(code, trim_code)] = dict(results[f"{name}_amp"], gain_error_db=results[f"{name}_diff_gain"])
     figures = {}
     for loop, (ugf, margin, code, trim_code) in worst.items():
         figures[f"{loop}_pm_deg"] = margin
         figures[f"{loop}_ugf_mhz"] = ugf / 1e6
         figures[f"{loop}_worst_code"] = code
         figures[f"{loop}_worst_trim"] = trim_code
+        if loop.endswith("_diff"):
+            # the zero and its parts at the configuration of the worst margin
+            at_worst = amplifiers[loop[:-len("_diff")]][(code, trim_code)]
+            for key in ("zero_mhz", "rz_ohm", "inv_gm2_ohm", "cc_pf"):
+                figures[f"{loop}_{key}"] = at_worst[key]
+    for name, by_configuration in amplifiers.items():
+        at_code_10 = [figures_here for (code, _), figures_here in by_configuration.items() if code == 10]
+        figures[f"{name}_aol_db"] = min(item["aol_db"] for item in at_code_10)
+        figures[f"{name}_gain_error_db"] = min(item["gain_error_db"] for item in at_code_10)
+        figures[f"{name}_gain_db"] = min(item["gain_db"] for item in at_code_10)
+        figures[f"{name}_amp_ugf_mhz"] = min(item["amp_ugf_mhz"] for item in by_configuration.values())
     figures["pm_diff_deg"] = min(worst[f"{name}_diff"][1] for name, _, _ in SECTIONS)
     figures["pm_cm_deg"] = min(worst[f"{name}_cm"][1] for name, _, _ in SECTIONS)
     figures["pm_tune_deg"] = min(worst["tune"][1], worst["servo"][1])
