@@ -33,9 +33,9 @@ xfixed_n first_n nbias source_n vss sky130_fd_pr__nfet_01v8_lvt w=360 l=3 ad=104
 xdegeneration_p source_p vss vss sky130_fd_pr__res_high_po w=8 l=4.125
 xdegeneration_n source_n vss vss sky130_fd_pr__res_high_po w=8 l=4.125
 
-* CMFB-controlled trim loads, about 110 to 150 uA over the corners. They run
-* at the current density of xcmfb_diode, so the CMFB pair sits balanced and
-* the output common mode stays within 2 mV of vcm.
+* CMFB-controlled trim loads, about 110 to 150 uA over the corners. Their gate
+* sits within a few tens of mV of xcmfb_diode's, so the CMFB amplifier adds
+* little systematic offset to the output common mode.
 xtrim_p first_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; short gate keeps the CM pole high
 xtrim_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
@@ -58,14 +58,18 @@ xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=2.106
 * COMMON-MODE SENSE
 xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24 ; 40 kohm
 xsense_n outn sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24
-xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
-xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CMFB AMPLIFIER
-xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Its offset is the output common mode's error in mismatch. With a 15/0.75 pair
+* and a 2/0.5 mirror it was 8.5 mV sigma, so the pair has 30 um2 and the mirror
+* 12 um2. The larger gate on the sense node takes 0.2 pF bypass capacitors to
+* keep the CM loop's margin.
+xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * The CM loop is dominated at this node. The 5 kohm zero resistor restores
 * phase near 5 MHz, the trim gates are kept small to hold the next pole up.

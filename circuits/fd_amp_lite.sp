@@ -46,14 +46,15 @@ xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=3.336
 * COMMON-MODE SENSE
 xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24 ; 40 kohm
 xsense_n outn sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24
-xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7 ; 0.1 pF
-xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
+xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CMFB AMPLIFIER
-xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=15 l=0.75 ad=4.35 as=4.35 pd=30.58 ps=30.58
-xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Sized as in fd_amp for the output common mode in mismatch
+xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=14.4
 xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
 
