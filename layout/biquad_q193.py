@@ -36,10 +36,10 @@ AMPLIFIER = {
     "xtrim_n": (10, 0.5, 2),
     "xdriver_p": (700, 0.5, 70),
     "xdriver_n": (700, 0.5, 70),
-    "xcmfb_sense": (15, 0.75, 4),
-    "xcmfb_ref": (15, 0.75, 4),
-    "xcmfb_mirror": (2, 0.5, 1),
-    "xcmfb_diode": (2, 0.5, 1),
+    "xcmfb_sense": (30, 1, 4),
+    "xcmfb_ref": (30, 1, 4),
+    "xcmfb_mirror": (6, 2, 1),
+    "xcmfb_diode": (6, 2, 1),
 }
 ROWS = {"xinput_p": 2, "xfixed_p": 2}      # matched pairs drawn over more than one row
 
