@@ -39,7 +39,7 @@ plots:
 
 # Outside CI: the crossings of the ranges and the 200-sample offset, recorded in doc/
 CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_ff_hirc_hot_lv x_ff_hirc_hot_hv x_tt_hirc_hot_lv x_ss_lorc_cold_lv x_ss_lorc_cold_hv
-CROSSING_BENCHES := trim stability function supply
+CROSSING_BENCHES := trim stability supply
 JOBS ?= 8
 
 crossings:

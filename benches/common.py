@@ -52,6 +52,17 @@ def static_pins(code, trim_code):
     return channels, trims
 
 
+def nodesets(instance, out_p, out_n):
+    """Start the operating point with every section output at the common mode.
+
+    fd_amp_lite has a second, latched state with its outputs at vdd and its
+    tail out of headroom, and a plain operating point can land there. The
+    function bench shows the start from power-up.
+    """
+    nodes = [f"{instance}.a1p", f"{instance}.a1n", f"{instance}.a2p", f"{instance}.a2n", out_p, out_n]
+    return ".nodeset " + " ".join(f"v({node})=0.5" for node in nodes) + "\n"
+
+
 def ac_macro(tag, code, trim_code):
     """One macro driven by a 100 ohm differential source with an AC input of 1 V differential."""
     channels, trims = static_pins(code, trim_code)
@@ -65,7 +76,7 @@ iref{tag} 0 iref{tag} dc 10u
 xdut{tag} i{tag}p i{tag}n o{tag}p o{tag}n vdd 0 iref{tag} vcm {channels} {trims} vt{tag} tatrim
 cl{tag}p o{tag}p 0 1p
 cl{tag}n o{tag}n 0 1p
-"""
+""" + nodesets(f"xdut{tag}", f"o{tag}p", f"o{tag}n")
 
 
 # KLU halves the run time of op, AC and transient runs. It breaks .noise, which keeps the default.
@@ -111,7 +122,7 @@ def report(values):
         print(f"{name} = {value:.6g}")
 
 
-def tran_macro(tag, code, trim_code, tones, supply_ramp=None, switch=None):
+def tran_macro(tag, code, trim_code, tones, supply_ramp=None, switch=None, nodeset=True):
     """One macro for a transient: tones is a list of (frequency, peak differential volts).
 
     Trim pins are tied to the supply node. With switch = (time, code) the channel
@@ -147,7 +158,7 @@ def tran_macro(tag, code, trim_code, tones, supply_ramp=None, switch=None):
     lines.append(f"xdut{tag} i{tag}p i{tag}n o{tag}p o{tag}n vdd 0 iref{tag} vcm {' '.join(channels)} {trims} vt{tag} tatrim")
     lines.append(f"cl{tag}p o{tag}p 0 1p")
     lines.append(f"cl{tag}n o{tag}n 0 1p")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n" + (nodesets(f"xdut{tag}", f"o{tag}p", f"o{tag}n") if nodeset else "")
 
 
 def transient(corner, name, macros, stop, step, start, vectors, supply=None, temp=None, extra=""):

@@ -24,7 +24,8 @@ def main():
 vdd vdd 0 pwl(0 0 {RAMP} {{vdd}})
 vcm vcm 0 pwl(0 0 {RAMP} {VCM})
 """
-    macro = common.tran_macro("a", 5, result.code, [(5e6, TONE_PEAK), (20e6, TONE_PEAK)], switch=(SWITCH, 10))
+    macro = common.tran_macro("a", 5, result.code, [(5e6, TONE_PEAK), (20e6, TONE_PEAK)], switch=(SWITCH, 10),
+                              nodeset=False)
     vectors = ["v(vta)"] + [f"v({node})" for pair in SECTION_OUTPUTS for node in pair]
     wave = common.transient(corner, "function", [macro], WINDOW[1], STEP, RAMP, vectors, supply=supply)
     time = wave["time"]

@@ -16,6 +16,8 @@ iref 0 iref dc 10u
 xdut ip in op on vdd 0 iref vcm vdd vdd vdd vdd vdd 0 vdd vdd 0 vt tatrim
 clp op 0 1p
 cln on 0 1p
+* fd_amp_lite has a latched state with its outputs at vdd, so the operating point starts at the common mode
+.nodeset v(xdut.a1p)=0.5 v(xdut.a1n)=0.5 v(xdut.a2p)=0.5 v(xdut.a2n)=0.5 v(op)=0.5 v(on)=0.5
 
 * Settled state from a transient, since an operating point that fails falls back silently
 .option klu

@@ -28,7 +28,7 @@ iref 0 iref dc 10u
 xdut ip in op on vdd 0 iref vcm {channels} {trims} vt tatrim
 clp op 0 1p
 cln on 0 1p
-.control
+{common.nodesets('xdut', 'op', 'on')}.control
 set num_threads=1
 set wr_singlescale
 op

@@ -220,6 +220,7 @@ iref 0 iref dc 10u
 xdut ip in op on vdd 0 iref vcm {channels} {trims} vt tatrim
 clp op 0 1p
 cln on 0 1p""")
+    lines.append(common.nodesets("xdut", "op", "on"))
     control = [common.FAST_SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "op", "print v(vt)"]
     for index, amplifier in enumerate(amplifiers, start=1):
         control.append(f"let gm2_s{index} = {amplifier.gm}")

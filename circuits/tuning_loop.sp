@@ -60,7 +60,7 @@ xprep30 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=
 
 * REPLICA
 xreplica replica_top return replica_mid vtune vtune vtune vtune vtune vtune triode_res
-cpocket replica_mid vdd 43f  $ pocket junction estimate, as in tatrim
+cpocket replica_mid vdd 43f  $ pocket junction estimate, 120 um2 and 44 um of edge by the kit's pw2dn model
 
 * REPLICA COMMON-MODE SERVO
 xstail1 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all

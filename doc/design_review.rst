@@ -30,8 +30,8 @@ run that covers it. Figures named here come from the benches of
        resistor against the replica at 0, 27 and 85 C.
    * - At the stacked RC corners the trimmed cutoff error sums to about 10 %.
      - serious
-     - a = 0.81, tap chain 3.5 um wide in long segments. The error is larger
-       than planned (see the temperature drift row below).
+     - First cut: a = 0.81, tap chain 3.5 um wide. Now a = 0.76 with the
+       window leaning toward ss and a chain 10.5 um wide (see R19 below).
      - ``trim`` bench at every corner: error per code, ratios, spread, fit
        residual and saturation flag.
    * - The amplifier's bandwidth error grows with the cutoff, so codes 5 and
@@ -98,9 +98,8 @@ run that covers it. Figures named here come from the benches of
    * - The cutoff drifts by more than the tap chain's own coefficient: about
        -5 % from 27 to 85 C at tt, against the -3 % planned.
      - serious
-     - Not fixed yet. The replica's 150 mV drop reads 3.3 % below a unit's
-       small-signal resistance at 27 C, and that gap moves by 2.4 % from 0 to
-       85 C. A smaller drop shrinks it, at the cost of offset.
+     - Fixed by the 45 mV replica drop of R11 and R17 below. The drift left is
+       the tap chain's own.
      - ``trim`` bench, unit against replica at 0, 27 and 85 C.
    * - Broken at the CMFB input, the common-mode loop reads 180 degrees at DC
        because the section closes a second, positive common-mode path through
@@ -109,3 +108,116 @@ run that covers it. Figures named here come from the benches of
      - Loops are broken at the amplifier outputs with the CM sense on the
        load side, where every path passes.
      - ``stability`` bench.
+
+Review of the first cut
+-----------------------
+
+The first cut was run at its corners and at crossings outside CI, and the
+revised plan was read again. Figures name the bench, corner and commit of
+the run that made them. Each fix is in the design now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 9 38 25
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R11. The loop matches the replica's drop over its current, the filter
+       uses its units' small-signal resistance. With 150 mV across the
+       replica a unit read 1.1 to 10.6 % below it, most at code 15.
+     - serious
+     - Most of the gap came from the replica's joint, which sits below the
+       middle of its ends because the lower cell has forward body bias. The
+       servo holds the joint at vcm, so the replica's Vgst is low. Held this
+       way, a linear and a square term cancel near 45 mV, so the replica
+       carries 30 uA for 45 mV at code 6 (``doc/notes/replica-tracking.md``).
+       Worst unit against replica 0.72 % (trim bench, five corners, loop
+       commit cc68b8e).
+     - ``trim`` bench: unit against replica at the chosen code and codes 0
+       and 15, at 0, 27 and 85 C, with the predicted residual beside the
+       error at 27 C.
+   * - R12. Linear interpolation of dB over 40 points a decade reads the
+       cutoff up to 0.3 % low.
+     - serious
+     - The crossing is taken from a cubic spline of dB against log
+       frequency.
+     - ``tests/test_measure.py``: sixth-order Butterworth at 40 points a
+       decade, three offsets of the grid, read within 0.05 %.
+   * - R13. 40 to 43 dB of open-loop gain into the 750 ohm section load cost
+       up to 0.5 dB of passband gain, -1.12 dB at ff_hot.
+     - serious
+     - Input pairs at L = 1 um, wide drivers, fixed loads at L = 3 um and
+       more current in the output stage (``doc/notes/amp-gain-ff-hot.md``).
+       Lowest gain 48.2 dB (biquad_q071, ff_hot, trim code 0, stability
+       bench at amp commit c80de73).
+     - ``stability`` bench prints each section's open-loop gain into its load
+       and its gain error at code 10.
+   * - R14. A 300 ohm nulling resistor put the Miller zero near 0.55 GHz,
+       under a 0.8 to 1.1 GHz crossover, 42.4 deg at ss_cold.
+     - serious
+     - Less first-stage current into a larger Miller capacitor, so the loop
+       crosses at 0.19 to 0.45 GHz, and the zero on the output pole
+       (``doc/notes/pm-diff-ss-cold.md``).
+     - ``stability`` bench: zero, its parts, crossover and margin of each
+       amplifier at codes 5 and 10, trim codes 0 and 15.
+   * - R15. No schematic carried wire loads.
+     - serious
+     - Plain capacitors as estimated wire loads in fd_amp_lite, tuning_loop
+       and bias. The drawn biquad_q193 carries none in its schematic, since
+       its extraction takes their place. biquad_q071 and biquad_q052 carry
+       none at section level yet.
+     - Every bench, on the loaded schematics and the extraction.
+   * - R16. The stability bench edited a schematic copy of fd_amp, which the
+       drawn section no longer uses.
+     - serious
+     - The bench splits the output nets inside the flat extraction: every
+       MOSFET on the output but the triode cells, and the Miller capacitors,
+       go to the driver side. The zero is read from the extracted driver
+       fingers and nulling resistor.
+     - ``stability`` bench at every corner on the extraction.
+   * - R17. The 1 % tracking rule sets the drop at code 15, not over a
+       50 to 75 mV window.
+     - serious
+     - As R11. The drop is 45 mV at code 6 and at most 68 mV (ss, code 15,
+       85 C).
+     - As R11.
+   * - R18. A midpoint or section common mode dV above vcm moves the units'
+       Vgst by about 1.2 dV.
+     - serious
+     - Servo and loop pairs with lvt loads, so both keep their gain at 85 C.
+       Joint within 0.1 mV of vcm nominal and 0.79 mV on mismatch samples
+       (loop commit cc68b8e). Larger CMFB pair and mirror for the section
+       common modes (``doc/notes/cmfb-offset-mismatch.md``).
+     - ``trim`` bench prints the joint and every section's common mode
+       against vcm, on the mismatch samples too.
+   * - R19. Mismatch at 2.3 sigma, drift understated, window narrower than
+       the spread.
+     - serious
+     - a = 0.76 and capacitors 0.95455 of the first cut, so the window leans
+       toward ss. The unit cell stays at W/L = 1.4/0.75, because ss_hot keeps
+       only 15 to 25 mV of headroom above its row.
+     - ``trim`` bench and ``f3db_trimmed_mismatch`` at every corner; the
+       crossings (``doc/crossings.md``).
+   * - R20. A smaller drop slows the loop's recovery from a channel step.
+     - moderate
+     - 12 pF reservoir kept, loop output stage at 20 uA, 6 pF bootstrap from
+       sel to return. Dip 72 to 79 mV (function bench, tt and ff_hot, loop
+       commit 12d0d34).
+     - ``function`` bench prints the dip and measures the tones after the
+       switch.
+   * - R21. The body pocket was left undecided.
+     - minor
+     - Every cell, the replica's included, has its body on its resistor's
+       own midpoint, in a p-well pocket of its own.
+     - LVS of biquad_q193, whose schematic ties every cell's body to its
+       midpoint.
+   * - R22. With every body at vcm, IM3 builds up in every section, -42.5 dBc
+       at ff_hot.
+     - serious
+     - Body on the resistor's midpoint. Each pocket's junction to the deep
+       n-well (38.7 fF as drawn) is an estimated capacitor at the macro level,
+       because Magic extracts no such junction and the kit's pw2dn diode
+       stalls the transient.
+     - ``im3`` bench at every corner.

@@ -3,7 +3,7 @@
 tatrim is a hard macro for the analog baseband of a multistandard satellite and WLAN receiver: a fully differential sixth-order Butterworth low-pass channel filter on SKY130 at 1.8 V (1.62 to 1.98 V, 0 to 85 C). Three balanced active MOSFET-C Rauch biquads are cascaded, with triode nfet_01v8_lvt devices in place of the resistors. A constant-resistance tuning loop sets their common gate voltage, thermometer channel pins select a cutoff of 5 to 10 MHz in 1 MHz steps, and a 4-bit trim set once in production corrects the RC spread.
 
 ```
-              vtune, body (gate and p-well of every triode unit)
+              vtune (gate of every triode unit; each resistor's p-well on its own midpoint)
       +---------------+-----------------+-----------------+
  inp  |  +--------------+   +--------------+   +--------------+   outp
  ---->+->| biquad_q193  |-->| biquad_q071  |-->| biquad_q052  |---> 1 pF
@@ -12,7 +12,7 @@ tatrim is a hard macro for the analog baseband of a multistandard satellite and 
          +--------------+   +--------------+   +--------------+
                ^ ch[4:0] (gate_switch in each section)
  iref -->[ bias ]--> amplifier and loop currents
- trim[3:0] -->[ tuning_loop: replica, tap chain, servo, loop amplifier, body follower ]--> vtune, body
+ trim[3:0] -->[ tuning_loop: replica, tap chain, servo, loop amplifier ]--> vtune
 ```
 
 ## Results
@@ -50,13 +50,13 @@ The plot is drawn by `python3 -m tools.plot_response` from the trim bench's run 
 Two commands set up a fresh machine and run everything:
 
 ```
-bash tools/setup.sh     # pip packages (numpy, scipy, pytest, matplotlib); checks ngspice, signoff and the PDK
-bash .ci/run            # make test, then signoff run signoff/tatrim.toml whole, then prints signoff/pending
+bash tools/setup.sh     # pip packages (numpy, scipy, pytest, matplotlib, klayout); checks ngspice, signoff and the PDK
+bash .ci/run            # make test, make layout, then signoff run on every configuration in signoff/, then prints signoff/pending
 ```
 
 `make test` runs the unit tests alone. `make sim BENCH=function CORNER=tt` runs one bench at one corner while designing. `make design` prints the section capacitors from the predistortion and the noise integral.
 
-The project needs these tools on the machine: ngspice 45, the SKY130 PDK (sky130A) under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`. `signoff` judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, and this first cut ends there.
+The project needs these tools on the machine: ngspice 45, the SKY130 PDK (sky130A) under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`. `signoff` judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, and the macro ends there until every row and part of the specification is built.
 
 ## Pins
 
@@ -73,7 +73,7 @@ The project needs these tools on the machine: ngspice 45, the SKY130 PDK (sky130
 
 ## Trim
 
-The procedure in `tatrim/trim.py` takes f-3dB at channel codes 5, 8 and 10 with the nominal trim code 6 at 27 C, fits one common scale factor s to the ratios of measured to target cutoff, and picks the code k whose tap R(k) = R0 (0.81 + 0.03 k) lies nearest to R(6) s, clamped to 0 to 15. It reports the predicted residual and whether the code saturated, and refuses fewer than three measurements, a value that is not a positive finite number, a code outside 5 to 10 and a ratio spread above 10 %. Every bench that judges a trimmed figure runs this procedure on the transistors first.
+The procedure in `tatrim/trim.py` takes f-3dB at channel codes 5, 8 and 10 with the nominal trim code 6 at 27 C, fits one common scale factor s to the ratios of measured to target cutoff, and picks the code k whose tap R(k) = R0 (0.76 + 0.03 k) lies nearest to R(6) s, clamped to 0 to 15. It reports the predicted residual and whether the code saturated, and refuses fewer than three measurements, a value that is not a positive finite number, a code outside 5 to 10 and a ratio spread above 10 %. Every bench that judges a trimmed figure runs this procedure on the transistors first.
 
 ## Layout of the repository
 
@@ -85,4 +85,15 @@ The procedure in `tatrim/trim.py` takes f-3dB at channel codes 5, 8 and 10 with 
 | design/ | Section sizing: predistortion and noise integral |
 | tests/ | pytest tests, with the inputs we wrote in tests/cases/ |
 | signoff/ | Configuration, the locked limits and the pending list |
-| doc/ | Design review table and notes on each design failure met |
+| layout/ | The klayout.db script that draws biquad_q193, and its picture |
+| doc/ | Design review table, crossing and offset records, notes on each design failure met |
+
+## Layout
+
+biquad_q193 is drawn by `layout/biquad_q193.py` (`make layout`, 401 x 396 um). Its six triode resistors sit in p-well pockets of one deep n-well, each pocket's tap on its resistor's midpoint, with each p and n pair placed about a common centroid. The amplifier's input pair, loads and CMFB pair are interdigitated with dummies, and C1, C2p and C2n are arrays of one 11.92 um MIM unit, C2p and C2n common-centroid. `signoff/biquad_q193.toml` holds its DRC, LVS and extraction and one row on the section alone, and every macro bench simulates its extraction. biquad_q071, biquad_q052, the tuning loop and the bias stay schematics with estimated wire loads.
+
+![biquad_q193](doc/biquad_q193_layout.png)
+
+## Records outside CI
+
+`make crossings` runs the trim, stability and supply benches at seven crossings of the ranges that the five corners leave out (`signoff/crossings/`), and writes `doc/crossings.md`. `make offset-200` runs the offset deck on 200 mismatch samples and writes `doc/offset_200.md`.
