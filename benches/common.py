@@ -53,13 +53,14 @@ def static_pins(code, trim_code):
 
 
 def nodesets(instance, out_p, out_n):
-    """Start the operating point with every section output at the common mode.
+    """Start the operating point with every section output and amplifier input at the common mode.
 
     fd_amp_lite has a second, latched state with its outputs at vdd and its
     tail out of headroom, and a plain operating point can land there. The
     function bench shows the start from power-up.
     """
     nodes = [f"{instance}.a1p", f"{instance}.a1n", f"{instance}.a2p", f"{instance}.a2n", out_p, out_n]
+    nodes += [f"{instance}.xs{index}.{side}" for index in (1, 2, 3) for side in ("sp", "sn")]
     return ".nodeset " + " ".join(f"v({node})=0.5" for node in nodes) + "\n"
 
 

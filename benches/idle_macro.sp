@@ -18,6 +18,7 @@ clp op 0 1p
 cln on 0 1p
 * fd_amp_lite has a latched state with its outputs at vdd, so the operating point starts at the common mode
 .nodeset v(xdut.a1p)=0.5 v(xdut.a1n)=0.5 v(xdut.a2p)=0.5 v(xdut.a2n)=0.5 v(op)=0.5 v(on)=0.5
++ v(xdut.xs1.sp)=0.5 v(xdut.xs1.sn)=0.5 v(xdut.xs2.sp)=0.5 v(xdut.xs2.sn)=0.5 v(xdut.xs3.sp)=0.5 v(xdut.xs3.sn)=0.5
 
 * Settled state from a transient, since an operating point that fails falls back silently
 .option klu
