@@ -17,33 +17,23 @@ tatrim is a hard macro for the analog baseband of a multistandard satellite and 
 
 ## Results
 
-Schematic figures from `signoff run signoff/tatrim.toml` (signoff 1.6c, the CI run of `bash .ci/run` on a clean clone, 2026-12-23, spec check 1141 s on 8 cores). Worst over the five corners unless the row is typical only. Rows marked open stand on `signoff/pending` with their reason.
+Figures from `signoff run signoff/tatrim.toml` on commit 38caf0d of this tree (signoff 1.6c, 2026-12-23, 8 cores), with biquad_q193 simulated from its extraction and the other blocks as schematics. The macro is not signed off. At the two slow corners (1.62 V) the trim step's operating point lands in a latched state of the amplifiers, so every trimmed row is not measured there (doc/notes/fd-amp-lite-latch.md). `signoff run signoff/biquad_q193.toml` on the same tree ends in SIGNOFF PASS: DRC clean in both decks, LVS matched, section gain row met, the planted layout fault caught.
 
-| Row | Figure | Limit | Worst, corner | Status |
-| --- | --- | --- | --- | --- |
-| f3db_trimmed | f-3dB error after trim, codes 5 to 10 | at most 10 % | 10.05 % (ss_hot) | open |
-| tune_headroom | vtune from the nearer rail | at least 200 mV | 220.5 mV (ss_hot) | met |
-| atten_2fc | attenuation at twice the cutoff, codes 5 and 10 | at least 30 dB | 30.77 dB (ff_cold) | met |
-| im3 | two-tone IM3, code 10 | at most -45 dBc | -42.47 dBc (ff_hot) | open |
-| noise | input noise 10 kHz to 10 MHz, code 10 | at most 200 uV | 137.2 uV (ff_hot) | met |
-| pm_diff | differential loop margin | at least 50 deg | 42.4 deg (ss_cold) | open |
-| pm_cmfb | common-mode loop margin | at least 45 deg | 56.3 deg (ss_cold) | met |
-| pm_tune | tuning loop, servo and body follower margin | at least 45 deg | 72.3 deg (ff_cold) | met |
-| offset | output offset, 20 samples, untrimmed | at most 30 mV | 11.45 mV (tt, sample 18) | met |
-| supply_current | supply current | at most 15 mA | 9.74 mA (tt) | met |
-| function_gain_tt | main function, 5 MHz gain, typical | -1 to 1 dB | -0.84 dB (tt) | met |
-| function_reject_tt | main function, 20 MHz rejection, typical | at least 30 dB | 34.85 dB (tt) | met |
-| function_gain | main function, 5 MHz gain | -1 to 1 dB | -1.12 dB (ff_hot) | open |
-| function_reject | main function, 20 MHz rejection | at least 30 dB | 30.26 dB (ff_cold) | met |
-| startup | start-up from the supply ramp | at most 10 us | 4.09 us (ss_cold) | met |
-| model_agreement | model against transistors | at most 5 % | no model yet | open |
-| f3db_trimmed_mismatch | trimmed f-3dB on 4 mismatch samples, ff_cold and ss_hot (own row) | at most 10 % | 12.08 % (ss_hot, sample 2) | open |
-| p1db | input 1 dB compression, code 10 (stretch) | at least 600 mV | 615.1 mV (ff_hot) | met |
-| f3db_trimmed_tight | f-3dB error after trim (stretch) | at most 6 % | 10.05 % (ss_hot) | missed |
+| Row | Limit | tt | ff_cold | ff_hot | ss_cold, ss_hot | Source |
+| --- | --- | --- | --- | --- | --- | --- |
+| f3db_trimmed | at most 10 % | 0.36 % | 7.89 % | 2.36 % | not measured | extracted biquad_q193 |
+| tune_headroom | at least 200 mV | 516.9 mV | 757.9 mV | 729.0 mV | not measured | extracted biquad_q193 |
+| im3 | at most -45 dBc | -52.0 dBc | -48.6 dBc | -51.8 dBc | not measured | extracted biquad_q193 |
+| noise | at most 200 uV | 122.0 uV | 114.7 uV | 140.2 uV | not measured | extracted biquad_q193 |
+| pm_diff | at least 50 deg | running | 57.1 deg | 55.8 deg | not measured | extracted biquad_q193 |
+| pm_cmfb | at least 45 deg | running | 34.3 deg | 37.3 deg | not measured | extracted biquad_q193 |
+| pm_tune | at least 45 deg | running | 52.9 deg | 51.4 deg | not measured | schematic |
+
+Rows open on `signoff/pending` are listed there with their reasons. The first cut's figures, all on schematics, are in the history of this file.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
-The plot is drawn by `python3 -m tools.plot_response` from the trim bench's run folder at tt.
+The plot is drawn by `python3 -m tools.plot_response` from the trim bench's run folder at tt, on the first cut.
 
 ## Running it
 
