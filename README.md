@@ -25,9 +25,12 @@ Figures from `signoff run signoff/tatrim.toml` on commit 38caf0d of this tree (s
 | tune_headroom | at least 200 mV | 516.9 mV | 757.9 mV | 729.0 mV | not measured | extracted biquad_q193 |
 | im3 | at most -45 dBc | -52.0 dBc | -48.6 dBc | -51.8 dBc | not measured | extracted biquad_q193 |
 | noise | at most 200 uV | 122.0 uV | 114.7 uV | 140.2 uV | not measured | extracted biquad_q193 |
-| pm_diff | at least 50 deg | running | 57.1 deg | 55.8 deg | not measured | extracted biquad_q193 |
-| pm_cmfb | at least 45 deg | running | 34.3 deg | 37.3 deg | not measured | extracted biquad_q193 |
-| pm_tune | at least 45 deg | running | 52.9 deg | 51.4 deg | not measured | schematic |
+| pm_diff | at least 50 deg | not measured | 57.1 deg | 55.8 deg | not measured | extracted biquad_q193 |
+| pm_cmfb | at least 45 deg | not measured | 34.3 deg | 37.3 deg | not measured | extracted biquad_q193 |
+| pm_tune | at least 45 deg | not measured | 52.9 deg | 51.4 deg | not measured | schematic |
+| function_gain_tt, function_reject_tt, startup | -1 to 1 dB, 30 dB, 10 us | -0.09 dB, 37.4 dB, 3.62 us | | | not measured | extracted biquad_q193 |
+
+The run took 2388 s for the specification check, and ended SIGNOFF FAIL because the pending list it read still held the first cut's reasons and no row for the loop fault. The list now covers every item that failed there. The stability bench stops at tt as well, on biquad_q071 latched at code 5, trim code 15.
 
 Rows open on `signoff/pending` are listed there with their reasons. The first cut's figures, all on schematics, are in the history of this file.
 
