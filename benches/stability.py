@@ -133,10 +133,10 @@ class Probe:
 class AmplifierProbe:
     """Where the drive sweep reads one amplifier: its nets, its driver fingers and the nulling branch."""
 
-    def __init__(self, nets, drivers, index):
-        self.output = f"v({nets}outp_s{index}p)"
-        self.first = f"v({nets}first_p)"
-        self.zero_current = f"i(v.{nets}vzero{index})"
+    def __init__(self, output, first, zero_current, drivers):
+        self.output = f"v({output})"
+        self.first = f"v({first})"
+        self.zero_current = f"i(v.{zero_current})"
         self.gm = " + ".join(f"@m.{driver}.msky130_fd_pr__nfet_01v8_lvt[gm]" for driver in drivers)
 
 
@@ -157,10 +157,7 @@ def extracted_amplifier(text, path, index):
     if nulling is None or not drivers:
         raise ValueError(f"section {index}: no nulling resistor or driver found in the extraction")
     text = series_probe(text, nulling, AMPLIFIER_NETS + MILLER_NODE, f"zero{index}")
-    probe = AmplifierProbe(f"{path}.{AMPLIFIER_NETS}", drivers, index)
-    probe.output = f"v({path}.outp_s{index}p)"
-    probe.zero_current = f"i(v.{path}.vzero{index})"
-    return text, probe
+    return text, AmplifierProbe(f"{path}.outp_s{index}p", f"{path}.{AMPLIFIER_NETS}first_p", f"{path}.vzero{index}", drivers)
 
 
 def probed_netlist(corner):
@@ -187,7 +184,8 @@ def probed_netlist(corner):
             copy, amplifier_probe = extracted_amplifier(copy, path, index)
         else:
             copy = series_probe(copy, NULLING, MILLER_NODE, f"zero{index}")
-            amplifier_probe = AmplifierProbe(f"{path}.", [f"{path}.{DRIVER}"], index)
+            amplifier_probe = AmplifierProbe(f"{path}.outp_s{index}p", f"{path}.first_p", f"{path}.vzero{index}",
+                                             [f"{path}.{DRIVER}"])
         amplifiers.append(amplifier_probe)
         loops[f"{name}_diff"] = (sides, [1, -1])
         loops[f"{name}_cm"] = (sides, [1, 1])
