@@ -30,7 +30,7 @@ Figures from `signoff run signoff/tatrim.toml` on commit 38caf0d of this tree (s
 | pm_tune | at least 45 deg | not measured | 52.9 deg | 51.4 deg | not measured | schematic |
 | function_gain_tt, function_reject_tt, startup | -1 to 1 dB, 30 dB, 10 us | -0.09 dB, 37.4 dB, 3.62 us | | | not measured | extracted biquad_q193 |
 
-The run took 2388 s for the specification check, and ended SIGNOFF FAIL because the pending list it read still held the first cut's reasons and no row for the loop fault. The list now covers every item that failed there. The stability bench stops at tt as well, on biquad_q071 latched at code 5, trim code 15.
+The run took 2388 s for the specification check, and ended SIGNOFF FAIL because the pending list it read still held the first cut's reasons and no row for the loop fault. The list now covers every item that failed there: `bash .ci/run` on a clean clone of 68f4314 with an empty HOME exits 0, with SIGNOFF PASS for biquad_q193 and SIGNOFF OPEN for tatrim (2288 s for the specification check, the same rows unmeasured, offset sigma 2.70 mV and worst +5.71 mV over 20 samples). The stability bench stops at tt as well, on biquad_q071 latched at code 5, trim code 15.
 
 Rows open on `signoff/pending` are listed there with their reasons. The first cut's figures, all on schematics, are in the history of this file.
 
