@@ -16,6 +16,11 @@ xnbias_source nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.
 xnbias_replica nbias nbias nbias_source vss sky130_fd_pr__nfet_01v8_lvt w=8.2 l=3 ad=2.378 as=2.378 pd=16.98 ps=16.98
 xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=28.65 ; 9.7 kohm
 
+* The fixed loads take nbias through 50 kohm, a pole near 0.2 MHz with their
+* gates. It filters the replica's noise, and after the start-up guard lets go
+* it brings the fixed loads back over about a microsecond.
+xnbias_filter nbias nbias_slow vss sky130_fd_pr__res_high_po w=0.35 l=53.8
+
 * INPUT PAIR
 * The lvt pmos is the only pmos that fits a 0.5 V input common mode at 1.62 V.
 * At ff_hot its source sits only 0.45 V above the gates, so its drain-source
@@ -28,8 +33,8 @@ xinput_n first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 ad=290 as=
 * The fixed loads carry 85 % of the pair current. Nearer 95 % they can outrun
 * the tail at ss_cold, and the section then latches with its outputs high.
 * The 220 ohm source resistors suppress the loads' noise.
-xfixed_p first_p nbias source_p vss sky130_fd_pr__nfet_01v8_lvt w=360 l=3 ad=104.4 as=104.4 pd=720.58 ps=720.58
-xfixed_n first_n nbias source_n vss sky130_fd_pr__nfet_01v8_lvt w=360 l=3 ad=104.4 as=104.4 pd=720.58 ps=720.58
+xfixed_p first_p nbias_slow source_p vss sky130_fd_pr__nfet_01v8_lvt w=360 l=3 ad=104.4 as=104.4 pd=720.58 ps=720.58
+xfixed_n first_n nbias_slow source_n vss sky130_fd_pr__nfet_01v8_lvt w=360 l=3 ad=104.4 as=104.4 pd=720.58 ps=720.58
 xdegeneration_p source_p vss vss sky130_fd_pr__res_high_po w=8 l=4.125
 xdegeneration_n source_n vss vss sky130_fd_pr__res_high_po w=8 l=4.125
 
@@ -54,6 +59,18 @@ xmiller_p outp miller_p sky130_fd_pr__cap_mim_m3_1 w=28.28 l=28.28 ; 1.6 pF
 xmiller_n outn miller_n sky130_fd_pr__cap_mim_m3_1 w=28.28 l=28.28
 xnulling_p miller_p first_p vss sky130_fd_pr__res_high_po w=5 l=2.106 ; 220 ohm
 xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=2.106
+
+* START-UP GUARD
+* The section has a second DC state: outputs at vdd lift the inputs through
+* R2 and R3, the tail runs out of headroom, and the fixed loads hold the first
+* stage low with the drivers off (doc/notes/fd-amp-lite-latch.md). The
+* detector's source is the sense node and its gate vcm: it is off while the
+* output common mode sits at vcm and conducts once it is a threshold above,
+* near 1 V. Then kill turns the fixed loads off, the pair lifts the first
+* stage and the drivers bring the outputs down.
+xdetect kill vcm sense vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkill_rest kill vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kill low, about 8 uA
+xkill nbias_slow kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the filter's 14 uA
 
 * COMMON-MODE SENSE
 xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24 ; 40 kohm

@@ -16,14 +16,19 @@ xnbias_source nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.
 xnbias_replica nbias nbias nbias_source vss sky130_fd_pr__nfet_01v8_lvt w=8.2 l=3 ad=2.378 as=2.378 pd=16.98 ps=16.98
 xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=19.16 ; 6.6 kohm
 
+* The fixed loads take nbias through 100 kohm, a pole near 0.2 MHz with their
+* gates. It filters the replica's noise, and after the start-up guard lets go
+* it brings the fixed loads back over about a microsecond.
+xnbias_filter nbias nbias_slow vss sky130_fd_pr__res_high_po w=0.5 l=154
+
 * INPUT PAIR
 xinput_p first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
 xinput_n first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
 
 * FIRST-STAGE LOADS
 * Fixed loads at 85 % of the pair current, as in fd_amp
-xfixed_p first_p nbias source_p vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58
-xfixed_n first_n nbias source_n vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xfixed_p first_p nbias_slow source_p vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xfixed_n first_n nbias_slow source_n vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58
 xdegeneration_p source_p vss vss sky130_fd_pr__res_high_po w=8 l=7.94 ; 375 ohm
 xdegeneration_n source_n vss vss sky130_fd_pr__res_high_po w=8 l=7.94
 
@@ -42,6 +47,18 @@ xmiller_p outp miller_p sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 ; 1.3 pF
 xmiller_n outn miller_n sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
 xnulling_p miller_p first_p vss sky130_fd_pr__res_high_po w=5 l=3.336 ; 300 ohm
 xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=3.336
+
+* START-UP GUARD
+* The section has a second DC state: outputs at vdd lift the inputs through
+* R2 and R3, the tail runs out of headroom, and the fixed loads hold the first
+* stage low with the drivers off (doc/notes/fd-amp-lite-latch.md). The
+* detector's source is the sense node and its gate vcm: it is off while the
+* output common mode sits at vcm and conducts once it is a threshold above,
+* near 1 V. Then kill turns the fixed loads off, the pair lifts the first
+* stage and the drivers bring the outputs down.
+xdetect kill vcm sense vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xkill_rest kill vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kill low, about 8 uA
+xkill nbias_slow kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the filter's 14 uA
 
 * COMMON-MODE SENSE
 xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24 ; 40 kohm
@@ -73,7 +90,9 @@ cwire_miller_p miller_p vss 8f
 cwire_miller_n miller_n vss 8f
 cwire_source_p source_p vss 5f
 cwire_source_n source_n vss 5f
-cwire_nbias nbias vss 15f
+cwire_nbias nbias vss 5f
+cwire_nbias_slow nbias_slow vss 15f
+cwire_kill kill vss 5f
 cwire_cmfb cmfb vss 10f
 cwire_cmfb_ref cmfb_ref vss 5f
 cwire_cmfb_tail cmfb_tail vss 5f

@@ -40,6 +40,9 @@ AMPLIFIER = {
     "xcmfb_ref": (30, 1, 4),
     "xcmfb_mirror": (6, 2, 1),
     "xcmfb_diode": (6, 2, 1),
+    "xdetect": (2, 0.5, 1),
+    "xkill_rest": (0.42, 8, 1),
+    "xkill": (2, 0.5, 1),
 }
 ROWS = {"xinput_p": 2, "xfixed_p": 2}      # matched pairs drawn over more than one row
 
@@ -538,6 +541,7 @@ w, l, n = fingers("xtail_a")
 row = [paired("p", w, l, ["xtail_a"] * (n // 2) + ["xtail_b"] * (fingers("xtail_b")[2] // 2), amp, "vdd")]
 count = fingers("xcmfb_tail")[2]
 row.append(chain("p", ["xreference"] + ["xcmfb_tail"] * count + ["xnbias_source"], "vdd"))
+row.append(chain("p", ["xdetect"], "vdd"))          # start-up guard's detector, in the same n-well
 y = draw_row(0.0, y, row) + 2.0
 for item in matched("p", "xload_p", "xload_n", "vdd", ("vdd", "vdd")):
     y = draw_row(0.0, y, [item]) + 2.0
@@ -560,6 +564,9 @@ row = [paired("n", w, l, abba("xdriver_p", "xdriver_n", n // 2), amp, "vss")]
 w, l, n = fingers("xtrim_p")
 row.append(paired("n", w, l, abba("xtrim_p", "xtrim_n", n // 2), amp, "vss"))
 row.append(chain("n", ["xcmfb_mirror", "xcmfb_diode"], "vss"))
+# the start-up guard's standard-threshold devices, a tap group of their own outside lvtn
+for name in ("xkill", "xkill_rest"):
+    row.append(dict(chain("n", [name], "vss"), lvt=False, well="standard"))
 y = draw_row(0.0, y, row) + 2.0
 
 polys = [(name, data["w"], data["l"], data["nets"][:2]) for name, data in amp.items()

@@ -1,16 +1,48 @@
-# Macro latched in the trim bench at code 5
+# Amplifiers latched with their outputs at vdd
 
-The trim bench at tt (commit 5c1591f) read a cutoff error of -97 % at channel code 5 after trim. The response sat 43 dB down at 100 kHz. The operating point of that AC run had the last section's outputs at 1.795 V, its CMFB output at 6 mV and every other node where it belongs.
+The trim bench at tt (commit 5c1591f) read a cutoff error of -97 % at channel code 5 after trim, with the last section's outputs at 1.795 V and its CMFB output at 6 mV. At 1.62 V (signoff run at 38caf0d) the trim step's AC operating point had biquad_q193 and biquad_q071 at 1.60 to 1.62 V and the response 235 dB down, so nothing that the trim step feeds was measured at ss_cold and ss_hot. The stability bench stopped at tt on biquad_q071 at code 5, trim 15.
 
 ## Cause
 
-fd_amp_lite has a second DC state. With both outputs at vdd, R2 and R3 lift the amplifier's inputs to about 1.15 V, the pmos pair's tail runs out of headroom, and the fixed first-stage loads (85 % of the pair current) pull the first stage low. The drivers are then off, the output loads hold the outputs at vdd, and the CMFB can only turn its trim loads off, which is not enough. The same state was met in a one-section testbench while the amplifiers were resized (amp-gain-ff-hot.md). ngspice's gmin stepping found it at code 5, trim code 7.
+Both amplifiers had a second DC state. With the outputs at vdd, R2 and R3 lift the amplifier inputs to about 1.15 V, the pmos pair's tail runs out of headroom, and the fixed first-stage loads (85 % of the pair current) pull the first stage low. The drivers are then off, the output loads hold the outputs at vdd, and the CMFB can only turn its trim loads off, which is not enough. The inner common-mode loop through the tail (cm-loop-break.md) has a gain well above one there.
 
-## What was done
+ngspice reached the state by its fallbacks. Under the kit's compatibility mode (`ngbehavior=hsa`) the direct Newton iteration, both gmin steppings and source stepping failed on the macro with the extracted biquad_q193, and the transient operating point, which starts every node at 0 V, ended in the latched state at 1.62 V. Each such operating point took about 50 s.
 
-- Every bench that takes an operating point (AC, noise, loop gain, the idle macro and the transients that start from an operating point) now starts it with a `.nodeset` of every section output and amplifier input at 0.5 V. Outputs alone were not enough: the trim step at tt, code 5, still landed 16 dB down (commit f96a4de). The function bench does not, because it starts from a supply ramp and shows the start-up itself.
-- The state is still there in the circuit. The function bench at every corner shows that the macro starts from power-up into the right state, but nothing yet excludes the latched state in every case (a supply glitch, a slow vtune). A start-up guard or fixed loads that follow the pair current is the fix, and it stands on signoff/pending as `amp_latch`.
+A `.nodeset` of every section output and amplifier input at 0.5 V (commit f96a4de) did not help, because the steppings that follow a failed first iteration drop it.
 
-## At 1.62 V
+## Fix
 
-With the nodesets in place the trim step still stops at ss_cold and ss_hot (signoff run of signoff/tatrim.toml at commit 38caf0d, trim bench): the AC operating point at code 5, trim code 6 and 27 C has the outputs of biquad_q193 and biquad_q071 at 1.60 to 1.62 V and their CMFB outputs near 0 V, and the response sits 235 dB down. Putting the CMFB devices back to the sizes before the last amplifier change (pair 15/0.75, mirror 2/0.5) left the same state. So the latched state is the one that the solver finds at the low supply, in the drawn fd_amp as well as in fd_amp_lite. Every row that the trim step feeds is not measured at the two slow corners, and they stand on signoff/pending with this note.
+Each amplifier now carries a start-up guard (circuits/fd_amp.sp, circuits/fd_amp_lite.sp):
+
+- A pmos detector has its source on the CM sense node and its gate on vcm. It is off while the output common mode sits at vcm and conducts once it is a threshold above, near 1 V.
+- Its drain (kill), held low by a long nmos, drives an nmos that pulls the fixed loads' gate to vss. The pair then lifts the first stage, and the drivers bring the outputs down.
+- The fixed loads take their bias through 50 kohm (fd_amp) or 100 kohm (fd_amp_lite). After the guard lets go they return over about a microsecond, so the CMFB brings the outputs back without overshooting at once into the same state.
+
+With the guard, the latched state is no longer an equilibrium. The operating point of the macro with the extracted section now converges by dynamic gmin stepping in about 13 s, against 50 s or more before.
+
+## Runs
+
+Forced start: a 10 us transient of the schematic macro at code 5, trim 6, from every section output and amplifier input at 1.55 V (run folder /work/runs/latch, own corner headers).
+
+| Condition | Without guard | With guard |
+|---|---|---|
+| ss, 1.62 V, 0 C | q071 and q052 latched | q193 and q071 recover, q052 in a limit cycle |
+| ss, 1.62 V, 27 C | q071 and q052 latched | q193 recovers, q071 and q052 in a limit cycle |
+| ss, 1.62 V, 85 C | not run | all recover |
+| tt | not run | all recover |
+| ff, 1.98 V, 0 C | not run | all recover |
+
+From 0 V on every node at full supply (as the transient operating point starts), all sections reach vcm at ss 0 C, ss 85 C and tt, and q052 enters the limit cycle at ss, 27 C.
+
+Bench runs with the guard and the drawn section (`signoff sim`, one corner each):
+
+| Bench | Corner | Result |
+|---|---|---|
+| trim | ss_cold | f3db 0.79 %, vtune margin 282 mV, trim code 0 |
+| trim | ss_hot | f3db 5.63 %, vtune margin 225 mV, trim code 0 |
+| trim | tt | f3db 0.36 %, vtune margin 517 mV, trim code 7 |
+| stability | tt | pm_diff 60.5 deg, pm_tune 54.3 deg, pm_cmfb 34.7 deg (missed) |
+
+## What remains
+
+In biquad_q052 at ss and 1.62 V a common-mode limit cycle remains from a forced or cold start: the guard drives the outputs to 0 V, the CMFB output winds up to 1.2 V while the fixed loads return, and the output common mode overshoots to vdd, coupled into the amplifier inputs through the 6.6 pF C2. The function bench, which powers the macro up through a 1 us supply ramp, is the check on a real start. The row `amp_latch` on signoff/pending stays until the cycle is gone.
