@@ -162,12 +162,12 @@ def tran_macro(tag, code, trim_code, tones, supply_ramp=None, switch=None, nodes
     return "\n".join(lines) + "\n" + (nodesets(f"xdut{tag}", f"o{tag}p", f"o{tag}n") if nodeset else "")
 
 
-def transient(corner, name, macros, stop, step, start, vectors, supply=None, temp=None, extra=""):
+def transient(corner, name, macros, stop, step, start, vectors, supply=None, temp=None, extra="", uic=False):
     """Run a transient and return {vector: samples} on a uniform grid of step from start to stop."""
     supplies = supply or SUPPLIES
     saves = " ".join(vectors)
     control = [FAST_SOLVER, ".control", "set num_threads=1", "set wr_singlescale", f"save {saves}",
-               f"tran {step} {stop} 0 {step}", f"linearize {saves}",
+               f"tran {step} {stop} 0 {step}" + (" uic" if uic else ""), f"linearize {saves}",
                f"wrdata {name}.txt {saves}", ".endc"]
     text = deck(corner, f"{name} at {corner.name}", "\n".join([supplies, *macros, extra, *control]), temp)
     spice.run(text, corner.folder, name, timeout_s=3600)

@@ -9,7 +9,7 @@ from benches import common
 RAMP = 1e-6
 SWITCH = 6e-6
 WINDOW = (12e-6, 16e-6)
-STEP = 0.5e-9
+STEP = 1e-9
 TONE_PEAK = 0.15
 VCM = 0.5
 SECTION_OUTPUTS = [("xduta.a1p", "xduta.a1n"), ("xduta.a2p", "xduta.a2n"), ("oap", "oan")]

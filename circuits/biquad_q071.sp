@@ -28,4 +28,24 @@ xc2n sn outp sky130_fd_pr__cap_mim_m3_1 w=48.82 l=48.82
 * Each side feeds back from the opposite output, so the section keeps the
 * sense of its input: outp follows inp.
 xamp sp sn outp outn vcm ib vdd vss fd_amp_lite
+
+* ESTIMATED WIRE LOADS
+* This section stays a schematic. Its loads are scaled from the extraction of
+* biquad_q193, whose xp and xn carry 1.58 pF each for 13,800 um2 of C1 split
+* in two, whose outputs carry 0.6 pF (0.2 pF of it C2's bottom plate) and whose
+* amplifier inputs 0.4 pF. C1 is assumed split the same way here.
+cwire_xp xp vss 608f
+cwire_xn xn vss 608f
+cwire_outp outp vss 950f
+cwire_outn outn vss 950f
+cwire_sp sp vss 400f
+cwire_sn sn vss 400f
+cwire_inp inp vss 15f
+cwire_inn inn vss 15f
+cwire_vtune vtune vss 120f
+cwire_g6 g6 vss 60f
+cwire_g7 g7 vss 60f
+cwire_g8 g8 vss 60f
+cwire_g9 g9 vss 60f
+cwire_g10 g10 vss 60f
 .ends biquad_q071

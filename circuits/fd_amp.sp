@@ -16,9 +16,9 @@ xnbias_source nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.
 xnbias_replica nbias nbias nbias_source vss sky130_fd_pr__nfet_01v8_lvt w=8.2 l=3 ad=2.378 as=2.378 pd=16.98 ps=16.98
 xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=28.65 ; 9.7 kohm
 
-* The fixed loads take nbias through 50 kohm, a pole near 0.2 MHz with their
-* gates. It filters the replica's noise, and after the start-up guard lets go
-* it brings the fixed loads back over about a microsecond.
+* The fixed loads take nbias through 50 kohm. After the start-up guard lets go
+* they return over about a microsecond, so the CMFB can follow without
+* overshooting back into the latched state.
 xnbias_filter nbias nbias_slow vss sky130_fd_pr__res_high_po w=0.35 l=53.8
 
 * INPUT PAIR
@@ -64,32 +64,36 @@ xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=2.106
 * The section has a second DC state: outputs at vdd lift the inputs through
 * R2 and R3, the tail runs out of headroom, and the fixed loads hold the first
 * stage low with the drivers off (doc/notes/fd-amp-lite-latch.md). The
-* detector's source is the sense node and its gate vcm: it is off while the
-* output common mode sits at vcm and conducts once it is a threshold above,
-* near 1 V. Then kill turns the fixed loads off, the pair lifts the first
-* stage and the drivers bring the outputs down.
+* detector's source is the sense node and its gate vcm. It is off while the
+* output common mode sits at vcm and conducts from a sense voltage of 0.9 to
+* 1.2 V over the corners. Then kill turns the fixed loads off, the pair lifts
+* the first stage and the drivers bring the outputs down.
 xdetect kill vcm sense vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkill_rest kill vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kill low, about 8 uA
-xkill nbias_slow kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the filter's 14 uA
+xkill_rest kill vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kill low, 4 to 11 uA
+xkill nbias_slow kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the filter's 9 to 19 uA
 
 * COMMON-MODE SENSE
+* The sense node carries the CMFB pair's gate and, in the drawn section, 0.16 pF
+* of wiring. Against 0.2 pF bypass capacitors this made a pole near 11 MHz and
+* cost the CM loop about 17 degrees at its crossover, so they are 1 pF each.
 xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24 ; 40 kohm
 xsense_n outn sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24
-xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
-xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 1 pF
+xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * CMFB AMPLIFIER
 * Its offset is the output common mode's error in mismatch. With a 15/0.75 pair
-* and a 2/0.5 mirror it was 8.5 mV sigma, so the pair has 30 um2 and the mirror
-* 12 um2. The larger gate on the sense node takes 0.2 pF bypass capacitors to
-* keep the CM loop's margin.
+* and a 2/0.5 mirror it was 8.5 mV sigma, so the pair has 30 um2. The mirror is
+* 6/1: at 6/2 the pole of its diode node cost the drawn section's CM loop
+* 6 deg at ss_cold (42.4 deg against 48.0 deg, doc/notes/pm-cmfb-drawn.md).
 xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* The CM loop is dominated at this node. The 5 kohm zero resistor restores
-* phase near 5 MHz, the trim gates are kept small to hold the next pole up.
-xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=14.4
-xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+* The CM loop is dominated at this node, and its zero (3.1 kohm, 11 pF) sits
+* near 4.7 MHz. The lower resistor holds the crossover near 35 MHz, below the
+* poles of the mirror and the trim gates, which are kept small for the same reason.
+xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=9.6
+xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=74 l=74 ; 11 pF
 .ends fd_amp

@@ -16,10 +16,11 @@ xnbias_source nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.
 xnbias_replica nbias nbias nbias_source vss sky130_fd_pr__nfet_01v8_lvt w=8.2 l=3 ad=2.378 as=2.378 pd=16.98 ps=16.98
 xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=19.16 ; 6.6 kohm
 
-* The fixed loads take nbias through 100 kohm, a pole near 0.2 MHz with their
-* gates. It filters the replica's noise, and after the start-up guard lets go
-* it brings the fixed loads back over about a microsecond.
-xnbias_filter nbias nbias_slow vss sky130_fd_pr__res_high_po w=0.5 l=154
+* The fixed loads take nbias through 250 kohm. After the start-up guard lets
+* go they return slowly enough for the CMFB to follow without overshooting
+* back into the latched state. With 100 kohm biquad_q052
+* cycled between the rails at ss and 1.62 V.
+xnbias_filter nbias nbias_slow vss sky130_fd_pr__res_high_po w=0.5 l=385
 
 * INPUT PAIR
 xinput_p first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
@@ -52,13 +53,13 @@ xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=3.336
 * The section has a second DC state: outputs at vdd lift the inputs through
 * R2 and R3, the tail runs out of headroom, and the fixed loads hold the first
 * stage low with the drivers off (doc/notes/fd-amp-lite-latch.md). The
-* detector's source is the sense node and its gate vcm: it is off while the
-* output common mode sits at vcm and conducts once it is a threshold above,
-* near 1 V. Then kill turns the fixed loads off, the pair lifts the first
-* stage and the drivers bring the outputs down.
+* detector's source is the sense node and its gate vcm. It is off while the
+* output common mode sits at vcm and conducts from a sense voltage of 0.9 to
+* 1.2 V over the corners. Then kill turns the fixed loads off, the pair lifts
+* the first stage and the drivers bring the outputs down.
 xdetect kill vcm sense vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xkill_rest kill vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kill low, about 8 uA
-xkill nbias_slow kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the filter's 14 uA
+xkill_rest kill vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kill low, 4 to 11 uA
+xkill nbias_slow kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the filter's 9 to 19 uA
 
 * COMMON-MODE SENSE
 xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24 ; 40 kohm

@@ -221,3 +221,48 @@ the run that made them. Each fix is in the design now.
        because Magic extracts no such junction and the kit's pw2dn diode
        stalls the transient.
      - ``im3`` bench at every corner.
+
+Review of the start-up guard
+----------------------------
+
+Both amplifiers had a second DC state with their outputs at vdd
+(``doc/notes/fd-amp-lite-latch.md``). The guard that removes it, a detector on
+the CM sense node that turns the fixed first-stage loads off, was read by one
+reviewer who saw only the specification, the plan and the two amplifier
+netlists, and who ran the schematic macro from a forced state with every
+section output and amplifier input at 1.55 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Fix
+     - Covering run
+   * - R23. With 100 kohm before the fixed loads of fd_amp_lite, biquad_q052
+       cycles between 0 V and vdd with a 2.4 us period after the guard fires,
+       at ss and 1.62 V, 0 C (codes 5 and 7) and 27 C (code 5). The CMFB
+       output winds up to 1.21 V while the fixed loads come back, and C2 lifts
+       the amplifier inputs into the starved region again.
+     - serious
+     - 250 kohm in fd_amp_lite. From the forced state 13 cases then settle at
+       0.498 to 0.500 V (ss 0 C codes 5 to 10 and trim 15, ss 27 C codes 5, 7
+       and 9, ss 85 C, tt, ff 0 C and 85 C). Noise at tt moved from 112.04 to
+       112.02 uV and the CM crossover of biquad_q052 by less than 0.1 MHz.
+     - The forced-state transient at ss 0 C and 27 C, codes 5 and 7, and the
+       ``function`` bench, which powers up through a 1 us ramp at every
+       corner.
+   * - R24. Comment figures did not match simulation: the detector trips at a
+       sense voltage of 1.10 to 1.28 V, the rest device sinks 3.8 to 11.4 uA,
+       the filter carries 8.7 uA (fd_amp_lite) and 19 uA (fd_amp), and the
+       filter does nothing for differential noise.
+     - minor
+     - Comments corrected in both amplifiers.
+     - None beyond the reviewer's runs.
+
+The reviewer found no fault in normal operation. The detector leaks at most
+69 pA at vcm (ff 85 C), kill stays below 7 uV with 0.27 V peak on each output,
+and 8 power-ups through a 1 us ramp at ss settled in 3.85 to 4.43 us. At ss
+every section latches during the ramp and is released only once vtune passes
+about 1.2 V, so an event that latches biquad_q052 alone with vtune settled was
+not tried (an overload or a supply dip).

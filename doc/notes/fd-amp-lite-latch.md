@@ -43,6 +43,10 @@ Bench runs with the guard and the drawn section (`signoff sim`, one corner each)
 | trim | tt | f3db 0.36 %, vtune margin 517 mV, trim code 7 |
 | stability | tt | pm_diff 60.5 deg, pm_tune 54.3 deg, pm_cmfb 34.7 deg (missed) |
 
-## What remains
+## The limit cycle of biquad_q052
 
-In biquad_q052 at ss and 1.62 V a common-mode limit cycle remains from a forced or cold start: the guard drives the outputs to 0 V, the CMFB output winds up to 1.2 V while the fixed loads return, and the output common mode overshoots to vdd, coupled into the amplifier inputs through the 6.6 pF C2. The function bench, which powers the macro up through a 1 us supply ramp, is the check on a real start. The row `amp_latch` on signoff/pending stays until the cycle is gone.
+With the guard alone, biquad_q052 at ss and 1.62 V went into a common-mode limit cycle from a forced or cold start. The guard drove the outputs to 0 V, the CMFB output wound up to 1.2 V while the fixed loads returned, and the output common mode overshot to vdd, coupled into the amplifier inputs through the 6.6 pF C2. The fixed loads of fd_amp_lite now take their bias through 250 kohm in place of 100 kohm (design review R23), so they return slowly enough for the CMFB to follow.
+
+A forced start with this change (the same deck, ss at 1.62 V, 0 C and 27 C, codes 5 and 7) settled every section to 0.5 V. The decks of that study were scratch runs and are not kept. The bench `restart` (benches/restart.py) now makes the same forced start on the macro with the extracted biquad_q193 at every corner: every section output and amplifier input at 1.55 V, the rest at 0 V, codes 5 and 7, and it holds the project's own row restart (at most 10 us to settle within 10 mV of vcm). At ss_cold it read 5.38 us, every section within 0.4 mV of vcm at the end (`signoff sim signoff/tatrim.toml restart --corner ss_cold`, run folder /work/runs/restart_ss_cold, not kept).
+
+Not tried: a forced state of biquad_q052 alone while vtune is already settled, as a glitch in operation would leave it.
