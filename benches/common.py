@@ -91,29 +91,29 @@ vcm vcm 0 dc 0.5
 
 
 def ac_sweep(corner, name, macros, temp=None):
-    """Operating point and AC response of each macro, one deck apiece.
+    """AC response of each macro, one deck apiece: {tag: (freq, complex differential gain)}.
 
-    Returns {tag: (freq, complex differential gain)} and {tag: vtune}. Macros
-    sharing one deck slow the operating point down more than they save.
+    Macros sharing one deck slow the operating point down more than they save.
+    The AC analysis solves its own operating point, so a separate op would
+    double the run time; a bench that needs a DC value takes it from an op run.
     """
-    responses, vtune = {}, {}
+    responses = {}
     for tag, code, trim_code in macros:
         run = f"{name}_{tag}"
-        control = [".control", "set num_threads=1", "set wr_singlescale", "op", f"print v(vt{tag})",
+        control = [".control", "set num_threads=1", "set wr_singlescale",
                    "ac dec 40 100k 100meg", f"let h = v(o{tag}p) - v(o{tag}n)", f"wrdata {run}.txt real(h) imag(h)", ".endc"]
         body = [SUPPLIES, ac_macro(tag, code, trim_code), FAST_SOLVER, *control]
         text = deck(corner, f"{run} at {corner.name}", "\n".join(body), temp)
-        values, _ = spice.run(text, corner.folder, run, timeout_s=1800, expect=[f"v(vt{tag})"])
+        spice.run(text, corner.folder, run, timeout_s=1800)
         table = spice.read_table(corner.folder / f"{run}.txt", 3)
         responses[tag] = (table[:, 0], table[:, 1] + 1j * table[:, 2])
-        vtune[tag] = values[f"v(vt{tag})"]
-    return responses, vtune
+    return responses
 
 
 def trim_step(corner):
     """The production trim: f-3dB at codes 5, 8 and 10 with the nominal trim code at 27 C."""
     macros = [(f"c{code}", code, NOMINAL_TRIM) for code in TRIM_CODES]
-    responses, _ = ac_sweep(corner, "trim27", macros, temp=TRIM_TEMP)
+    responses = ac_sweep(corner, "trim27", macros, temp=TRIM_TEMP)
     measured = {code: measure.f3db(*responses[f"c{code}"]) for code in TRIM_CODES}
     return trim.trim(measured), measured
 

@@ -15,12 +15,16 @@ START, STOP = 1e-6, 3e-6
 def main():
     corner = common.Corner()
     result, _ = common.trim_step(corner)
-    tags = [f"a{index}" for index in range(len(AMPLITUDES))]
-    macros = [common.tran_macro(tag, 10, result.code, [(TONE, peak)]) for tag, peak in zip(tags, AMPLITUDES)]
-    vectors = [f"v(o{tag}{side})" for tag in tags for side in "pn"]
-    wave = common.transient(corner, "p1db", macros, STOP, STEP, START, vectors)
-    keep = wave["time"] < STOP - STEP / 2
-    outputs = [measure.tone_amplitude((wave[f"v(o{tag}p)"] - wave[f"v(o{tag}n)"])[keep], STEP, TONE) for tag in tags]
+    # one deck a level: a macro takes about 0.8 GB in ngspice, and eight
+    # macros in one deck ran the machine out of memory at -j 8
+    outputs = []
+    for index, peak in enumerate(AMPLITUDES):
+        tag = f"a{index}"
+        macro = common.tran_macro(tag, 10, result.code, [(TONE, peak)])
+        vectors = [f"v(o{tag}p)", f"v(o{tag}n)"]
+        wave = common.transient(corner, f"p1db_{tag}", [macro], STOP, STEP, START, vectors)
+        keep = wave["time"] < STOP - STEP / 2
+        outputs.append(measure.tone_amplitude((wave[vectors[0]] - wave[vectors[1]])[keep], STEP, TONE))
     figures = {"trim_code": result.code}
     figures |= {f"gain_{int(peak * 1e3)}mv_db": 20 * np.log10(out / peak) for peak, out in zip(AMPLITUDES, outputs)}
     figures["p1db_mv"] = 1e3 * measure.p1db(np.array(AMPLITUDES), np.array(outputs))

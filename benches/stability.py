@@ -128,6 +128,8 @@ class Probe:
         self.node = f"v({path}.{node}_{tag})"
         self.internal_is_load = internal_is_load
         self.current = f"i(v.{path}.vprobe_{tag})"
+        # the injection sources after flattening, whose AC magnitudes alter sets
+        self.sources = {"v": f"v.{path}.vprobe_{tag}", "i": f"i.{path}.iprobe_{tag}"}
 
 
 class AmplifierProbe:
@@ -203,37 +205,57 @@ def probed_netlist(corner):
     return "\n".join(texts), loops, amplifiers
 
 
+def solved_nodesets(corner, name, lines):
+    """A .nodeset of every node at its solved operating point.
+
+    Every AC sweep solves its operating point again. From the bench's partial
+    .nodeset each took dynamic gmin stepping (about 4 s); from the solved point
+    the direct Newton iteration converges without stepping. On loops_c5_t0 at
+    tt the sweeps read the same as before within 1e-11 of full scale.
+    """
+    control = [common.FAST_SOLVER, ".control", "set num_threads=1", "op", "print all", ".endc"]
+    text = "\n".join([f"* {name}_op at {corner.name}", *lines, common.nodesets("xdut", "op", "on"), *control, ".end", ""])
+    values, _ = spice.run(text, corner.folder, f"{name}_op", timeout_s=1800, expect=["vt"])
+    # branch currents and device-internal nodes carry a '#'
+    nodes = {node: value for node, value in values.items() if "#" not in node}
+    return "\n".join(f".nodeset v({node})={value:.10g}" for node, value in sorted(nodes.items()))
+
+
 def run_configuration(corner, code, trim_code, probes, loops, amplifiers):
     name = f"loops_c{code}_t{trim_code}"
     tags = sorted({probe.tag for sides, _ in loops.values() for probe in sides})
     channels, trims = common.static_pins(code, trim_code)
     lines = [f'.include "{corner.header}"', f'.include "{corner.netlist}"', probes]
-    lines.append(".param " + " ".join(f"inj_v_{tag}=0 inj_i_{tag}=0" for tag in tags) + " drive_p=0 drive_n=0")
+    lines.append(".param " + " ".join(f"inj_v_{tag}=0 inj_i_{tag}=0" for tag in tags))
     lines.append(common.SUPPLIES)
-    lines.append(f"""vsp sp 0 dc 0.5 ac {{drive_p}}
-vsn sn 0 dc 0.5 ac {{drive_n}}
+    lines.append(f"""vsp sp 0 dc 0.5 ac 0
+vsn sn 0 dc 0.5 ac 0
 rsp sp ip 50
 rsn sn in 50
 iref 0 iref dc 10u
 xdut ip in op on vdd 0 iref vcm {channels} {trims} vt tatrim
 clp op 0 1p
 cln on 0 1p""")
-    lines.append(common.nodesets("xdut", "op", "on"))
+    lines.append(solved_nodesets(corner, name, lines))
     control = [common.FAST_SOLVER, ".control", "set num_threads=1", "set wr_singlescale", "op", "print v(vt)"]
     for index, amplifier in enumerate(amplifiers, start=1):
         control.append(f"let gm2_s{index} = {amplifier.gm}")
         control.append(f"print gm2_s{index}")
+    # alter sets a source's AC magnitude without the reparse that alterparam
+    # needs; each sweep still solves its own operating point
+    sources = {probe.tag: probe.sources for sides, _ in loops.values() for probe in sides}
+    quiet = [f"alter @{sources[tag][kind]}[acmag]=0" for tag in tags for kind in "vi"]
     for loop, (sides, signs) in loops.items():
         for kind in ("v", "i"):
-            control += [f"alterparam inj_{other}_{tag}=0" for tag in tags for other in "vi"]
-            control += [f"alterparam inj_{kind}_{probe.tag}={sign}" for probe, sign in zip(sides, signs)]
-            control += ["reset", SWEEP]
+            control += quiet
+            control += [f"alter @{probe.sources[kind]}[acmag]={sign}" for probe, sign in zip(sides, signs)]
+            control.append(SWEEP)
             columns = " ".join(f"real({vector}) imag({vector})" for probe in sides for vector in (probe.node, probe.current))
             control.append(f"wrdata {name}_{loop}_{kind}.txt {columns}")
 
     # SECTIONS DRIVEN FROM THE SOURCE
-    control += [f"alterparam inj_{other}_{tag}=0" for tag in tags for other in "vi"]
-    control += ["alterparam drive_p=0.5", "alterparam drive_n=-0.5", "reset", DRIVE_SWEEP]
+    control += quiet
+    control += ["alter @vsp[acmag]=0.5", "alter @vsn[acmag]=-0.5", DRIVE_SWEEP]
     columns = ["v(sp)", "v(sn)"]
     for index, ((out_p, out_n), amplifier) in enumerate(zip(SECTION_OUTPUTS, amplifiers), start=1):
         path = f"xdut.xs{index}"

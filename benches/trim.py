@@ -10,7 +10,7 @@ SECTION_OUTPUTS = {"q193": ("a1p", "a1n"), "q071": ("a2p", "a2n"), "q052": ("op"
 def check_at_trim_temperature(corner, result):
     """The trim codes again at 27 C with the chosen trim code: the residual that the procedure predicted."""
     macros = [(f"c{code}", code, result.code) for code in common.TRIM_CODES]
-    responses, _ = common.ac_sweep(corner, "check27", macros, temp=common.TRIM_TEMP)
+    responses = common.ac_sweep(corner, "check27", macros, temp=common.TRIM_TEMP)
     errors = {code: 100 * (measure.f3db(*responses[f"c{code}"]) / (code * 1e6) - 1) for code in common.TRIM_CODES}
     figures = {f"check27_error_code{code}_pct": value for code, value in errors.items()}
     figures["check27_error_pct"] = sum(errors.values()) / len(errors)
@@ -18,7 +18,11 @@ def check_at_trim_temperature(corner, result):
 
 
 def common_modes(corner, code):
-    """Each section's output common mode and the replica midpoint against vcm, code 10, at the corner."""
+    """Each section's output common mode, the replica midpoint against vcm and vtune, code 10, at the corner.
+
+    vtune does not depend on the channel code, whose switches only route it to
+    the unit gates, so this one operating point gives the tuning headroom.
+    """
     channels, trims = common.static_pins(10, code)
     body = f"""{common.SUPPLIES}
 vsp sp 0 dc 0.5
@@ -40,12 +44,14 @@ op
         body += f"let cm_{section} = (v({nodes[0]}) + v({nodes[1]})) / 2 - v(vcm)\n"
         names.append(f"cm_{section}")
     body += "let cm_mid = v(xdut.xloop.replica_mid) - v(vcm)\n"
-    names.append("cm_mid")
+    names += ["cm_mid", "v(vt)"]
     body += f"print {' '.join(names)}\n.endc\n"
     text = common.deck(corner, f"common_modes at {corner.name}", body)
     values, _ = spice.run(text, corner.folder, "common_modes", timeout_s=900, expect=names)
-    figures = {f"{name[3:]}_cm_minus_vcm_mv": 1e3 * values[name] for name in names if name != "cm_mid"}
+    figures = {f"{name[3:]}_cm_minus_vcm_mv": 1e3 * values[name] for name in names if name.startswith("cm_q")}
     figures["servo_mid_minus_vcm_mv"] = 1e3 * values["cm_mid"]
+    figures["vtune_v"] = values["v(vt)"]
+    figures["vtune_margin_mv"] = 1e3 * min(values["v(vt)"], corner.vdd - values["v(vt)"])
     return figures
 
 
@@ -60,7 +66,7 @@ def main():
 
     # RESPONSE AFTER TRIM
     codes = range(5, 11)
-    responses, vtune = common.ac_sweep(corner, "trimmed", [(f"c{code}", code, result.code) for code in codes])
+    responses = common.ac_sweep(corner, "trimmed", [(f"c{code}", code, result.code) for code in codes])
     errors = {}
     for code in codes:
         freq, gain = responses[f"c{code}"]
@@ -71,12 +77,7 @@ def main():
     figures |= {f"atten_2fc_code{code}_db": value for code, value in attenuation.items()}
     figures["atten_2fc_db"] = min(attenuation.values())
 
-    # TUNING HEADROOM
-    lowest, highest = min(vtune.values()), max(vtune.values())
-    figures["vtune_v"] = highest
-    figures["vtune_margin_mv"] = 1e3 * min(lowest, corner.vdd - highest)
-
-    # COMMON MODES AND TRACKING
+    # COMMON MODES, TUNING HEADROOM AND TRACKING
     figures |= common_modes(corner, result.code)
     figures |= tracking.measure(corner, result.code)
     common.report(figures)
