@@ -8,8 +8,10 @@ from benches import common
 
 TONE = 2e6
 AMPLITUDES = (0.1, 0.3, 0.5, 0.6, 0.7, 0.8, 1.0, 1.4)
-STEP = 1e-9
-START, STOP = 1e-6, 3e-6
+# 250 points a period and two periods after 0.5 us of settling: at tt this read
+# 1104.55 mV against 1104.2 mV at 1 ns over four periods after 1 us
+STEP = 2e-9
+START, STOP = 0.5e-6, 1.5e-6
 
 
 def main():
