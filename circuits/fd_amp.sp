@@ -75,11 +75,12 @@ xkill nbias_slow kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 * COMMON-MODE SENSE
 * The sense node carries the CMFB pair's gate and, in the drawn section, 0.16 pF
 * of wiring. Against 0.2 pF bypass capacitors this made a pole near 11 MHz and
-* cost the CM loop about 17 degrees at its crossover, so they are 1 pF each.
+* cost the CM loop about 17 degrees at its crossover. At 2 pF each the doublet
+* sits near 2 MHz, where the low-RC crossing still leaves 48 degrees.
 xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24 ; 40 kohm
 xsense_n outn sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24
-xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 ; 1 pF
-xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62 ; 2 pF
+xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 
 * CMFB AMPLIFIER
 * Its offset is the output common mode's error in mismatch. With a 15/0.75 pair
@@ -91,9 +92,11 @@ xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 
 xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* The CM loop is dominated at this node, and its zero (3.1 kohm, 11 pF) sits
-* near 4.7 MHz. The lower resistor holds the crossover near 35 MHz, below the
-* poles of the mirror and the trim gates, which are kept small for the same reason.
+* The CM loop is dominated at this node, and its zero (3.1 kohm, 33 pF) sits
+* near 1.6 MHz. With 11 pF it sat near 4.7 MHz and moved to 6 MHz with low poly
+* and MIM, where the margin fell to 31 degrees (doc/notes/crossing-margins.md).
+* The 3.1 kohm holds the crossover near 30 to 40 MHz, below the poles of the
+* mirror and the trim gates, which are kept small for the same reason.
 xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=9.6
-xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=74 l=74 ; 11 pF
+xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=128.5 l=128.5 ; 33 pF
 .ends fd_amp

@@ -74,7 +74,7 @@ xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 
 xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=14.4
-xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=60 l=60
+xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=84.85 l=84.85 ; 14.4 pF, zero near 2.2 MHz: at 7.2 pF the low-RC crossing left 45 degrees
 
 * ESTIMATED WIRE LOADS
 * This cell stays a schematic. The largest are the first-stage outputs, which

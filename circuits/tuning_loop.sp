@@ -105,10 +105,10 @@ xapull3 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=
 xapull4 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * RESERVOIR
-xcres1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7  $ 12 pF in all, holds the five-pin dip below 0.1 V
-xcres2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-xcres3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
-xcres4 vtune vss sky130_fd_pr__cap_mim_m3_1 w=38.7 l=38.7
+xcres1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7  $ 16 pF in all: holds the five-pin dip below 0.1 V, and keeps the loop crossover below the servo's (12 pF left 39 degrees at ss, 1.98 V, 0 C)
+xcres2 vtune vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xcres3 vtune vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+xcres4 vtune vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
 
 * TRIM INVERTERS
 xinvn0 trim0_b trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
