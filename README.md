@@ -83,7 +83,7 @@ The procedure in `tatrim/trim.py` takes f-3dB at channel codes 5, 8 and 10 with 
 
 ## Layout
 
-biquad_q193 is drawn by `layout/biquad_q193.py` (`make layout`, 401 x 396 um). Its six triode resistors sit in p-well pockets of one deep n-well, each pocket's tap on its resistor's midpoint, with each p and n pair placed about a common centroid. The amplifier's input pair, loads and CMFB pair are interdigitated with dummies, and C1, C2p and C2n are arrays of one 11.92 um MIM unit, C2p and C2n common-centroid. `signoff/biquad_q193.toml` holds its DRC, LVS and extraction and one row on the section alone, and every macro bench simulates its extraction. biquad_q071, biquad_q052, the tuning loop and the bias stay schematics with estimated wire loads.
+biquad_q193 is drawn by `layout/biquad_q193.py` (`make layout`, 401 x 507 um). Its six triode resistors sit in p-well pockets of one deep n-well, each pocket's tap on its resistor's midpoint, with each p and n pair placed about a common centroid. The amplifier's input pair, loads and CMFB pair are interdigitated with dummies, and C1, C2p and C2n are arrays of one 11.92 um MIM unit, C2p and C2n common-centroid. `signoff/biquad_q193.toml` holds its DRC, LVS and extraction and one row on the section alone, and every macro bench simulates its extraction. biquad_q071, biquad_q052, the tuning loop and the bias stay schematics with estimated wire loads.
 
 ![biquad_q193](doc/biquad_q193_layout.png)
 
