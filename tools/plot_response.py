@@ -26,7 +26,7 @@ def main():
     axis.set_ylim(-60, 5)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title(f"Trimmed response, {arguments.folder.name}, schematic")
+    axis.set_title(f"Trimmed response, {arguments.folder.name}, extracted biquad_q193")
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()

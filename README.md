@@ -17,26 +17,32 @@ tatrim is a hard macro for the analog baseband of a multistandard satellite and 
 
 ## Results
 
-Figures from `signoff run signoff/tatrim.toml` on commit 38caf0d of this tree (signoff 1.6c, 2026-12-23, 8 cores), with biquad_q193 simulated from its extraction and the other blocks as schematics. The macro is not signed off. At the two slow corners (1.62 V) the trim step's operating point lands in a latched state of the amplifiers, so every trimmed row is not measured there (doc/notes/fd-amp-lite-latch.md). `signoff run signoff/biquad_q193.toml` on the same tree ends in SIGNOFF PASS: DRC clean in both decks, LVS matched, section gain row met, the planted layout fault caught.
+Figures from `bash .ci/run` on a clean clone of commit 1ee735a with an empty HOME (signoff 1.6c, 2026-12-23, 8 cores). The whole CI job took 1104 s (18 min 24 s); the specification check of signoff/tatrim.toml took 940 s of it and its fault 133 s. Every macro bench simulates biquad_q193 from its extraction (capacitance only) and the other blocks (biquad_q071, biquad_q052, tuning loop, bias) as schematics with estimated wire loads, so the source of every figure below is the extracted biquad_q193 in a schematic macro. signoff/biquad_q193.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS matched, the section gain row met (-0.34 to -0.45 dB against -0.6 to 0.2 dB), the planted layout fault caught. signoff/tatrim.toml ends in SIGNOFF OPEN: every row is met except model_agreement, whose model is not built yet, and the planted loop fault is caught (f3db_trimmed outside its limit at all five corners). The macro is not signed off.
 
-| Row | Limit | tt | ff_cold | ff_hot | ss_cold, ss_hot | Source |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| f3db_trimmed | at most 10 % | 0.36 % | 7.89 % | 2.36 % | not measured | extracted biquad_q193 |
-| tune_headroom | at least 200 mV | 516.9 mV | 757.9 mV | 729.0 mV | not measured | extracted biquad_q193 |
-| im3 | at most -45 dBc | -52.0 dBc | -48.6 dBc | -51.8 dBc | not measured | extracted biquad_q193 |
-| noise | at most 200 uV | 122.0 uV | 114.7 uV | 140.2 uV | not measured | extracted biquad_q193 |
-| pm_diff | at least 50 deg | not measured | 57.1 deg | 55.8 deg | not measured | extracted biquad_q193 |
-| pm_cmfb | at least 45 deg | not measured | 34.3 deg | 37.3 deg | not measured | extracted biquad_q193 |
-| pm_tune | at least 45 deg | not measured | 52.9 deg | 51.4 deg | not measured | schematic |
-| function_gain_tt, function_reject_tt, startup | -1 to 1 dB, 30 dB, 10 us | -0.09 dB, 37.4 dB, 3.62 us | | | not measured | extracted biquad_q193 |
+| f3db_trimmed | at most 10 % | 0.09 % | 1.02 % | 5.29 % | 8.37 % | 3.01 % |
+| tune_headroom | at least 200 mV | 516.9 mV | 282.1 mV | 224.7 mV | 757.9 mV | 729.0 mV |
+| atten_2fc | at least 30 dB | 37.0 dB | 36.4 dB | 39.6 dB | 33.1 dB | 35.7 dB |
+| im3 | at most -45 dBc | -51.0 dBc | -48.5 dBc | -55.6 dBc | -47.7 dBc | -51.1 dBc |
+| noise | at most 200 uV | 122.2 uV | 109.0 uV | 134.8 uV | 114.9 uV | 140.5 uV |
+| pm_diff | at least 50 deg | 55.8 deg | 58.7 deg | 58.5 deg | 52.2 deg | 50.9 deg |
+| pm_cmfb | at least 45 deg | 59.9 deg | 55.7 deg | 60.5 deg | 60.0 deg | 63.4 deg |
+| pm_tune | at least 45 deg | 53.5 deg | 56.1 deg | 53.3 deg | 51.4 deg | 50.7 deg |
+| function_gain | -1 to 1 dB | -0.01 dB | -0.02 dB | 0.11 dB | -0.10 dB | -0.05 dB |
+| function_reject | at least 30 dB | 37.7 dB | 37.5 dB | 41.0 dB | 33.2 dB | 36.4 dB |
+| startup | at most 10 us | 4.03 us | 4.58 us | 4.38 us | 3.88 us | 3.58 us |
+| restart (own row) | at most 10 us | 4.58 us | 5.65 us | 5.15 us | 4.10 us | 4.85 us |
+| p1db (stretch) | at least 600 mV | 1103 mV | 1130 mV | 1103 mV | 1088 mV | 1007 mV |
+| f3db_trimmed_tight (stretch) | at most 6 % | 0.09 % | 1.02 % | 5.29 % | 8.37 %, missed | 3.01 % |
 
-The run took 2388 s for the specification check, and ended SIGNOFF FAIL because the pending list it read still held the first cut's reasons and no row for the loop fault. The list now covers every item that failed there: `bash .ci/run` on a clean clone of 68f4314 with an empty HOME exits 0, with SIGNOFF PASS for biquad_q193 and SIGNOFF OPEN for tatrim (2288 s for the specification check, the same rows unmeasured, offset sigma 2.70 mV and worst +5.71 mV over 20 samples). The stability bench stops at tt as well, on biquad_q071 latched at code 5, trim code 15.
+At tt alone: function_gain_tt -0.01 dB, function_reject_tt 37.7 dB, supply_current 11.16 mA (at most 15 mA), offset at most 7.60 mV over 20 mismatch samples (at most 30 mV; sigma 3.13 mV). f3db_trimmed_mismatch, on four mismatch samples each where the trim saturates, reads at worst 9.30 % at ff_cold and 6.19 % at ss_hot (at most 10 %). The 200-sample offset (doc/offset_200.md, run on the circuits of commit 278456f; the later circuit changes are capacitors only, which leave the DC offset as it was, and it was not run again) and the seven crossings of the ranges (doc/crossings.md, every binding row met there) are records of `make offset-200` and `make crossings`, outside CI.
 
-Rows open on `signoff/pending` are listed there with their reasons. The first cut's figures, all on schematics, are in the history of this file.
+Rows and parts open on `signoff/pending` are listed there with their reasons. The first cut's figures, all on schematics, are in the history of this file.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
-The plot is drawn by `python3 -m tools.plot_response` from the trim bench's run folder at tt, on the first cut.
+The plot is drawn by `python3 -m tools.plot_response` from the trim bench's run folder at tt of that CI run.
 
 ## Running it
 
