@@ -17,8 +17,8 @@ xnbias_replica nbias nbias nbias_source vss sky130_fd_pr__nfet_01v8_lvt w=8.2 l=
 xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=28.65 ; 9.7 kohm
 
 * The fixed loads take nbias through 50 kohm. After the start-up guard lets go
-* they return over about a microsecond, so the CMFB can follow without
-* overshooting back into the latched state.
+* they return slowly enough for the CMFB to follow without overshooting back
+* into the latched state.
 xnbias_filter nbias nbias_slow vss sky130_fd_pr__res_high_po w=0.35 l=53.8
 
 * INPUT PAIR
@@ -95,7 +95,7 @@ xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.7
 * The CM loop is dominated at this node, and its zero (3.1 kohm, 33 pF) sits
 * near 1.6 MHz. With 11 pF it sat near 4.7 MHz and moved to 6 MHz with low poly
 * and MIM, where the margin fell to 31 degrees (doc/notes/crossing-margins.md).
-* The 3.1 kohm holds the crossover near 30 to 40 MHz, below the poles of the
+* The 3.1 kohm holds the crossover at 29 to 43 MHz, below the poles of the
 * mirror and the trim gates, which are kept small for the same reason.
 xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=9.6
 xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=128.5 l=128.5 ; 33 pF

@@ -18,8 +18,8 @@ xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=19.16 ;
 
 * The fixed loads take nbias through 250 kohm. After the start-up guard lets
 * go they return slowly enough for the CMFB to follow without overshooting
-* back into the latched state. With 100 kohm biquad_q052
-* cycled between the rails at ss and 1.62 V.
+* back into the latched state. With 100 kohm biquad_q052 cycled between the
+* rails at ss and 1.62 V (design review R23).
 xnbias_filter nbias nbias_slow vss sky130_fd_pr__res_high_po w=0.5 l=385
 
 * INPUT PAIR
@@ -50,13 +50,8 @@ xnulling_p miller_p first_p vss sky130_fd_pr__res_high_po w=5 l=3.336 ; 300 ohm
 xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=3.336
 
 * START-UP GUARD
-* The section has a second DC state: outputs at vdd lift the inputs through
-* R2 and R3, the tail runs out of headroom, and the fixed loads hold the first
-* stage low with the drivers off (doc/notes/fd-amp-lite-latch.md). The
-* detector's source is the sense node and its gate vcm. It is off while the
-* output common mode sits at vcm and conducts from a sense voltage of 0.9 to
-* 1.2 V over the corners. Then kill turns the fixed loads off, the pair lifts
-* the first stage and the drivers bring the outputs down.
+* As in fd_amp: with the sense node 0.9 to 1.2 V above vss (outputs latched
+* high) the detector turns the fixed loads off (doc/notes/fd-amp-lite-latch.md).
 xdetect kill vcm sense vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xkill_rest kill vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds kill low, 4 to 11 uA
 xkill nbias_slow kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the filter's 9 to 19 uA
@@ -68,7 +63,9 @@ xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
 xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * CMFB AMPLIFIER
-* Sized as in fd_amp for the output common mode in mismatch
+* The pair as in fd_amp, for the output common mode in mismatch. The mirror
+* stays 6/2: without the drawn section's sense wiring this CM loop keeps 63 deg
+* or more at the corners and 55 deg at the low-RC crossing.
 xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58

@@ -33,4 +33,4 @@ At ss_cold it read 42.4 deg, the worst case again at code 5. Three further varia
 | CMFB mirror and diode 6/1 in place of 6/2 | 48.0 deg | 28.6 MHz | 58.7 deg |
 | both | 42.0 deg | 20.0 MHz | 58.7 deg |
 
-The 6/2 mirror's diode node, with the two 30/1 pair drains on it, was the next pole above the crossover. The mirror at 6/1 is built, with the 3.1 kohm, 11 pF zero and the 1 pF bypass capacitors. Its smaller area raises the CMFB amplifier's offset, which the offset and trim benches' common-mode prints follow on the mismatch samples.
+The 6/2 mirror's diode node, with the two 30/1 pair drains on it, was the next pole above the crossover. The mirror went to 6/1, with the 3.1 kohm, 11 pF zero and the 1 pF bypass capacitors. The crossings later moved the zero capacitor to 33 pF and the bypass capacitors to 2 pF (doc/notes/crossing-margins.md). Its smaller area raises the CMFB amplifier's offset, which the offset and trim benches' common-mode prints follow on the mismatch samples.
