@@ -4,9 +4,9 @@ CONFIG := signoff/tatrim.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all setup test sim signoff design plots layout drc lvs crossings offset-200 clean
+.PHONY: all setup test sim signoff design osdi plots layout drc lvs crossings offset-200 spread clean
 
-all: test signoff
+all: osdi test signoff
 
 setup:
 	bash tools/setup.sh
@@ -23,6 +23,16 @@ signoff:
 design:
 	$(PYTHON) design/sections.py
 
+# The model bench compiles its own copy with OSDI_DIR set to its run folder.
+OSDI_DIR ?= build/model
+MODELS := rauch_section tuning_loop
+
+osdi: $(MODELS:%=$(OSDI_DIR)/%.osdi)
+
+$(OSDI_DIR)/%.osdi: model/%.va
+	mkdir -p $(OSDI_DIR)
+	openvaf $< -o $@
+
 layout: build/gds/biquad_q193.gds
 
 build/gds/biquad_q193.gds: layout/biquad_q193.py circuits/biquad_q193.sp circuits/triode_res.sp circuits/gate_switch.sp circuits/fd_amp.sp
@@ -34,8 +44,12 @@ drc: layout
 lvs: layout
 	signoff run signoff/biquad_q193.toml --only lvs
 
+RUN := build/signoff/tatrim/spec
+
 plots:
-	$(PYTHON) -m tools.plot_response build/signoff/tatrim/spec/trim/tt doc/response_tt.png
+	$(PYTHON) -m tools.plot_response $(RUN)/trim/tt doc/response_tt.png
+	$(PYTHON) -m tools.plot_noise $(RUN)/noise/tt doc/noise_tt.png
+	$(PYTHON) -m tools.plot_spectrum $(RUN)/im3/tt doc/spectrum_tt.png
 
 # Outside CI: the crossings of the ranges and the 200-sample offset, recorded in doc/
 CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_ff_hirc_hot_lv x_ff_hirc_hot_hv x_tt_hirc_hot_lv x_ss_lorc_cold_lv x_ss_lorc_cold_hv
@@ -51,6 +65,16 @@ crossings:
 offset-200:
 	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/offset200
 	$(PYTHON) -m tools.offset_stats build/offset200/spec/offset --samples 200 --record doc/offset_200.md
+
+# Outside CI: the trim procedure on the model over process spread, recorded in doc/
+SPREAD_CORNERS := $(foreach process,ss_typ tt_typ ff_typ tt_low tt_high,$(foreach supply,lv nv hv,s_$(process)_$(supply)))
+SPREAD_SAMPLES ?= 200
+
+spread: osdi
+	mkdir -p build/spread
+	printf '%s\n' $(SPREAD_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+		'signoff sim signoff/spread/tatrim_spread.toml model_blocks --corner {} --samples 0 -j 1 --out build/spread/{} > build/spread.{}.log 2>&1 || true'
+	$(PYTHON) -m tools.spread build/spread --samples $(SPREAD_SAMPLES) --jobs $(JOBS) --record doc/trim_spread.md --plot doc/trim_spread.png
 
 clean:
 	rm -rf build

@@ -64,7 +64,7 @@ def nodesets(instance, out_p, out_n):
     return ".nodeset " + " ".join(f"v({node})=0.5" for node in nodes) + "\n"
 
 
-def ac_macro(tag, code, trim_code):
+def ac_macro(tag, code, trim_code, cell="tatrim", nodeset=True):
     """One macro driven by a 100 ohm differential source with an AC input of 1 V differential."""
     channels, trims = static_pins(code, trim_code)
     return f"""
@@ -74,10 +74,10 @@ vs{tag}n s{tag}n 0 dc 0.5 ac 0.5 180
 rs{tag}p s{tag}p i{tag}p 50
 rs{tag}n s{tag}n i{tag}n 50
 iref{tag} 0 iref{tag} dc 10u
-xdut{tag} i{tag}p i{tag}n o{tag}p o{tag}n vdd 0 iref{tag} vcm {channels} {trims} vt{tag} tatrim
+xdut{tag} i{tag}p i{tag}n o{tag}p o{tag}n vdd 0 iref{tag} vcm {channels} {trims} vt{tag} {cell}
 cl{tag}p o{tag}p 0 1p
 cl{tag}n o{tag}n 0 1p
-""" + nodesets(f"xdut{tag}", f"o{tag}p", f"o{tag}n")
+""" + (nodesets(f"xdut{tag}", f"o{tag}p", f"o{tag}n") if nodeset else "")
 
 
 # KLU halves the run time of op, AC and transient runs. It breaks .noise, which keeps the default.

@@ -33,40 +33,44 @@ xunit{tag} pa{tag} pb{tag} pm{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{ta
 """
 
 
-def measure(corner, chosen):
-    """Unit against replica and midpoint against vcm at the chosen trim code and at codes 0 and 15."""
+def settle(corner, codes, temperature, name):
+    """The settled loop at each trim code: vtune, replica drop and resistance, one filter resistor, midpoint."""
     loop = (common.ROOT / "circuits" / "tuning_loop.sp").read_text()
     loop = split_node(loop, "replica_top", transistor_drain, "meter")
+    control = [common.FAST_SOLVER, ".control", "set num_threads=1", "save all", "op"]
+    for code in codes:
+        tag = f"t{code}"
+        control += [f"let drop{tag} = v(xloop{tag}.replica_top) - v(xloop{tag}.return)",
+                    f"let replica{tag} = -drop{tag} / v.xloop{tag}.vprobe_meter#branch",
+                    f"let mid{tag} = v(xloop{tag}.replica_mid) - v(vcm)",
+                    f"print v(vt{tag}) drop{tag} replica{tag} mid{tag}"]
+    control.append("ac lin 1 1k 1k")
+    for code in codes:
+        control += [f"let unit{code} = 1 / mag(i(vpat{code}))", f"print unit{code}"]
+    control.append(".endc")
+    body = "\n".join([loop, ".param inj_v_meter=0 inj_i_meter=0", common.SUPPLIES,
+                      *(loop_instance(code) for code in codes), *control])
+    text = common.deck(corner, f"{name} at {corner.name}", body, temp=temperature, parents=[])
+    expect = [f"{kind}t{code}" for code in codes for kind in ("replica", "mid", "drop")] + [f"unit{code}" for code in codes]
+    values, _ = spice.run(text, corner.folder, name, timeout_s=900, expect=expect)
+    return {code: {"vtune": values[f"v(vtt{code})"], "drop": values[f"dropt{code}"], "replica": values[f"replicat{code}"],
+                   "unit": values[f"unit{code}"], "mid": values[f"midt{code}"]} for code in codes}
+
+
+def measure(corner, chosen):
+    """Unit against replica and midpoint against vcm at the chosen trim code and at codes 0 and 15."""
     codes = sorted({chosen, *EDGE_CODES})
     figures = {}
     worst_tracking, worst_mid = 0.0, 0.0
     for temperature in TEMPERATURES:
-        name = f"tracking_{temperature:.0f}c"
-        control = [common.FAST_SOLVER, ".control", "set num_threads=1", "save all", "op"]
-        for code in codes:
-            tag = f"t{code}"
-            control += [f"let drop{tag} = v(xloop{tag}.replica_top) - v(xloop{tag}.return)",
-                        f"let replica{tag} = -drop{tag} / v.xloop{tag}.vprobe_meter#branch",
-                        f"let mid{tag} = v(xloop{tag}.replica_mid) - v(vcm)",
-                        f"print v(vt{tag}) drop{tag} replica{tag} mid{tag}"]
-        control.append("ac lin 1 1k 1k")
-        for code in codes:
-            control += [f"let unit{code} = 1 / mag(i(vpat{code}))", f"print unit{code}"]
-        control.append(".endc")
-        body = "\n".join([loop, ".param inj_v_meter=0 inj_i_meter=0", common.SUPPLIES,
-                          *(loop_instance(code) for code in codes), *control])
-        text = common.deck(corner, f"{name} at {corner.name}", body, temp=temperature, parents=[])
-        expect = [f"{kind}t{code}" for code in codes for kind in ("replica", "mid", "drop")] + [f"unit{code}" for code in codes]
-        values, _ = spice.run(text, corner.folder, name, timeout_s=900, expect=expect)
-
+        settled = settle(corner, codes, temperature, f"tracking_{temperature:.0f}c")
         label = f"{temperature:.0f}c"
         for code in codes:
-            tag = f"t{code}"
-            replica, unit = values[f"replica{tag}"], values[f"unit{code}"]
-            tracking = 100 * (unit / replica - 1)
-            mid = 1e3 * values[f"mid{tag}"]
-            figures[f"vtune_code{code}_{label}_v"] = values[f"v(vt{tag})"]
-            figures[f"drop_code{code}_{label}_mv"] = 1e3 * values[f"drop{tag}"]
+            state = settled[code]
+            tracking = 100 * (state["unit"] / state["replica"] - 1)
+            mid = 1e3 * state["mid"]
+            figures[f"vtune_code{code}_{label}_v"] = state["vtune"]
+            figures[f"drop_code{code}_{label}_mv"] = 1e3 * state["drop"]
             figures[f"unit_vs_replica_code{code}_{label}_pct"] = tracking
             figures[f"mid_minus_vcm_code{code}_{label}_mv"] = mid
             worst_tracking = max(worst_tracking, abs(tracking))

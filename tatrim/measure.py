@@ -166,6 +166,28 @@ def im3_dbc(v, dt, f1, f2):
     return float(20 * np.log10(worst / carrier))
 
 
+def spectrum_dbc(v, dt, f_ref):
+    """Single-sided spectrum of a coherent record in dB relative to the tone at f_ref.
+
+    Bins carry peak amplitude on the scale of tone_amplitude, so with the
+    smaller tone as f_ref the larger IM3 product reads what im3_dbc returns.
+    """
+    v = _vector(v, "v", min_length=4)
+    dt = _scalar(dt, "dt", positive=True)
+    f_ref = _scalar(f_ref, "f_ref", positive=True)
+    carrier = tone_amplitude(v, dt, f_ref)
+    if carrier <= 0:
+        raise MeasurementError(f"the reference tone {f_ref:g} Hz is missing from the record")
+
+    amplitude = 2 * np.abs(np.fft.rfft(v)) / v.size
+    amplitude[0] /= 2
+    if v.size % 2 == 0:
+        amplitude[-1] /= 2
+    freq = np.fft.rfftfreq(v.size, dt)
+    floor = np.finfo(float).eps * carrier
+    return freq, 20 * np.log10(np.maximum(amplitude, floor) / carrier)
+
+
 # NOISE
 
 def integrated_noise(freq, density, f_lo, f_hi):

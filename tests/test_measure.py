@@ -12,6 +12,7 @@ from tatrim.measure import (
     p1db,
     phase_margin,
     settling_time,
+    spectrum_dbc,
     tone_amplitude,
 )
 
@@ -171,6 +172,51 @@ def test_im3_rejects_tone_plan(f1, f2):
 def test_im3_missing_tone():
     with pytest.raises(MeasurementError):
         im3_dbc(record([(9e6, 1.0)]) * 0, DT, 9e6, 10e6)
+
+
+# SPECTRUM
+
+def test_spectrum_levels():
+    freq, level = spectrum_dbc(0.05 + record([(1e6, 0.3), (3e6, 0.1)]), DT, 1e6)
+    assert freq.size == COUNT // 2 + 1
+    assert freq[1] == pytest.approx(1 / (COUNT * DT), rel=1e-12)
+    assert freq[-1] == pytest.approx(1 / (2 * DT), rel=1e-12)
+    reading = dict(zip(np.round(freq / 1e5).astype(int), level))
+    assert reading[10] == pytest.approx(0, abs=1e-9)
+    assert reading[30] == pytest.approx(20 * np.log10(1 / 3), abs=1e-6)
+    assert reading[0] == pytest.approx(20 * np.log10(1 / 6), abs=1e-6)
+    assert reading[20] < -250
+
+
+def test_spectrum_nyquist_bin():
+    v = 0.2 * np.cos(np.pi * np.arange(COUNT))
+    _, level = spectrum_dbc(v + record([(1e6, 0.4)]), DT, 1e6)
+    assert level[-1] == pytest.approx(20 * np.log10(0.5), abs=1e-6)
+
+
+def test_spectrum_agrees_with_im3():
+    components = [(9e6, 1.0), (10e6, 0.5), (8e6, 0.5 * 10 ** (-56 / 20)), (11e6, 0.5 * 10 ** (-50 / 20))]
+    v = record(components)
+    freq, level = spectrum_dbc(v, DT, 10e6)
+    assert level[np.argmin(np.abs(freq - 11e6))] == pytest.approx(im3_dbc(v, DT, 9e6, 10e6), abs=1e-6)
+    assert level[np.argmin(np.abs(freq - 9e6))] == pytest.approx(20 * np.log10(2), abs=1e-6)
+
+
+def test_spectrum_rejects():
+    v = record([(1e6, 0.3)])
+    with pytest.raises(MeasurementError):
+        spectrum_dbc(v, DT, 1.1e6)
+    with pytest.raises(MeasurementError):
+        spectrum_dbc(v, DT, 500e6)
+    with pytest.raises(MeasurementError):
+        spectrum_dbc(v * 0, DT, 1e6)
+    with pytest.raises(MeasurementError):
+        spectrum_dbc(v.reshape(2, -1), DT, 1e6)
+    with pytest.raises(MeasurementError):
+        spectrum_dbc(v.astype(str), DT, 1e6)
+    v[10] = np.inf
+    with pytest.raises(MeasurementError):
+        spectrum_dbc(v, DT, 1e6)
 
 
 # NOISE

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Installs what the tests and benches import. ngspice, signoff and the SKY130 PDK come with the machine.
+# Installs what the tests and benches import. ngspice, OpenVAF, signoff and the SKY130 PDK come with the machine.
 set -euo pipefail
 
 if ! command -v make >/dev/null || ! command -v git >/dev/null; then
@@ -9,7 +9,7 @@ fi
 
 python3 -m pip install --quiet --disable-pip-version-check numpy scipy pytest matplotlib klayout==0.30.12
 
-for tool in ngspice signoff; do
+for tool in ngspice openvaf signoff; do
   command -v "$tool" >/dev/null || { echo "setup: $tool is not on PATH" >&2; exit 1; }
 done
 [ -d "${PDK_ROOT:-/opt/pdk}/sky130A" ] || { echo "setup: no sky130A under PDK_ROOT" >&2; exit 1; }

@@ -1,0 +1,240 @@
+"""Trim over process spread on the model (python3 -m tools.spread FOLDER, from `make spread`)."""
+
+import argparse
+import json
+import math
+import subprocess
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from tatrim import fit, measure, trim
+
+from benches import common, model
+
+SUPPLIES = {"lv": 1.62, "nv": 1.8, "hv": 1.98}
+TEMPERATURES = (0, 27, 85)
+# position -1, 0 and +1 on each axis
+PROCESS_AXIS = ("ff_typ", "tt_typ", "ss_typ")
+RC_AXIS = ("tt_low", "tt_typ", "tt_high")
+SEED = 1
+CODES = range(5, 11)
+LIMITS_PCT = (10.0, 6.0)
+
+
+class SpreadError(RuntimeError):
+    pass
+
+
+# CORNER PARAMETERS
+
+def load(folder):
+    """Fitted parameters of every block-run corner: {(axis point, supply, temperature): params}."""
+    params = {}
+    for point in sorted(set(PROCESS_AXIS + RC_AXIS)):
+        for supply in SUPPLIES:
+            corner = f"s_{point}_{supply}"
+            for temperature in TEMPERATURES:
+                path = folder / corner / "spec" / "model_blocks" / corner / f"params_{temperature}c.json"
+                if not path.is_file():
+                    raise SpreadError(f"{path} is missing: the block runs of {corner} did not finish")
+                params[point, supply, temperature] = json.loads(path.read_text())
+    return params
+
+
+def through(position, low, middle, high):
+    """The parabola through (-1, low), (0, middle) and (1, high) at position."""
+    return middle + position * (high - low) / 2 + position ** 2 * (high + low - 2 * middle) / 2
+
+
+def sample_params(params, supply, temperature, process, resistor, capacitor):
+    """Model parameters of one sample: process, resistor and capacitor positions in -1..1."""
+    corners = [params[point, supply, temperature] for point in PROCESS_AXIS]
+    rc = [params[point, supply, temperature] for point in RC_AXIS]
+
+    def on_process(getter):
+        return through(process, *(getter(corner) for corner in corners))
+
+    def rc_scale(position, getter):
+        return through(position, *(getter(corner) for corner in rc)) / getter(rc[1])
+
+    # the unit law is refitted to a sweep interpolated point by point, in log
+    gate = np.array(corners[1]["gate_sweep"]["gate"])
+    logs = [np.log(np.maximum(np.array(corner["gate_sweep"]["conductance"]), 1e-15)) for corner in corners]
+    law = fit.unit_law(gate, np.exp(through(process, *logs)), model.VCM)
+    unit = {key: getattr(law, key) for key in ("beta", "vt0", "theta", "knee")}
+
+    loop = {key: on_process(lambda corner, key=key: corner["loop"][key]) for key in ("d0", "d1", "d2")}
+    for key in ("rtap0", "rtap_step"):
+        loop[key] = on_process(lambda corner, key=key: corner["loop"][key]) * rc_scale(resistor, lambda corner, key=key: corner["loop"][key])
+
+    sections = {}
+    for section in model.SECTIONS:
+        values = {}
+        for key in corners[1]["sections"][section]:
+            values[key] = on_process(lambda corner, key=key: corner["sections"][section][key])
+            if key in ("c1", "c2"):
+                values[key] *= rc_scale(capacitor, lambda corner, key=key: corner["sections"][section][key])
+        sections[section] = values
+    return {"unit": unit, "loop": loop, "sections": sections}
+
+
+# ONE PART
+
+def run_part(task):
+    """Trim one sampled part at 27 C on the model, then hold it at 0, 27 and 85 C."""
+    index, supply, positions, params, folder, osdi_files = task
+    folder = Path(folder) / f"{supply}_{index:03d}"
+    vdd = SUPPLIES[supply]
+    at = {temperature: sample_params(params, supply, temperature, *positions) for temperature in TEMPERATURES}
+    untrimmed = model.model_sweep(folder, osdi_files, model.model_cards(at[27]), "trim27",
+                                  [(f"c{code}", code, common.NOMINAL_TRIM) for code in common.TRIM_CODES], vdd)
+    try:
+        result = trim.trim({code: measure.f3db(*untrimmed[f"c{code}"]) for code in common.TRIM_CODES})
+        code, scale, saturated, refused = result.code, result.scale, result.saturated, False
+    except trim.TrimError:
+        # a refused part stays at the nominal code and is counted as a failure
+        code, scale, saturated, refused = common.NOMINAL_TRIM, math.nan, False, True
+    errors = {}
+    for temperature in TEMPERATURES:
+        responses = model.model_sweep(folder, osdi_files, model.model_cards(at[temperature]), f"held{temperature}c",
+                                      [(f"c{channel}", channel, code) for channel in CODES], vdd)
+        for channel in CODES:
+            errors[temperature, channel] = 100 * (measure.f3db(*responses[f"c{channel}"]) / (channel * 1e6) - 1)
+    return {"index": index, "supply": supply, "positions": positions, "code": code, "scale": scale,
+            "saturated": saturated, "refused": refused, "errors": errors}
+
+
+# RECORD
+
+def share(parts, limit):
+    return sum(not part["refused"] and max(abs(value) for value in part["errors"].values()) <= limit
+               for part in parts) / len(parts)
+
+
+def source():
+    """The commit that the record was made from, marked when the tree held changes."""
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=common.ROOT, capture_output=True, text=True)
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=common.ROOT,
+                             capture_output=True, text=True)
+    if commit.returncode != 0 or changed.returncode != 0:
+        raise SpreadError("git cannot name the commit of this record")
+    return commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
+
+
+def record(parts, samples, dropped, path):
+    worst = [max(abs(value) for value in part["errors"].values()) for part in parts]
+    lines = ["# Trim over process spread", "",
+             f"Generated by `make spread` (tools/spread.py) on commit {source()}. Do not edit by hand.", "",
+             f"The trim procedure ran on the Verilog-A model for {samples} parts at each supply, {len(parts)} in all.",
+             "Each part draws its transistor, resistor sheet and MIM capacitance positions uniformly and independently",
+             f"between the kit's corners (seed {SEED}). Its model parameters are interpolated between the fitted block",
+             "runs at those corners, at its supply and temperature. The part is trimmed at 27 C and held at 0, 27 and",
+             "85 C. Errors are the model's f-3dB against each code's target.", "",
+             "## Trimmed error at every code", "",
+             "| Code | Mean (%) | Sigma (%) | Lowest (%) | Highest (%) |", "|---|---|---|---|---|"]
+    for code in CODES:
+        values = np.array([part["errors"][temperature, code] for part in parts for temperature in TEMPERATURES])
+        lines.append(f"| {code} | {values.mean():+.2f} | {values.std():.2f} | {values.min():+.2f} | {values.max():+.2f} |")
+    lines += ["", "## Parts within the limits", "",
+              "A part counts as within a limit when every code at 0, 27 and 85 C is.", "",
+              "| Supply (V) | Parts | Within 10 % | Within 6 % | Worst (%) |", "|---|---|---|---|---|"]
+    for supply, vdd in SUPPLIES.items():
+        group = [part for part in parts if part["supply"] == supply]
+        worst_here = max(max(abs(value) for value in part["errors"].values()) for part in group)
+        lines.append(f"| {vdd} | {len(group)} | {100 * share(group, 10):.1f} % | {100 * share(group, 6):.1f} % | {worst_here:.2f} |")
+    lines.append(f"| all | {len(parts)} | {100 * share(parts, 10):.1f} % | {100 * share(parts, 6):.1f} % | {max(worst):.2f} |")
+
+    refused = [part for part in parts if part["refused"]]
+    lines += ["", f"The procedure refused {len(refused)} parts, which count as outside both limits.", "",
+              "## Where the trim saturates", "",
+              "| Trim code | Parts | Untrimmed scale | Worst error (%) |", "|---|---|---|---|"]
+    groups = {"0, saturated": [p for p in parts if p["saturated"] and p["code"] == 0],
+              "within range": [p for p in parts if not p["saturated"] and not p["refused"]],
+              "15, saturated": [p for p in parts if p["saturated"] and p["code"] == 15]}
+    for label, group in groups.items():
+        if not group:
+            lines.append(f"| {label} | 0 | | |")
+            continue
+        scales = [part["scale"] for part in group]
+        group_worst = max(max(abs(value) for value in part["errors"].values()) for part in group)
+        lines.append(f"| {label} | {len(group)} | {min(scales):.3f} to {max(scales):.3f} | {group_worst:.2f} |")
+    lines += ["", "The untrimmed scale is the cutoff over its target at the nominal trim code and 27 C, as the",
+              "procedure fits it.", "", "## Worst parts", "",
+              "| Supply (V) | Transistors | Resistors | Capacitors | Trim code | Scale | Worst error (%) | At |",
+              "|---|---|---|---|---|---|---|---|"]
+    ranked = sorted(parts, key=lambda part: -max(abs(value) for value in part["errors"].values()))
+    for part in ranked[:5]:
+        (temperature, code), value = max(part["errors"].items(), key=lambda item: abs(item[1]))
+        process, resistor, capacitor = part["positions"]
+        lines.append(f"| {SUPPLIES[part['supply']]} | {process:+.2f} | {resistor:+.2f} | {capacitor:+.2f} | {part['code']} | "
+                     f"{part['scale']:.3f} | {value:+.2f} | code {code}, {temperature} C |")
+    lines += ["", "Positions run from -1 at the fast or low corner to +1 at the slow or high corner.", ""]
+    lines += ["## Loop range", ""]
+    if dropped:
+        lines += ["The block runs left these trim codes out of the tap line, because their vtune came within 200 mV",
+                  "of a rail and the loop had left its range. The model extends the line there, so parts trimmed to",
+                  "such a code at such a corner read better on the model than the loop allows.", "",
+                  "| Block-run corner | Temperature (C) | Codes left out |", "|---|---|---|"]
+        lines += [f"| {point}, {SUPPLIES[supply]} V | {temperature} | {', '.join(str(code) for code in codes)} |"
+                  for point, supply, temperature, codes in dropped]
+    else:
+        lines.append("Every block run kept all four trim codes of its loop within 200 mV of the rails.")
+    lines.append("")
+    path.write_text("\n".join(lines))
+
+
+def plot(parts, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    for saturated, colour, label in ((False, "tab:blue", "trim within range"), (True, "tab:red", "trim saturated")):
+        group = [part for part in parts if part["saturated"] == saturated]
+        if group:
+            axis.scatter([part["scale"] for part in group],
+                         [max(part["errors"].values(), key=abs) for part in group], s=6, color=colour, label=label)
+    for limit in LIMITS_PCT:
+        for sign in (1, -1):
+            axis.axhline(sign * limit, color="grey", linewidth=0.6, linestyle="--" if limit < 10 else "-")
+    axis.set_xlabel("untrimmed cutoff over target, 27 C")
+    axis.set_ylabel("worst trimmed error (%)")
+    axis.set_title("Trim over process spread, model, 0 to 85 C, 1.62 to 1.98 V")
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("folder", type=Path, help="folder of the block runs, build/spread")
+    parser.add_argument("--samples", type=int, default=200)
+    parser.add_argument("--jobs", type=int, default=8)
+    parser.add_argument("--record", type=Path, required=True)
+    parser.add_argument("--plot", type=Path, required=True)
+    arguments = parser.parse_args()
+
+    params = load(arguments.folder)
+    osdi_files = sorted((common.ROOT / "build" / "model").glob("*.osdi"))
+    if len(osdi_files) != 2:
+        raise SpreadError("build/model lacks the compiled model: run make osdi")
+    positions = np.random.default_rng(SEED).uniform(-1, 1, size=(arguments.samples, 3))
+    tasks = [(index, supply, tuple(float(value) for value in positions[index]), params,
+              str(arguments.folder / "parts"), osdi_files)
+             for supply in SUPPLIES for index in range(arguments.samples)]
+    with ProcessPoolExecutor(max_workers=arguments.jobs) as pool:
+        parts = list(pool.map(run_part, tasks, chunksize=4))
+    dropped = [(point, supply, temperature, values["loop_codes_dropped"])
+               for (point, supply, temperature), values in sorted(params.items()) if values["loop_codes_dropped"]]
+    record(parts, arguments.samples, dropped, arguments.record)
+    plot(parts, arguments.plot)
+    print(f"within 10 %: {100 * share(parts, 10):.1f} % of {len(parts)} parts, within 6 %: {100 * share(parts, 6):.1f} %")
+    if not all(math.isfinite(value) for part in parts for value in part["errors"].values()):
+        raise SpreadError("a part gave no finite error")
+
+
+if __name__ == "__main__":
+    main()
