@@ -112,7 +112,7 @@ def amplifier_runs(corner, temperature, vtune, label):
     for tag in nodes:
         table = spice.read_table(corner.folder / f"{name}_{tag}.txt", 3)
         responses[tag] = (table[:, 0], table[:, 1] + 1j * table[:, 2])
-    return responses, {tag: values[f"cin_{tag}"] for tag in nodes}
+    return responses, {tag: values[f"cin_{tag}"] for tag in nodes}, {tag: values[f"cm{tag}"] for tag in nodes}
 
 
 def capacitance_run(corner, label):
@@ -184,7 +184,7 @@ def fit_corner(corner, temperature, capacitances, label):
     loop = fit.loop(codes, [settled[code]["replica"] for code in codes],
                     [100 * (settled[code]["unit"] / settled[code]["replica"] - 1) for code in codes])
     nominal = settled[min(LOOP_CODES, key=lambda code: abs(code - trim.NOMINAL_CODE))]["vtune"]
-    responses, input_capacitance = amplifier_runs(corner, temperature, nominal, label)
+    responses, input_capacitance, common_mode = amplifier_runs(corner, temperature, nominal, label)
     unit = float(law.conductance(nominal, VCM))
     amplifiers = {}
     for section, (_, _, _, count) in SECTIONS.items():
@@ -202,12 +202,14 @@ def fit_corner(corner, temperature, capacitances, label):
         figures[f"vtune_error_code{code}_{label}_mv"] = 1e3 * (predicted - settled[code]["vtune"])
     for section, amplifier in amplifiers.items():
         figures |= {f"{section}_a0_{label}": amplifier.a0, f"{section}_fp_{label}_mhz": amplifier.fp / 1e6,
-                    f"{section}_rout_{label}_ohm": amplifier.rout}
+                    f"{section}_rout_{label}_ohm": amplifier.rout,
+                    f"{section}_vos_cm_{label}_mv": 1e3 * common_mode[f"{section}l"]}
     figures |= {f"{section}_{key}_{label}_pf": 1e12 * value for section, values in loads.items() for key, value in values.items()}
     params = {
         "unit": {key: getattr(law, key) for key in ("beta", "vt0", "theta", "knee")},
         "loop": {key: getattr(loop, key) for key in ("rtap0", "rtap_step", "d0", "d1", "d2")},
-        "sections": {section: loads[section] | {"a0": amplifier.a0, "fp": amplifier.fp, "rout": amplifier.rout}
+        "sections": {section: loads[section] | {"a0": amplifier.a0, "fp": amplifier.fp, "rout": amplifier.rout,
+                                                "vos_cm": common_mode[f"{section}l"]}
                      for section, amplifier in amplifiers.items()},
         "gate_sweep": {"gate": gate.tolist(), "conductance": conductance.tolist()},
         "loop_codes_dropped": dropped,

@@ -56,8 +56,9 @@ run that covers it. Figures named here come from the benches of
        running, and measures 5 and 20 MHz tones. Start-up counts to vtune
        within 5 mV and every section's output common mode within 10 mV, and
        prints nothing when that never happens.
-     - ``function`` bench. The planted fault on the loop amplifier is not
-       built yet and stands on the pending list.
+     - ``function`` bench at every corner. The planted fault
+       ``tests/faults/loop_load_mirror.patch`` leaves the macro mistuned, and
+       the trim bench, the shortest that sees it, fails at all five corners.
    * - An 8 us IM3 record is not coherent and reads a linear filter at
        about -13 dBc.
      - serious
@@ -68,19 +69,21 @@ run that covers it. Figures named here come from the benches of
      - serious
      - Input pairs of 280 and 120 um2 per device; amplifier input sigma
        0.86 and 1.58 mV in block runs.
-     - ``offset`` row on 20 samples, which prints sigma beside the worst.
-       The 200-sample run outside CI has not been made.
+     - ``offset`` row on 20 samples, which prints sigma beside the worst, and
+       ``make offset-200`` (``doc/offset_200.md``).
    * - Triode linearity is worst at ff_cold, where the trim saturates at
        code 15 and Vgst is smallest.
      - serious
-     - The units sit in deep n-well pockets with the body at vcm from a
-       follower, which lowers Vt and raises Vgst at the same vtune. Splitting
-       units into more cells in series does not help, since a series string of
-       equal cells is one longer channel. Still short at ff_cold.
-     - ``im3`` bench at every corner; the row stands on the pending list.
+     - The units sit in deep n-well pockets, which lowers Vt and raises Vgst
+       at the same vtune, with each resistor's body on its own midpoint (R22).
+       Splitting units into more cells in series does not help, since a
+       series string of equal cells is one longer channel.
+     - ``im3`` bench at every corner, which prints the product after each
+       section.
    * - A channel step pulls vtune down, five pins at once to about 1 V.
      - minor
-     - 12 pF reservoir on vtune, break-before-make gate switches.
+     - Reservoir on vtune (16 pF since commit a74a6da, 12 pF before),
+       break-before-make gate switches.
      - ``function`` bench prints the dip at the switch.
    * - Second reading: where the trim saturates, tuning-loop mismatch is not
        trimmed out and no row sees it.
@@ -165,9 +168,9 @@ the run that made them. Each fix is in the design now.
    * - R15. No schematic carried wire loads.
      - serious
      - Plain capacitors as estimated wire loads in fd_amp_lite, tuning_loop
-       and bias. The drawn biquad_q193 carries none in its schematic, since
-       its extraction takes their place. biquad_q071 and biquad_q052 carry
-       none at section level yet.
+       and bias, and at section level in biquad_q071 and biquad_q052, scaled
+       from the extraction of biquad_q193. The drawn biquad_q193 carries none
+       in its schematic, since its extraction takes their place.
      - Every bench, on the loaded schematics and the extraction.
    * - R16. The stability bench edited a schematic copy of fd_amp, which the
        drawn section no longer uses.
@@ -202,9 +205,10 @@ the run that made them. Each fix is in the design now.
        crossings (``doc/crossings.md``).
    * - R20. A smaller drop slows the loop's recovery from a channel step.
      - moderate
-     - 12 pF reservoir kept, loop output stage at 20 uA, 6 pF bootstrap from
-       sel to return. Dip 72 to 79 mV (function bench, tt and ff_hot, loop
-       commit 12d0d34).
+     - 12 pF reservoir kept then, loop output stage at 20 uA, 6 pF bootstrap
+       from sel to return. Dip 72 to 79 mV (function bench, tt and ff_hot,
+       loop commit 12d0d34). The reservoir is 16 pF since commit a74a6da,
+       for the loop's margin at a crossing (``doc/notes/crossing-margins.md``).
      - ``function`` bench prints the dip and measures the tones after the
        switch.
    * - R21. The body pocket was left undecided.

@@ -26,8 +26,9 @@ module rauch_section(inp, inn, outp, outn, vtune, vcm, vdd, vss, ch0, ch1, ch2, 
     parameter real a0 = 300 from (0:inf);           // open-loop gain behind rout
     parameter real fp = 1e6 from (0:inf);           // Hz
     parameter real rout = 100 from (0:inf);         // ohm, each side
+    parameter real vos_cm = 0;                      // output common mode less vcm, V
 
-    real overdrive, unit, unit_count, conductance;
+    real unit_count;
 
     analog function real level;
         input v, supply;
@@ -44,24 +45,31 @@ module rauch_section(inp, inn, outp, outn, vtune, vcm, vdd, vss, ch0, ch1, ch2, 
             softplus = scale * ln(1 + exp(x / scale));
     endfunction
 
-    analog begin
-        // UNIT CONDUCTANCE AGAINST GATE VOLTAGE
-        overdrive = softplus(V(vtune, vcm) - vt0, knee);
-        unit = beta * overdrive / (1 + theta * overdrive);
+    // UNIT CONDUCTANCE AGAINST GATE VOLTAGE
+    // The gate counts from the channel's own potential, the middle of its ends,
+    // where the resistor's body sits too.
+    analog function real unit;
+        input gate, end_a, end_b, beta, vt0, theta, knee;
+        real gate, end_a, end_b, beta, vt0, theta, knee, overdrive;
+        begin
+            overdrive = softplus(gate - (end_a + end_b) / 2 - vt0, knee);
+            unit = beta * overdrive / (1 + theta * overdrive);
+        end
+    endfunction
 
+    analog begin
         // Units 1 to 5 are always on, units 6 to 10 follow ch0 to ch4
         unit_count = 5 + level(V(ch0, vss), V(vdd, vss)) + level(V(ch1, vss), V(vdd, vss))
                   + level(V(ch2, vss), V(vdd, vss)) + level(V(ch3, vss), V(vdd, vss))
                   + level(V(ch4, vss), V(vdd, vss));
-        conductance = unit_count * unit;
 
         // R1, R2 AND R3 OF EACH SIDE
-        I(inp, xp) <+ conductance * V(inp, xp);
-        I(inn, xn) <+ conductance * V(inn, xn);
-        I(xp, outn) <+ conductance * V(xp, outn);
-        I(xn, outp) <+ conductance * V(xn, outp);
-        I(xp, sp) <+ conductance * V(xp, sp);
-        I(xn, sn) <+ conductance * V(xn, sn);
+        I(inp, xp) <+ unit_count * unit(V(vtune), V(inp), V(xp), beta, vt0, theta, knee) * V(inp, xp);
+        I(inn, xn) <+ unit_count * unit(V(vtune), V(inn), V(xn), beta, vt0, theta, knee) * V(inn, xn);
+        I(xp, outn) <+ unit_count * unit(V(vtune), V(xp), V(outn), beta, vt0, theta, knee) * V(xp, outn);
+        I(xn, outp) <+ unit_count * unit(V(vtune), V(xn), V(outp), beta, vt0, theta, knee) * V(xn, outp);
+        I(xp, sp) <+ unit_count * unit(V(vtune), V(xp), V(sp), beta, vt0, theta, knee) * V(xp, sp);
+        I(xn, sn) <+ unit_count * unit(V(vtune), V(xn), V(sn), beta, vt0, theta, knee) * V(xn, sn);
 
         // C1, C2 AND NODE LOADS
         I(xp, xn) <+ c1 * ddt(V(xp, xn));
@@ -78,9 +86,9 @@ module rauch_section(inp, inn, outp, outn, vtune, vcm, vdd, vss, ch0, ch1, ch2, 
 
         // AMPLIFIER
         // gain holds the open-loop differential output, one pole behind a0;
-        // each output sits behind rout about vcm, where the CMFB holds it
+        // each output sits behind rout about the common mode that the CMFB holds
         I(gain, vss) <+ V(gain, vss) - a0 * V(sp, sn) + ddt(V(gain, vss)) / (2 * `M_PI * fp);
-        I(outp, vss) <+ (V(outp, vcm) - V(gain, vss) / 2) / rout;
-        I(outn, vss) <+ (V(outn, vcm) + V(gain, vss) / 2) / rout;
+        I(outp, vss) <+ (V(outp, vcm) - vos_cm - V(gain, vss) / 2) / rout;
+        I(outn, vss) <+ (V(outn, vcm) - vos_cm + V(gain, vss) / 2) / rout;
     end
 endmodule

@@ -49,13 +49,15 @@ The plot is drawn by `python3 -m tools.plot_response` from the trim bench's run 
 Two commands set up a fresh machine and run everything:
 
 ```
-bash tools/setup.sh     # pip packages (numpy, scipy, pytest, matplotlib, klayout); checks ngspice, signoff and the PDK
-bash .ci/run            # make test, make layout, then signoff run on every configuration in signoff/, then prints signoff/pending
+bash tools/setup.sh     # pip packages (numpy, scipy, pytest, matplotlib, klayout); checks ngspice, OpenVAF, signoff and the PDK
+bash .ci/run            # make test, make osdi, make layout, then signoff run on every configuration in signoff/, then prints signoff/pending
 ```
 
-`make test` runs the unit tests alone. `make sim BENCH=function CORNER=tt` runs one bench at one corner while designing. `make design` prints the section capacitors from the predistortion and the noise integral.
+`make test` runs the unit tests alone. `make sim BENCH=function CORNER=tt` runs one bench at one corner while designing. `make osdi` compiles the Verilog-A model with OpenVAF into build/model. `make design` prints the section capacitors from the predistortion and the noise integral.
 
-The project needs these tools on the machine: ngspice 45, the SKY130 PDK (sky130A) under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`. `signoff` judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, and the macro ends there until every row and part of the specification is built.
+The project needs these tools on the machine: ngspice 45, OpenVAF, the SKY130 PDK (sky130A) under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`. `signoff` judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, and the macro ends there until every row and part of the specification is built.
+
+The macro has no synthesised logic. Its channel and trim pins drive transmission gates and inverters inside the blocks that they switch, so there is no logic bench and no OpenROAD flow.
 
 ## Pins
 
@@ -80,12 +82,13 @@ The procedure in `tatrim/trim.py` takes f-3dB at channel codes 5, 8 and 10 with 
 | --- | --- |
 | circuits/ | One hand-written SPICE subcircuit a block |
 | benches/ | ngspice decks and the Python command benches that signoff runs |
-| tatrim/ | Measurement, trim and ngspice runner code |
+| model/ | The Verilog-A model (rauch_section, tuning_loop) and the subcircuit that ties it to the macro's pins |
+| tatrim/ | Measurement, trim, model fit and ngspice runner code |
 | design/ | Section sizing: predistortion and noise integral |
 | tests/ | pytest tests, with the inputs we wrote in tests/cases/ |
 | signoff/ | Configuration, the locked limits and the pending list |
 | layout/ | The klayout.db script that draws biquad_q193, and its picture |
-| doc/ | Design review table, crossing and offset records, notes on each design failure met |
+| doc/ | Datasheet, design review table, crossing, offset and trim-spread records, notes on each design failure met |
 
 ## Layout
 
@@ -95,4 +98,4 @@ biquad_q193 is drawn by `layout/biquad_q193.py` (`make layout`, 401 x 507 um). I
 
 ## Records outside CI
 
-`make crossings` runs the trim, stability and supply benches at seven crossings of the ranges that the five corners leave out (`signoff/crossings/`), and writes `doc/crossings.md`. `make offset-200` runs the offset deck on 200 mismatch samples and writes `doc/offset_200.md`.
+`make crossings` runs the trim, stability and supply benches at seven crossings of the ranges that the five corners leave out (`signoff/crossings/`), and writes `doc/crossings.md`. `make offset-200` runs the offset deck on 200 mismatch samples and writes `doc/offset_200.md`. `make spread` fits the model to block runs at the transistor, resistor and capacitor corners, runs the trim procedure on the model over process spread, and writes `doc/trim_spread.md` and its plot.
