@@ -13,6 +13,7 @@ from benches import common, tracking
 
 VCM = 0.5
 GATE_SWEEP = (0.8, 1.8, 0.005)
+GATE_AC = 1.3                 # gate voltage of the capacitance reading, near the typical vtune
 SWEEP_DROP = 0.002
 LOOP_CODES = (0, 5, 10, 15)
 TUNE_HEADROOM = 0.2
@@ -47,13 +48,13 @@ def compile_model(corner):
 # BLOCK RUNS
 
 def gate_sweep(corner, temperature, label):
-    """One unit's conductance against gate voltage, both ends at the filter's common mode."""
+    """One unit's conductance against gate voltage, both ends at the filter's common mode, and its gate capacitance."""
     name = f"gate_sweep_{label}"
     start, stop, step = GATE_SWEEP
     body = f"""
 va a 0 dc {VCM + SWEEP_DROP / 2}
 vb b 0 dc {VCM - SWEEP_DROP / 2}
-vg g 0 dc 1.3
+vg g 0 dc {GATE_AC} ac 1
 xunit a b mid g g g g g g triode_res
 cmid mid 0 38.7f
 {common.FAST_SOLVER}
@@ -63,12 +64,15 @@ set wr_singlescale
 dc vg {start} {stop} {step}
 let unit = -i(va) / {SWEEP_DROP} / 10
 wrdata {name}.txt unit
+ac lin 1 {F_REF:g} {F_REF:g}
+let cg = -imag(i(vg)) / (2 * pi * {F_REF:g}) / 10
+print cg
 .endc
 """
-    spice.run(common.deck(corner, f"{name} at {corner.name}", body, temp=temperature, parents=[]),
-              corner.folder, name, timeout_s=600)
+    values, _ = spice.run(common.deck(corner, f"{name} at {corner.name}", body, temp=temperature, parents=[]),
+                          corner.folder, name, timeout_s=600, expect=["cg"])
     table = spice.read_table(corner.folder / f"{name}.txt", 2)
-    return table[:, 0], table[:, 1]
+    return table[:, 0], table[:, 1], values["cg"]
 
 
 def amplifier_runs(corner, temperature, vtune, label):
@@ -174,7 +178,7 @@ def capacitance_run(corner, label):
 
 def fit_corner(corner, temperature, capacitances, label):
     """Block runs at one temperature and the model parameters fitted to them."""
-    gate, conductance = gate_sweep(corner, temperature, label)
+    gate, conductance, gate_capacitance = gate_sweep(corner, temperature, label)
     law = fit.unit_law(gate, conductance, VCM)
     settled = tracking.settle(corner, LOOP_CODES, temperature, f"loop_{label}")
     # A code whose vtune comes closer than the tuning headroom to a rail has
@@ -196,6 +200,7 @@ def fit_corner(corner, temperature, capacitances, label):
         loads[section]["cs"] += input_capacitance[f"{section}l"]
 
     figures = {f"law_error_{label}_pct": law.worst_error_pct, f"tap_error_{label}_pct": loop.tap_error_pct,
+               f"unit_gate_capacitance_{label}_ff": 1e15 * gate_capacitance,
                f"loop_codes_dropped_{label}": len(dropped)}
     for code in LOOP_CODES:
         predicted = fit.settled_vtune(law, loop, code, VCM)
@@ -208,8 +213,8 @@ def fit_corner(corner, temperature, capacitances, label):
     params = {
         "unit": {key: getattr(law, key) for key in ("beta", "vt0", "theta", "knee")},
         "loop": {key: getattr(loop, key) for key in ("rtap0", "rtap_step", "d0", "d1", "d2")},
-        "sections": {section: loads[section] | {"a0": amplifier.a0, "fp": amplifier.fp, "rout": amplifier.rout,
-                                                "vos_cm": common_mode[f"{section}l"]}
+        "sections": {section: loads[section] | {"cg": gate_capacitance, "a0": amplifier.a0, "fp": amplifier.fp,
+                                                "rout": amplifier.rout, "vos_cm": common_mode[f"{section}l"]}
                      for section, amplifier in amplifiers.items()},
         "gate_sweep": {"gate": gate.tolist(), "conductance": conductance.tolist()},
         "loop_codes_dropped": dropped,
@@ -232,20 +237,21 @@ def model_cards(params):
 # MODEL AC
 
 def model_sweep(folder, osdi_files, cards, name, macros, vdd):
-    """AC response of each model macro in one deck: {tag: (freq, gain)}."""
+    """AC response and vtune of each model macro in one deck: ({tag: (freq, gain)}, {tag: vtune})."""
     lines = [f"* {name}", f".param vdd={vdd}", f'.include "{common.ROOT}/model/tatrim_model.sp"', cards, common.SUPPLIES]
     lines += [common.ac_macro(tag, code, trim_code, cell="tatrim_model", nodeset=False) for tag, code, trim_code in macros]
     control = [".control", *(f"pre_osdi {path}" for path in osdi_files), "set num_threads=1", "set wr_singlescale",
-               "ac dec 40 100k 100meg"]
+               "op", "print " + " ".join(f"v(vt{tag})" for tag, _, _ in macros), "ac dec 40 100k 100meg"]
     for tag, _, _ in macros:
         control += [f"let h{tag} = v(o{tag}p) - v(o{tag}n)", f"wrdata {name}_{tag}.txt real(h{tag}) imag(h{tag})"]
     control += [".endc", ".end", ""]
-    spice.run("\n".join(lines + control), folder, name, timeout_s=300)
+    values, _ = spice.run("\n".join(lines + control), folder, name, timeout_s=300,
+                          expect=[f"v(vt{tag})" for tag, _, _ in macros])
     responses = {}
     for tag, _, _ in macros:
         table = spice.read_table(folder / f"{name}_{tag}.txt", 3)
         responses[tag] = (table[:, 0], table[:, 1] + 1j * table[:, 2])
-    return responses
+    return responses, {tag: values[f"v(vt{tag})"] for tag, _, _ in macros}
 
 
 def blocks(corner):
@@ -280,7 +286,7 @@ def main():
 
     # TRIM ON THE TRANSISTORS AND ON THE MODEL, AT 27 C
     result, measured = common.trim_step(corner)
-    untrimmed = model_sweep(corner.folder, osdi_files, cards27, "model_trim27",
+    untrimmed, _ = model_sweep(corner.folder, osdi_files, cards27, "model_trim27",
                             [(f"c{code}", code, common.NOMINAL_TRIM) for code in common.TRIM_CODES], corner.vdd)
     modelled = {code: measure.f3db(*untrimmed[f"c{code}"]) for code in common.TRIM_CODES}
     model_result = trim.trim(modelled)
@@ -290,7 +296,8 @@ def main():
     # F-3DB AT THE TRIM CODE, MODEL AGAINST TRANSISTORS
     macros = [(f"c{code}", code, result.code) for code in CODES]
     transistors = common.ac_sweep(corner, "trimmed", macros)
-    model = model_sweep(corner.folder, osdi_files, cards, "model_trimmed", macros, corner.vdd)
+    model, vtunes = model_sweep(corner.folder, osdi_files, cards, "model_trimmed", macros, corner.vdd)
+    figures["model_vtune_v"] = vtunes["c10"]
     errors = {}
     for code in CODES:
         reference = measure.f3db(*transistors[f"c{code}"])

@@ -270,3 +270,100 @@ and 8 power-ups through a 1 us ramp at ss settled in 3.85 to 4.43 us. At ss
 every section latches during the ramp and is released only once vtune passes
 about 1.2 V, so an event that latches biquad_q052 alone with vtune settled was
 not tried (an overload or a supply dip).
+
+Review of the behavioural model
+-------------------------------
+
+The model and its fit were read by one reviewer who saw only the
+specification, the plan and the plan of the model, with the model's sources
+and its bench, and who worked each case in a nodal model of the three
+sections of its own. The reviewer ran no ngspice. The model bench figures
+below are the model's f-3dB against the transistors' at codes 5 to 10 at the
+transistors' trim code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Fix, or reason for none
+     - Covering run
+   * - R25. The model is refitted from the same cells as the transistors, so a
+       planted fault inside a fitted block moves both. Of the slips that the
+       block runs cannot see, a ch4 gate inverted in the first section moves
+       the transistors by at most 4.5 % and would not be caught.
+     - moderate
+     - The planted fault is a channel switch wired to the wrong pin in
+       biquad_q071 and its copy biquad_q052, which moves the transistors'
+       cutoff at code 6 by about 8 % and leaves every block run as it was
+       (``doc/notes/model-fault.md``).
+     - The [[fault]] ``tests/faults/channel_pin.patch``, which reruns the
+       model bench at tt in CI.
+   * - R26. The model's loop has no ceiling on vtune and the spread record
+       did not read the headroom. At ss, 1.62 V, 85 C, code 0 the loop keeps
+       only about 206 mV, and each 10 mV that the real loop falls short costs
+       about 2.5 % of cutoff.
+     - moderate
+     - The spread record reads the model's vtune of every part at 0, 27 and
+       85 C and counts the parts within 200 mV of a rail. The codes that the
+       block runs left out of the tap line are listed there. No ceiling was
+       added to the model, because the binding row tune_headroom is judged on
+       the transistors.
+     - ``make spread`` (``doc/trim_spread.md``, its headroom section).
+   * - R27. Where the trim saturates (codes 0 and 15) the model's own error
+       goes into the spread record unchanged, and two trims that choose one
+       code prove little.
+     - moderate
+     - The model bench prints the untrimmed difference at codes 5, 8 and 10
+       and the model's own trim code beside the transistors', and the
+       datasheet carries the model bench's difference at every corner beside
+       the spread record.
+     - ``model`` bench at every corner in CI.
+   * - R28. 200 uniform draws never reach the corners of the box, and the
+       parabolas have no cross terms. A share within a limit says nothing
+       outside the assumed law.
+     - moderate
+     - The record adds the eight corners of the box at each supply and states
+       the law and the confidence of each share. The transistor corners of
+       the specification (ss_hot, ff_cold) remain the judged figures, and the
+       datasheet sets the box corners beside them.
+     - ``make spread``; ``trim`` bench at every corner in CI.
+   * - R29. The model is linear, noiseless and static, so it can carry no
+       linearity, noise or switching record.
+     - moderate
+     - None in the model. The datasheet states that every linearity, noise,
+       start-up and switching figure comes from the transistors, and that the
+       model serves the cutoff and the trim only.
+     - None.
+   * - R30. With the gates off, the capacitance run misses 147 to 174 fF of
+       channel capacitance per resistor. As a uniform RC line that is C/2 at
+       each end and -C/6 across, and leaving it out reads f-3dB 0.3 to 0.6 %
+       low.
+     - minor
+     - The gate sweep reads each unit's gate capacitance at 1.3 V and 10 MHz
+       (15.5 fF at tt), and every resistor of the section model carries cg/2
+       of each unit at either end and -cg/6 across.
+     - ``model`` bench at every corner in CI.
+   * - R31. The replica-to-unit difference is indexed by the trim code and
+       loses its dependence on the sheet resistance. A low-sheet part at code
+       15 reads about 0.5 % low.
+     - minor
+     - None. The loop's line and its difference are fitted at each corner of
+       the model bench, and the spread interpolates them along the process
+       axis only.
+     - None.
+   * - R32. A same-side coupling from an amplifier input to its own output
+       acts as a negative C2 in the differential half circuit but was lumped
+       to ground.
+     - minor
+     - C2 is now the cross coupling less the same-side one. In the extracted
+       biquad_q193 the same-side coupling is about 16 fF beyond the
+       amplifier's own (model bench capacitance run at tt), and none in the
+       schematic sections.
+     - ``tests/test_fit.py`` and the ``model`` bench.
+
+The reviewer found the single-pole amplifier with its output resistance
+fitted at 10 MHz good to -0.62 to +0.08 % of f-3dB in its own nodal model,
+the schematic amplifier fair for the drawn first section (a 10 % slower
+amplifier moves f-3dB by -0.17 %), and the parabola of the loop difference
+good to 0.04 % where a code is left out.

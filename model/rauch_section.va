@@ -13,6 +13,7 @@ module rauch_section(inp, inn, outp, outn, vtune, vcm, vdd, vss, ch0, ch1, ch2, 
     parameter real vt0 = 0.53;                      // V above the channel's common mode
     parameter real theta = 0.2 from [0:inf);        // 1/V
     parameter real knee = 0.05 from (0:inf);        // V
+    parameter real cg = 0 from [0:inf);             // gate to channel of one unit, F
 
     // CAPACITORS
     parameter real c1 = 28e-12 from (0:inf);        // between xp and xn
@@ -29,6 +30,13 @@ module rauch_section(inp, inn, outp, outn, vtune, vcm, vdd, vss, ch0, ch1, ch2, 
     parameter real vos_cm = 0;                      // output common mode less vcm, V
 
     real unit_count;
+
+    // Each resistor is a uniform RC line to the gate, which the loop holds
+    // still: cg / 2 of each unit at either end and -cg / 6 across.
+    `define channel(a, b) \
+        I(a, vss) <+ ddt(unit_count * cg / 2 * V(a, vss)); \
+        I(b, vss) <+ ddt(unit_count * cg / 2 * V(b, vss)); \
+        I(a, b) <+ ddt(-unit_count * cg / 6 * V(a, b));
 
     analog function real level;
         input v, supply;
@@ -70,6 +78,12 @@ module rauch_section(inp, inn, outp, outn, vtune, vcm, vdd, vss, ch0, ch1, ch2, 
         I(xn, outp) <+ unit_count * unit(V(vtune), V(xn), V(outp), beta, vt0, theta, knee) * V(xn, outp);
         I(xp, sp) <+ unit_count * unit(V(vtune), V(xp), V(sp), beta, vt0, theta, knee) * V(xp, sp);
         I(xn, sn) <+ unit_count * unit(V(vtune), V(xn), V(sn), beta, vt0, theta, knee) * V(xn, sn);
+        `channel(inp, xp)
+        `channel(inn, xn)
+        `channel(xp, outn)
+        `channel(xn, outp)
+        `channel(xp, sp)
+        `channel(xn, sn)
 
         // C1, C2 AND NODE LOADS
         I(xp, xn) <+ c1 * ddt(V(xp, xn));

@@ -191,8 +191,8 @@ def section_capacitances(matrix, nodes):
     """C1, C2 and the grounded loads of one section from its capacitance matrix.
 
     matrix[i][j] is the charge on node i per volt on node j with every other
-    node held, so couplings are negative. Couplings other than C1 and C2 are
-    small and are counted as loads to vss.
+    node held, so couplings are negative. C2 is the cross coupling less the
+    same-side one. Other couplings are small and are counted as loads to vss.
     """
     matrix = np.asarray(matrix, dtype=float)
     expected = ("inp", "inn", "xp", "xn", "sp", "sn", "outp", "outn")
@@ -202,8 +202,12 @@ def section_capacitances(matrix, nodes):
         raise FitError(f"capacitance matrix must be finite and 8 by 8, got shape {matrix.shape}")
     index = {name: position for position, name in enumerate(expected)}
     c1 = -0.5 * (matrix[index["xp"], index["xn"]] + matrix[index["xn"], index["xp"]])
-    c2 = -0.25 * (matrix[index["sp"], index["outn"]] + matrix[index["outn"], index["sp"]]
-                  + matrix[index["sn"], index["outp"]] + matrix[index["outp"], index["sn"]])
+    def coupling(*pairs):
+        return -sum(matrix[index[a], index[b]] + matrix[index[b], index[a]] for a, b in pairs) / (2 * len(pairs))
+
+    # A same-side coupling from an amplifier input to its own output works
+    # against C2 in the differential half circuit.
+    c2 = coupling(("sp", "outn"), ("sn", "outp")) - coupling(("sp", "outp"), ("sn", "outn"))
     if c1 <= 0 or c2 <= 0:
         raise FitError(f"C1 = {c1:.4g} F and C2 = {c2:.4g} F must be positive")
     diagonal = np.diag(matrix)

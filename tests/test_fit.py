@@ -145,7 +145,9 @@ def capacitance_matrix(c1, c2, loads):
     matrix = np.zeros((8, 8))
     for name, value in zip(nodes, loads):
         matrix[index[name], index[name]] += value
-    for first, second, value in (("xp", "xn", c1), ("sp", "outn", c2), ("sn", "outp", c2), ("xp", "sp", 5e-15)):
+    couplings = (("xp", "xn", c1), ("sp", "outn", c2), ("sn", "outp", c2), ("xp", "sp", 5e-15),
+                 ("sp", "outp", 20e-15), ("sn", "outn", 20e-15))
+    for first, second, value in couplings:
         matrix[index[first], index[first]] += value
         matrix[index[second], index[second]] += value
         matrix[index[first], index[second]] -= value
@@ -158,12 +160,13 @@ def test_section_capacitances_recovered():
     matrix, nodes = capacitance_matrix(28e-12, 1.75e-12, loads)
     result = fit.section_capacitances(matrix, nodes)
     assert result["c1"] == pytest.approx(28e-12, rel=1e-12)
-    assert result["c2"] == pytest.approx(1.75e-12, rel=1e-12)
+    # the same-side coupling counts against C2 and twice on the amplifier input and output
+    assert result["c2"] == pytest.approx(1.73e-12, rel=1e-12)
     assert result["ci"] == pytest.approx(30e-15, rel=1e-9)
     # the small x-to-s coupling is counted as a load on both nodes
     assert result["cx"] == pytest.approx(255e-15, rel=1e-9)
-    assert result["cs"] == pytest.approx(405e-15, rel=1e-9)
-    assert result["co"] == pytest.approx(600e-15, rel=1e-9)
+    assert result["cs"] == pytest.approx(445e-15, rel=1e-9)
+    assert result["co"] == pytest.approx(640e-15, rel=1e-9)
 
 
 @pytest.mark.parametrize(

@@ -18,3 +18,5 @@ Every resistor of the section model takes its conductance from the gate less the
 |---|---|---|---|
 | gate against vcm | -0.93 to -1.12 % | -0.39 to -0.63 % | -1.19 to -1.32 % |
 | gate against the channel's ends | -0.43 to -0.63 % | -0.20 to +0.05 % | -0.68 to -0.83 % |
+
+Two findings of the model's review then added the channel capacitance of the on units (cg/2 at each end and -cg/6 across each resistor, cg from the gate sweep) and took the same-side coupling of the amplifier inputs off C2. With both, the model bench read -0.08 to +0.34 % at tt, +0.24 to +0.66 % at ss_hot and -0.16 to +0.24 % at ff_cold (run folders /work/runs/model4_*, not kept).
