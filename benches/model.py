@@ -19,6 +19,7 @@ LOOP_CODES = (0, 5, 10, 15)
 TUNE_HEADROOM = 0.2
 F_REF = 10e6
 CAP_FREQUENCY = 1e6
+LEAKAGE_LIMIT = 5e-6
 CAP_NODES = ("inp", "inn", "xp", "xn", "sp", "sn", "outp", "outn")
 INTERNAL_NODES = ("xp", "xn", "sp", "sn")
 CODES = range(5, 11)
@@ -160,9 +161,12 @@ def capacitance_run(corner, label):
         names += keys
     control.append(".endc")
     parents = [cell for cell, _, _, _ in SECTIONS.values() if cell != "biquad_q193"]
-    text = common.deck(corner, f"{name} at {corner.name}", "\n".join(lines + control), parents=parents)
+    # At 85 C the off devices of the fast corner leak enough to couple the
+    # nodes, so the run is made at 27 C, where only the junctions differ a little.
+    text = common.deck(corner, f"{name} at {corner.name}", "\n".join(lines + control), temp=common.TRIM_TEMP,
+                       parents=parents)
     values, _ = spice.run(text, corner.folder, name, timeout_s=600, expect=names + ["supply"])
-    if abs(values["supply"]) > 5e-6:
+    if abs(values["supply"]) > LEAKAGE_LIMIT:
         raise spice.NgspiceError(f"sections drew {1e6 * values['supply']:.3g} uA with no bias, so their devices were not all off")
     capacitances = {}
     for section in SECTIONS:

@@ -31,8 +31,9 @@ module rauch_section(inp, inn, outp, outn, vtune, vcm, vdd, vss, ch0, ch1, ch2, 
 
     real unit_count;
 
-    // Each resistor is a uniform RC line to the gate, which the loop holds
-    // still: cg / 2 of each unit at either end and -cg / 6 across.
+    // Each resistor is a uniform RC line to its gate. The gate stands still at
+    // signal frequencies, so the line's capacitance returns to vss: cg / 2 of
+    // each unit at either end and -cg / 6 across.
     `define channel(a, b) \
         I(a, vss) <+ ddt(unit_count * cg / 2 * V(a, vss)); \
         I(b, vss) <+ ddt(unit_count * cg / 2 * V(b, vss)); \

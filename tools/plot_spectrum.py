@@ -1,26 +1,17 @@
 """Plots the two-tone output spectrum from an im3 bench run folder (python3 -m tools.plot_spectrum)."""
 
-import argparse
-from pathlib import Path
+import numpy as np
 
-import matplotlib
-
-matplotlib.use("Agg")
-import matplotlib.pyplot as plt  # noqa: E402
-import numpy as np  # noqa: E402
-
-from benches.im3 import SECTION_OUTPUTS, START, STEP, STOP, TONES  # noqa: E402
-from tatrim import measure, spice  # noqa: E402
+from benches.im3 import SECTION_OUTPUTS, START, STEP, STOP, TONES
+from tatrim import measure, spice
+from tools import plotting
 
 SPAN = 10e6
 FLOOR_DB = -140
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("folder", type=Path, help="im3 bench run folder, e.g. build/signoff/tatrim/spec/im3/tt")
-    parser.add_argument("output", type=Path)
-    arguments = parser.parse_args()
+    arguments = plotting.arguments("im3")
 
     # DIFFERENTIAL OUTPUT RECORD
     table = spice.read_table(arguments.folder / "im3.txt", 1 + 2 * len(SECTION_OUTPUTS))
@@ -37,7 +28,7 @@ def main():
     shown = freq <= SPAN
     products = (2 * TONES[0] - TONES[1], 2 * TONES[1] - TONES[0])
 
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axis = plotting.axes()
     axis.vlines(freq[shown] / 1e6, FLOOR_DB, level[shown], linewidth=1.0)
     for group, color, name in ((TONES, "tab:green", "tone"), (products, "tab:red", "IM3")):
         marked = [np.argmin(np.abs(freq - f)) for f in group]
@@ -48,10 +39,7 @@ def main():
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("output level (dBc)")
     axis.set_title(f"Two-tone output, {arguments.folder.name}, code 10, IM3 {im3:.1f} dBc")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7, loc="upper right")
-    figure.tight_layout()
-    figure.savefig(arguments.output)
+    plotting.save(figure, axis, arguments.output, "upper right")
 
 
 if __name__ == "__main__":

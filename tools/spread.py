@@ -12,6 +12,7 @@ import numpy as np
 from tatrim import fit, measure, trim
 
 from benches import common, model
+from tools import plotting
 
 SUPPLIES = {"lv": 1.62, "nv": 1.8, "hv": 1.98}
 TEMPERATURES = (0, 27, 85)
@@ -213,11 +214,7 @@ def record(parts, box, samples, dropped, path):
 
 
 def plot(parts, path):
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axis = plotting.axes()
     for saturated, colour, label in ((False, "tab:blue", "trim within range"), (True, "tab:red", "trim saturated")):
         group = [part for part in parts if part["saturated"] == saturated]
         if group:
@@ -229,10 +226,7 @@ def plot(parts, path):
     axis.set_xlabel("untrimmed cutoff over target, 27 C")
     axis.set_ylabel("worst trimmed error (%)")
     axis.set_title("Trim over process spread, model, 0 to 85 C, 1.62 to 1.98 V")
-    axis.grid(True, linewidth=0.3)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
+    plotting.save(figure, axis, path, "center right")
 
 
 def main():

@@ -17,7 +17,7 @@ tatrim is a hard macro for the analog baseband of a multistandard satellite and 
 
 ## Results
 
-Figures from `bash .ci/run` on a clean clone of commit 1ee735a with an empty HOME (signoff 1.6c, 2026-12-23, 8 cores). The whole CI job took 1104 s (18 min 24 s); the specification check of signoff/tatrim.toml took 940 s of it and its fault 133 s. Every macro bench simulates biquad_q193 from its extraction (capacitance only) and the other blocks (biquad_q071, biquad_q052, tuning loop, bias) as schematics with estimated wire loads, so the source of every figure below is the extracted biquad_q193 in a schematic macro. signoff/biquad_q193.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS matched, the section gain row met (-0.34 to -0.45 dB against -0.6 to 0.2 dB), the planted layout fault caught. signoff/tatrim.toml ends in SIGNOFF OPEN: every row is met except model_agreement, whose model is not built yet, and the planted loop fault is caught (f3db_trimmed outside its limit at all five corners). The macro is not signed off.
+The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a clean clone of commit RUNCOMMIT with an empty HOME (signoff 1.6c, 8 cores), which took CITIME. Every macro bench simulates biquad_q193 from its extraction (capacitance only) and the other blocks (biquad_q071, biquad_q052, tuning loop, bias) as schematics with estimated wire loads. signoff/biquad_q193.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS matched, the section gain row met (-0.34 to -0.45 dB against -0.6 to 0.2 dB), the planted layout fault caught. signoff/tatrim.toml ends in SIGNOFF OPEN: every binding row is met, the one failure is the stretch row f3db_trimmed_tight, which stands on `signoff/pending`, and both planted circuit faults are caught. The macro is therefore not signed off.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -32,17 +32,14 @@ Figures from `bash .ci/run` on a clean clone of commit 1ee735a with an empty HOM
 | function_gain | -1 to 1 dB | -0.01 dB | -0.02 dB | 0.11 dB | -0.10 dB | -0.05 dB |
 | function_reject | at least 30 dB | 37.7 dB | 37.5 dB | 41.0 dB | 33.2 dB | 36.4 dB |
 | startup | at most 10 us | 4.03 us | 4.58 us | 4.38 us | 3.88 us | 3.58 us |
+| model_agreement | at most 5 %, tt | MODELCELLS |
 | restart (own row) | at most 10 us | 4.58 us | 5.65 us | 5.15 us | 4.10 us | 4.85 us |
 | p1db (stretch) | at least 600 mV | 1103 mV | 1130 mV | 1103 mV | 1088 mV | 1007 mV |
 | f3db_trimmed_tight (stretch) | at most 6 % | 0.09 % | 1.02 % | 5.29 % | 8.37 %, missed | 3.01 % |
 
-At tt alone: function_gain_tt -0.01 dB, function_reject_tt 37.7 dB, supply_current 11.16 mA (at most 15 mA), offset at most 7.60 mV over 20 mismatch samples (at most 30 mV; sigma 3.13 mV). f3db_trimmed_mismatch, on four mismatch samples each where the trim saturates, reads at worst 9.30 % at ff_cold and 6.19 % at ss_hot (at most 10 %). The 200-sample offset (doc/offset_200.md, run on the circuits of commit 278456f; the later circuit changes are capacitors only, which leave the DC offset as it was, and it was not run again) and the seven crossings of the ranges (doc/crossings.md, every binding row met there) are records of `make offset-200` and `make crossings`, outside CI.
-
-Rows and parts open on `signoff/pending` are listed there with their reasons. The first cut's figures, all on schematics, are in the history of this file.
+At tt alone: function_gain_tt -0.01 dB, function_reject_tt 37.7 dB, supply_current 11.16 mA (at most 15 mA), offset at most 7.60 mV over 20 mismatch samples (at most 30 mV, sigma 3.13 mV). f3db_trimmed_mismatch, on four mismatch samples each where the trim saturates, reads at worst 9.30 % at ff_cold (at most 10 %). The model_agreement cells beyond tt are the project's own stretch row model_agreement_corners. The records of the crossings, the 200-sample offset and the trim over process spread are summed up in the datasheet.
 
 ![Trimmed response at tt](doc/response_tt.png)
-
-The plot is drawn by `python3 -m tools.plot_response` from the trim bench's run folder at tt of that CI run.
 
 ## Running it
 

@@ -52,21 +52,127 @@ tatrim is a fully differential sixth-order Butterworth low-pass channel filter f
 
 ## Performance
 
-FIGURES
+Every figure below comes from `bash .ci/run` on a clean clone of commit RUNCOMMIT with an empty HOME, unless it names another run. The macro benches simulate biquad_q193 from its extraction (capacitance only) and the other blocks as schematics with estimated wire loads, so their source is written as extracted + schematic. The model figures compare the Verilog-A model with that same macro. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
+
+| Row | Limit | Worst | Where | Source |
+| --- | --- | --- | --- | --- |
+| f3db_trimmed: f-3dB error after trim, codes 5 to 10 | at most 10 % | 8.37 % | ff_cold (trim code 15) | extracted + schematic |
+| tune_headroom: vtune from the nearer rail after trim | at least 200 mV | 224.7 mV | ss_hot | extracted + schematic |
+| atten_2fc: attenuation at twice the cutoff, codes 5 and 10 | at least 30 dB | 33.1 dB | ff_cold | extracted + schematic |
+| im3: two-tone IM3 at code 10, 2.0 and 2.2 MHz, 150 mV peak differential each | at most -45 dBc | -47.7 dBc | ff_cold | extracted + schematic |
+| noise: input-referred, 10 kHz to 10 MHz, code 10 | at most 200 uVrms | 140.5 uVrms | ff_hot | extracted + schematic, .noise |
+| pm_diff: each amplifier's differential loop | at least 50 deg | 50.9 deg | ff_hot | extracted + schematic |
+| pm_cmfb: each amplifier's CMFB loop | at least 45 deg | 55.7 deg | ss_cold | extracted + schematic |
+| pm_tune: tuning loop and replica servo | at least 45 deg | 50.7 deg | ff_hot | extracted + schematic |
+| offset: differential output offset, untrimmed, 20 mismatch samples | within 30 mV | 7.60 mV (sigma 3.13 mV) | tt | extracted + schematic |
+| supply_current: idle | at most 15 mA | 11.16 mA | tt | extracted + schematic |
+| function_gain_tt: 5 MHz tone after a switch from code 5 to 10 | -1 to 1 dB | -0.01 dB | tt | extracted + schematic |
+| function_reject_tt: 20 MHz tone below the 5 MHz tone | at least 30 dB | 37.7 dB | tt | extracted + schematic |
+| function_gain | -1 to 1 dB | 0.11 and -0.10 dB | ss_hot, ff_cold | extracted + schematic |
+| function_reject | at least 30 dB | 33.2 dB | ff_cold | extracted + schematic |
+| startup: supply ramp end to vtune and every output common mode settled | at most 10 us | 4.58 us | ss_cold | extracted + schematic |
+| model_agreement: model against transistors, codes 5 to 10 | at most 5 % | MODELTT | tt | model against extracted + schematic |
+| p1db (stretch): input 1 dB compression, code 10 | at least 600 mV | 1007 mV | ff_hot | extracted + schematic |
+| f3db_trimmed_tight (stretch) | at most 6 % | 8.37 %, missed | ff_cold | extracted + schematic |
+| restart (own row): settling from every output at 1.55 V, codes 5 and 7 | at most 10 us | 5.65 us | ss_cold | extracted + schematic |
+| f3db_trimmed_mismatch (own row): trimmed error on 4 mismatch samples each | at most 10 % | 9.30 % | ff_cold | extracted + schematic |
+| model_agreement_corners (own stretch row) | at most 5 % | MODELALL | MODELWHERE | model against extracted + schematic |
+| section_gain of biquad_q193 alone (signoff/biquad_q193.toml) | -0.6 to 0.2 dB | -0.34 to -0.45 dB | | extracted |
+
+Every binding row is met. The stretch row f3db_trimmed_tight is missed at ff_cold, the one row that stands on the pending list. There the untrimmed cutoff is 1.366 times its target at 27 C, beyond the 1.287 that trim code 15 reaches from the nominal code (R(15) over R(6)), and the cold drift adds to the shortfall. Reaching 6 % would need a wider trim window, which is a change of the tap chain that was not attempted.
+
+| Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+| --- | --- | --- | --- | --- | --- |
+| f3db_trimmed (%) | 0.09 | 1.02 | 5.29 | 8.37 | 3.01 |
+| tune_headroom (mV) | 516.9 | 282.1 | 224.7 | 757.9 | 729.0 |
+| atten_2fc (dB) | 37.0 | 36.4 | 39.6 | 33.1 | 35.7 |
+| im3 (dBc) | -51.0 | -48.5 | -55.6 | -47.7 | -51.1 |
+| noise (uVrms) | 122.2 | 109.0 | 134.8 | 114.9 | 140.5 |
+| pm_diff (deg) | 55.8 | 58.7 | 58.5 | 52.2 | 50.9 |
+| pm_cmfb (deg) | 59.9 | 55.7 | 60.5 | 60.0 | 63.4 |
+| pm_tune (deg) | 53.5 | 56.1 | 53.3 | 51.4 | 50.7 |
+| function_gain (dB) | -0.01 | -0.02 | 0.11 | -0.10 | -0.05 |
+| function_reject (dB) | 37.7 | 37.5 | 41.0 | 33.2 | 36.4 |
+| startup (us) | 4.03 | 4.58 | 4.38 | 3.88 | 3.58 |
+| restart (us) | 4.58 | 5.65 | 5.15 | 4.10 | 4.85 |
+| p1db (mV) | 1103 | 1130 | 1103 | 1088 | 1007 |
+| model against transistors (%) | MODELROW |
+
+The linearity, noise, stability, start-up and switching figures come from the transistors only. The model is linear, noiseless and static, and serves the cutoff and the trim.
+
+![Trimmed response at tt](response_tt.png)
+
+![Input-referred noise density at tt](noise_tt.png)
+
+![Two-tone output spectrum at tt](spectrum_tt.png)
+
+The three plots are drawn by `make plots RUN=...` (tools/plot_response.py, tools/plot_noise.py and tools/plot_spectrum.py) from the trim, noise and im3 bench folders at tt of the CI run above. The spectrum shows the third-order products near 6.2 and 6.4 MHz (2f1 + f2 and f1 + 2f2) above the IM3 products at 1.8 and 2.4 MHz, since they fall inside the 10 MHz band.
+
+### Planted faults
+
+| Fault | Slip | Row that fails |
+| --- | --- | --- |
+| tests/faults/loop_load_mirror.patch | One device of the loop amplifier's load mirror twice as wide | f3db_trimmed at all five corners |
+| tests/faults/channel_pin.patch | Unit 7's switch on ch0 in biquad_q071 and in biquad_q052 | model_agreement at tt |
+| tests/faults/c2_wrong_output.patch (signoff/biquad_q193.toml) | C2p strapped to its own side's output in the layout | LVS of biquad_q193 |
+
+Each fault is planted by signoff in a copy of the project, and each was caught in the CI run above.
 
 ## Trim procedure
 
 The procedure in `tatrim/trim.py` measures f-3dB at channel codes 5, 8 and 10 with the nominal trim code 6 at 27 C. It fits one common scale factor s to the three ratios of measured to target cutoff and picks the code k whose tap R(k) = R0 (0.76 + 0.03 k) lies nearest to R(6) s, clamped to 0 to 15. It reports the predicted residual and whether the code saturated. It refuses fewer than three measurements, a value that is not a positive finite number, a code outside 5 to 10 and a ratio spread above 10 %. Every bench that judges a trimmed figure runs this procedure on the transistors first, and the trim over spread below runs the same code on the model.
 
-The window of 15 steps of 3 % spans 0.76 to 1.21 of R0, about plus and minus 23 % around the nominal code, and leans toward slow RC because the tap chain's drift at 85 C (about -3.3 % in cutoff) is larger than at 0 C. The trim saturates at code 15 at ff_cold and near code 0 at ss_hot, which is where the trimmed error is largest.
+The window of 15 steps of 0.03 R0 spans 0.81 to 1.29 times the nominal tap R(6). It leans toward slow RC because the tap chain's drift at 85 C (about -3.3 % in cutoff) is larger than at 0 C. The trim sits at code 15, saturated, at ff_cold and at code 0 at ss_hot, which is where the trimmed error is largest.
 
-SPREAD
+## Behavioural model
 
-MODEL
+The model is Verilog-A under `model/`, compiled by OpenVAF (`make osdi`) and loaded into ngspice as OSDI. `model/tatrim_model.sp` ties it to the macro's pins.
+
+- `rauch_section` holds one section's nodal equations. Each of its six resistors is a conductance n g(vg - vch), with n = 5 plus the channel pins high, vch the middle of the resistor's two ends, and g = beta x / (1 + theta x), x = knee ln(1 + exp((vg - vch - vt0) / knee)). Each resistor also carries the gate capacitance of its on units as a uniform RC line (cg/2 at each end, -cg/6 across). C1 sits between the x nodes, C2 from each amplifier input to the opposite output, and grounded loads at the input, x, amplifier-input and output nodes. The amplifier is a single pole a0 / (1 + s / 2 pi fp) behind rout on each side, about vcm plus its output common-mode offset.
+- `tuning_loop` holds vtune where the replica's conductance equals the tap's, ln(10 g(vtune - vcm) (1 + d(k)) R(k)) = 0, with R(k) = rtap0 + rtap_step k and d(k) the filter unit against the replica, a parabola in the trim code k.
+
+The model bench (`benches/model.py`, signoff bench `model`) fits every parameter at the corner from block runs through the kit's models, with the drawn biquad_q193 extracted:
+
+| Block run | Parameters |
+| --- | --- |
+| Gate sweep of one ten-unit resistor, 2 mV across it at vcm, and its gate admittance at 1.3 V | beta, vt0, theta, knee (fitted from 0.6 to 1.2 V above vcm), cg |
+| Settled tuning loop at trim codes 0, 5, 10 and 15 | rtap0, rtap_step, d(k) |
+| Each amplifier in open loop, unloaded and into its section's resistors at code 10 | a0, fp, rout (from the gains at 1 kHz and 10 MHz), output common mode, input capacitance |
+| Each section's capacitance matrix with the supply up and every device off, less a bare amplifier | C1, C2 and the grounded loads |
+
+The fit code is `tatrim/fit.py`, whose tests recover a known conductance law, a single-pole amplifier, a loop and a capacitance matrix and refuse missing or garbled results. The bench then runs the production trim on the transistors at 27 C, runs the model and the transistors at codes 5 to 10 at that trim code, and prints the worst f-3dB difference. It also runs the trim on the model and prints the model's own trim code.
+
+| Corner | Trim code, transistors and model | Model against transistors, codes 5 to 10 |
+| --- | --- | --- |
+MODELTABLE
+
+The planted fault `tests/faults/channel_pin.patch` wires a channel switch to the wrong pin in two schematic sections. The block runs tie every gate together and cannot see it, and model_agreement fails at tt (MODELFAULT in the CI run above).
+
+## Trim over process spread
+
+`make spread` fits the model at five corners of the kit (ss, tt and ff transistors with typical resistors and capacitors, and low and high resistors and capacitors with typical transistors), each at 1.62, 1.8 and 1.98 V and at 0, 27 and 85 C. It then draws 200 parts at each supply, each with a transistor, a resistor-sheet and a MIM position uniform between the kit's corners (seed 1), interpolates the model's parameters for each part, trims the part at 27 C with `tatrim/trim.py` on the model, and holds it at 0, 27 and 85 C. The record is `doc/trim_spread.md`, made on commit 52c5ad3. The model has changed since only in comments and in the temperature of the bench's capacitance run, which the spread's block runs, all at 27 C, already used.
+
+| Figure | Value |
+| --- | --- |
+| Parts within 10 % at every code and temperature | 600 of 600 |
+| Parts within 6 % | 597 of 600 (99.5 %) |
+| Worst part | -6.12 % (code 5, 85 C, 1.62 V, trim code 1) |
+| Mean and sigma of the trimmed error, every code and temperature | -0.87 to -0.52 %, 2.45 to 2.46 % |
+| Parts whose trim saturates | 9 at code 15 (untrimmed scale 1.307 to 1.332), none at code 0 |
+| Least tuning headroom on the model | 225.2 mV (1.62 V, 85 C) |
+| Corners of the sampled box | +8.71 to +9.23 % with low resistors and capacitors, either transistor corner, at 0 C (trim saturated at 15); within 4.24 % at the other six |
+
+The shares hold for the uniform law of the three positions only. Where all 600 parts lie within a limit, the share is at least 99.5 % at 95 % confidence. The box corners lie beyond every sample. Their fast, low-RC cold corner reads +9.00 % at 1.98 V against 8.37 % for the transistors at ff_cold, and their slow, high-RC hot corner -4.19 % at 1.62 V against -5.29 % for the transistors at ss_hot. The model itself stays within MODELBAND of the transistors at the five corners, and its parameters are interpolated without cross terms between the transistor and the resistor and capacitor axes, which accounts for the rest.
+
+![Trimmed error over process spread](trim_spread.png)
+
+The plot is drawn by `tools/spread.py` in the same run.
 
 ## Records outside CI
 
-CROSSINGS
+The crossings of the ranges that the five corners leave out (`make crossings`, `doc/crossings.md`, commit a74a6da) run the trim, stability and supply benches at seven corners: ss at 1.98 V and 0 C, ff at 1.62 V and 85 C, ff and tt transistors with high resistors and capacitors at 85 C, and ss transistors with low resistors and capacitors at 0 C, at both supply ends where it matters. Every binding row is met there. The worst figures are f3db_trimmed 8.62 % (ss, low RC, 0 C, 1.98 V), tune_headroom 268.5 mV (tt, high RC, 85 C, 1.62 V), pm_diff 50.9 deg (ff, 85 C, 1.62 V), pm_cmfb 48.5 deg and pm_tune 49.3 deg (ss, low RC, 0 C) and 11.65 mA of supply current. The stretch row misses there at 8.15 and 8.62 %.
+
+The untrimmed offset over 200 mismatch samples (`make offset-200`, `doc/offset_200.md`, circuits of commit 278456f, typical corner, code 10) reads at worst -9.21 mV with a sigma of 2.92 mV, against 30 mV. The later circuit changes touched capacitors only and were not run again.
 
 ## Layout
 
