@@ -17,7 +17,10 @@ tatrim is a hard macro for the analog baseband of a multistandard satellite and 
 
 ## Results
 
-The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a clean clone of commit RUNCOMMIT with an empty HOME (signoff 1.6c, 8 cores), which took CITIME. Every macro bench simulates biquad_q193 from its extraction (capacitance only) and the other blocks (biquad_q071, biquad_q052, tuning loop, bias) as schematics with estimated wire loads. signoff/biquad_q193.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS matched, the section gain row met (-0.34 to -0.45 dB against -0.6 to 0.2 dB), the planted layout fault caught. signoff/tatrim.toml ends in SIGNOFF OPEN: every binding row is met, the one failure is the stretch row f3db_trimmed_tight, which stands on `signoff/pending`, and both planted circuit faults are caught. The macro is therefore not signed off.
+The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a clean clone of commit 602f207 with an empty HOME (signoff 1.6c, 8 cores), which ended with exit 0 after 17 min 19 s. Every macro bench simulates biquad_q193 from its extraction (capacitance only) and the other blocks (biquad_q071, biquad_q052, tuning loop, bias) as schematics with estimated wire loads.
+
+- signoff/biquad_q193.toml ends in SIGNOFF PASS: DRC clean in both decks, LVS matched, the section gain row met (-0.34 to -0.45 dB against -0.6 to 0.2 dB), and the planted layout fault caught.
+- signoff/tatrim.toml ends in SIGNOFF PASS: every binding row is met at every corner, and both planted circuit faults are caught. The stretch row f3db_trimmed_tight (at most 6 %) is missed at ff_cold with 8.37 %. It gates nothing and stands on `signoff/pending` as the project's one open item.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -32,7 +35,7 @@ The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a c
 | function_gain | -1 to 1 dB | -0.01 dB | -0.02 dB | 0.11 dB | -0.10 dB | -0.05 dB |
 | function_reject | at least 30 dB | 37.7 dB | 37.5 dB | 41.0 dB | 33.2 dB | 36.4 dB |
 | startup | at most 10 us | 4.03 us | 4.58 us | 4.38 us | 3.88 us | 3.58 us |
-| model_agreement | at most 5 %, tt | MODELCELLS |
+| model_agreement | at most 5 %, tt | 0.34 % | 0.57 % | 0.68 % | 0.22 % | 0.47 % |
 | restart (own row) | at most 10 us | 4.58 us | 5.65 us | 5.15 us | 4.10 us | 4.85 us |
 | p1db (stretch) | at least 600 mV | 1103 mV | 1130 mV | 1103 mV | 1088 mV | 1007 mV |
 | f3db_trimmed_tight (stretch) | at most 6 % | 0.09 % | 1.02 % | 5.29 % | 8.37 %, missed | 3.01 % |
@@ -40,6 +43,8 @@ The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a c
 At tt alone: function_gain_tt -0.01 dB, function_reject_tt 37.7 dB, supply_current 11.16 mA (at most 15 mA), offset at most 7.60 mV over 20 mismatch samples (at most 30 mV, sigma 3.13 mV). f3db_trimmed_mismatch, on four mismatch samples each where the trim saturates, reads at worst 9.30 % at ff_cold (at most 10 %). The model_agreement cells beyond tt are the project's own stretch row model_agreement_corners. The records of the crossings, the 200-sample offset and the trim over process spread are summed up in the datasheet.
 
 ![Trimmed response at tt](doc/response_tt.png)
+
+The plot is drawn by `make plots` from the trim bench's folder at tt of that CI run.
 
 ## Running it
 
@@ -82,6 +87,7 @@ The procedure in `tatrim/trim.py` takes f-3dB at channel codes 5, 8 and 10 with 
 | model/ | The Verilog-A model (rauch_section, tuning_loop) and the subcircuit that ties it to the macro's pins |
 | tatrim/ | Measurement, trim, model fit and ngspice runner code |
 | design/ | Section sizing: predistortion and noise integral |
+| tools/ | Set-up, record and plot scripts for the make targets outside CI |
 | tests/ | pytest tests, with the inputs we wrote in tests/cases/ |
 | signoff/ | Configuration, the locked limits and the pending list |
 | layout/ | The klayout.db script that draws biquad_q193, and its picture |

@@ -52,7 +52,7 @@ tatrim is a fully differential sixth-order Butterworth low-pass channel filter f
 
 ## Performance
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit RUNCOMMIT with an empty HOME, unless it names another run. The macro benches simulate biquad_q193 from its extraction (capacitance only) and the other blocks as schematics with estimated wire loads, so their source is written as extracted + schematic. The model figures compare the Verilog-A model with that same macro. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 602f207 with an empty HOME, unless it names another run. That run ended with exit 0 after 17 min 19 s, and signoff/biquad_q193.toml and signoff/tatrim.toml both ended in SIGNOFF PASS. The macro benches simulate biquad_q193 from its extraction (capacitance only) and the other blocks as schematics with estimated wire loads, so their source is written as extracted + schematic. The model figures compare the Verilog-A model with that same macro. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
@@ -71,15 +71,15 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit RUNCOMMI
 | function_gain | -1 to 1 dB | 0.11 and -0.10 dB | ss_hot, ff_cold | extracted + schematic |
 | function_reject | at least 30 dB | 33.2 dB | ff_cold | extracted + schematic |
 | startup: supply ramp end to vtune and every output common mode settled | at most 10 us | 4.58 us | ss_cold | extracted + schematic |
-| model_agreement: model against transistors, codes 5 to 10 | at most 5 % | MODELTT | tt | model against extracted + schematic |
+| model_agreement: model against transistors, codes 5 to 10 | at most 5 % | 0.34 % | tt | model against extracted + schematic |
 | p1db (stretch): input 1 dB compression, code 10 | at least 600 mV | 1007 mV | ff_hot | extracted + schematic |
 | f3db_trimmed_tight (stretch) | at most 6 % | 8.37 %, missed | ff_cold | extracted + schematic |
 | restart (own row): settling from every output at 1.55 V, codes 5 and 7 | at most 10 us | 5.65 us | ss_cold | extracted + schematic |
 | f3db_trimmed_mismatch (own row): trimmed error on 4 mismatch samples each | at most 10 % | 9.30 % | ff_cold | extracted + schematic |
-| model_agreement_corners (own stretch row) | at most 5 % | MODELALL | MODELWHERE | model against extracted + schematic |
+| model_agreement_corners (own stretch row) | at most 5 % | 0.68 % | ss_hot | model against extracted + schematic |
 | section_gain of biquad_q193 alone (signoff/biquad_q193.toml) | -0.6 to 0.2 dB | -0.34 to -0.45 dB | | extracted |
 
-Every binding row is met. The stretch row f3db_trimmed_tight is missed at ff_cold, the one row that stands on the pending list. There the untrimmed cutoff is 1.366 times its target at 27 C, beyond the 1.287 that trim code 15 reaches from the nominal code (R(15) over R(6)), and the cold drift adds to the shortfall. Reaching 6 % would need a wider trim window, which is a change of the tap chain that was not attempted.
+Every binding row is met. The stretch row f3db_trimmed_tight is missed at ff_cold. It gates nothing, so signoff passes, and it stands on the pending list as the project's own open item. There the untrimmed cutoff is 1.366 times its target at 27 C, beyond the 1.287 that trim code 15 reaches from the nominal code (R(15) over R(6)), and the cold drift adds to the shortfall. Reaching 6 % would need a wider trim window, which is a change of the tap chain that was not attempted.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
@@ -96,7 +96,7 @@ Every binding row is met. The stretch row f3db_trimmed_tight is missed at ff_col
 | startup (us) | 4.03 | 4.58 | 4.38 | 3.88 | 3.58 |
 | restart (us) | 4.58 | 5.65 | 5.15 | 4.10 | 4.85 |
 | p1db (mV) | 1103 | 1130 | 1103 | 1088 | 1007 |
-| model against transistors (%) | MODELROW |
+| model against transistors (%) | 0.34 | 0.57 | 0.68 | 0.22 | 0.47 |
 
 The linearity, noise, stability, start-up and switching figures come from the transistors only. The model is linear, noiseless and static, and serves the cutoff and the trim.
 
@@ -144,9 +144,15 @@ The fit code is `tatrim/fit.py`, whose tests recover a known conductance law, a 
 
 | Corner | Trim code, transistors and model | Model against transistors, codes 5 to 10 |
 | --- | --- | --- |
-MODELTABLE
+| tt | 7, 7 | -0.08 to +0.34 % |
+| ss_cold | 0, 0 | +0.15 to +0.57 % |
+| ss_hot | 0, 0 | +0.25 to +0.68 % |
+| ff_cold | 15, 15 | -0.18 to +0.22 % |
+| ff_hot | 15, 15 | -0.47 to +0.01 % |
 
-The planted fault `tests/faults/channel_pin.patch` wires a channel switch to the wrong pin in two schematic sections. The block runs tie every gate together and cannot see it, and model_agreement fails at tt (MODELFAULT in the CI run above).
+Untrimmed at 27 C, with the nominal trim code, the model stays within -0.20 to +0.35 % of the transistors at codes 5, 8 and 10 at every corner.
+
+The planted fault `tests/faults/channel_pin.patch` wires a channel switch to the wrong pin in two schematic sections. The block runs tie every gate together and cannot see it, and model_agreement fails at tt (7.03 % at code 6 in the CI run above).
 
 ## Trim over process spread
 
@@ -162,7 +168,7 @@ The planted fault `tests/faults/channel_pin.patch` wires a channel switch to the
 | Least tuning headroom on the model | 225.2 mV (1.62 V, 85 C) |
 | Corners of the sampled box | +8.71 to +9.23 % with low resistors and capacitors, either transistor corner, at 0 C (trim saturated at 15); within 4.24 % at the other six |
 
-The shares hold for the uniform law of the three positions only. Where all 600 parts lie within a limit, the share is at least 99.5 % at 95 % confidence. The box corners lie beyond every sample. Their fast, low-RC cold corner reads +9.00 % at 1.98 V against 8.37 % for the transistors at ff_cold, and their slow, high-RC hot corner -4.19 % at 1.62 V against -5.29 % for the transistors at ss_hot. The model itself stays within MODELBAND of the transistors at the five corners, and its parameters are interpolated without cross terms between the transistor and the resistor and capacitor axes, which accounts for the rest.
+The shares hold for the uniform law of the three positions only. Where all 600 parts lie within a limit, the share is at least 99.5 % at 95 % confidence. The box corners lie beyond every sample. Their fast, low-RC cold corner reads +9.00 % at 1.98 V against 8.37 % for the transistors at ff_cold, and their slow, high-RC hot corner -4.19 % at 1.62 V against -5.29 % for the transistors at ss_hot. The model itself stays within 0.68 % of the transistors at the five corners, and its parameters are interpolated without cross terms between the transistor and the resistor and capacitor axes, which accounts for the rest.
 
 ![Trimmed error over process spread](trim_spread.png)
 

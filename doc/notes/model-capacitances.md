@@ -10,7 +10,7 @@ At 0 V the junctions sit at zero bias, and the output drivers of fd_amp are wide
 
 The capacitance run keeps the supply up and every node at its operating DC, with the bias pin tied to vdd and vtune to vss. Every device is off (the deck draws 0.05 uA at tt and 0.22 uA at ss_hot), and the junctions sit at their operating bias. At ss_hot the amplifier alone then reads 2.68 pF on each output, and biquad_q193's output load is 0.35 pF. The bench refuses a run in which the sections draw more than 5 uA.
 
-The CI run of commit a32b060 then stopped the model bench at ff_hot, where the off devices leak 12 uA at 85 C and 1.98 V. With the limit raised, the same run gave an amplifier-input load of -0.78 pF and an output load of -0.65 pF, because the leaking devices couple the nodes of the section and of the bare amplifier differently. The capacitance run is therefore made at 27 C at every corner. Only the junctions differ from their value at the corner's temperature, by a little.
+The CI run of commit a32b060 then stopped the model bench at ff_hot, where the off devices leak 12 uA at 85 C and 1.98 V. A run there with the limit raised gave an amplifier-input load of -0.78 pF and an output load of -0.65 pF, because the leaking devices couple the nodes of the section and of the bare amplifier differently. The capacitance run is therefore made at 27 C at every corner. Only the junctions differ from their value at the corner's temperature, by a little.
 
 ## Runs
 
