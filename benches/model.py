@@ -82,6 +82,7 @@ def amplifier_runs(corner, temperature, vtune, label):
     lines = [common.SUPPLIES, f"vtl vtl 0 dc {vtune:.6f}"]
     nodes = []
     for load in ("u", "l"):
+        # the loop's bias pin held where the loop would hold it
         lines += [f"iref{load} 0 iref{load} dc 10u",
                   f"xbias{load} iref{load} ib1{load} ib2{load} ib3{load} ibloop{load} vdd 0 bias",
                   f"vibloop{load} ibloop{load} 0 dc 1"]
@@ -291,7 +292,7 @@ def main():
     # TRIM ON THE TRANSISTORS AND ON THE MODEL, AT 27 C
     result, measured = common.trim_step(corner)
     untrimmed, _ = model_sweep(corner.folder, osdi_files, cards27, "model_trim27",
-                            [(f"c{code}", code, common.NOMINAL_TRIM) for code in common.TRIM_CODES], corner.vdd)
+                               [(f"c{code}", code, common.NOMINAL_TRIM) for code in common.TRIM_CODES], corner.vdd)
     modelled = {code: measure.f3db(*untrimmed[f"c{code}"]) for code in common.TRIM_CODES}
     model_result = trim.trim(modelled)
     figures |= {"trim_code": result.code, "model_trim_code": model_result.code}

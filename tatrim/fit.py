@@ -57,7 +57,6 @@ class Amplifier:
     fp: float
     rout: float
     loaded_gain: float
-    loaded_fp: float
 
 
 @dataclass(frozen=True)
@@ -150,7 +149,7 @@ def amplifier(freq, unloaded, loaded, load_ohm, f_ref):
     loaded_fp = math.sqrt((high * f_ref ** 2 - low * freq[0] ** 2) / (low - high))
     dc_gain = math.sqrt(low * (1 + (freq[0] / loaded_fp) ** 2))
     a0 = dc_gain * (load_ohm + rout) / load_ohm
-    return Amplifier(a0=a0, fp=loaded_fp, rout=rout, loaded_gain=dc_gain, loaded_fp=loaded_fp)
+    return Amplifier(a0=a0, fp=loaded_fp, rout=rout, loaded_gain=dc_gain)
 
 
 # TUNING LOOP
