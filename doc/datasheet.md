@@ -156,7 +156,7 @@ The planted fault `tests/faults/channel_pin.patch` wires a channel switch to the
 
 ## Trim over process spread
 
-`make spread` fits the model at five corners of the kit (ss, tt and ff transistors with typical resistors and capacitors, and low and high resistors and capacitors with typical transistors), each at 1.62, 1.8 and 1.98 V and at 0, 27 and 85 C. It then draws 200 parts at each supply, each with a transistor, a resistor-sheet and a MIM position uniform between the kit's corners (seed 1), interpolates the model's parameters for each part, trims the part at 27 C with `tatrim/trim.py` on the model, and holds it at 0, 27 and 85 C. The record is `doc/trim_spread.md`, made on commit 52c5ad3. The model has changed since only in comments and in the temperature of the bench's capacitance run, which the spread's block runs, all at 27 C, already used.
+`make spread` fits the model at five corners of the kit (ss, tt and ff transistors with typical resistors and capacitors, and low and high resistors and capacitors with typical transistors), each at 1.62, 1.8 and 1.98 V and at 0, 27 and 85 C. It then draws 200 parts at each supply, each with a transistor, a resistor-sheet and a MIM position uniform between the kit's corners (seed 1), interpolates the model's parameters for each part, trims the part at 27 C with `tatrim/trim.py` on the model, and holds it at 0, 27 and 85 C. The record is `doc/trim_spread.md`, made on commit cf2e686.
 
 | Figure | Value |
 | --- | --- |
