@@ -312,6 +312,19 @@ def gain_error_db(frequency, loop_gain):
     return float(20 * np.log10(abs(at / (1 + at))))
 
 
+def refused_ratio(numerator, denominator):
+    """numerator / denominator, nan wherever the denominator is zero.
+
+    Far above the crossover the amplifier input of the last section rounds to
+    exactly zero in the table (about 5 GHz and up at tt). Those points are left
+    as nan so that no figure can be read from them.
+    """
+    ratio = np.full(np.shape(denominator), np.nan, dtype=complex)
+    usable = denominator != 0
+    ratio[usable] = numerator[usable] / denominator[usable]
+    return ratio
+
+
 def amplifier_figures(table, gm2_values):
     """Per section: open-loop gain and section gain at GAIN_FREQUENCY, unity-gain frequency, Miller zero."""
     frequency = table[:, 0]
@@ -323,16 +336,27 @@ def amplifier_figures(table, gm2_values):
     section_input = values[:, 0] - values[:, 1]
     figures = []
     for index, gm2 in enumerate(gm2_values):
+        section = f"section {index + 1}"
         columns = values[:, 2 + 7 * index: 9 + 7 * index]
         amplifier_input = columns[:, 0] - columns[:, 1]
         output = columns[:, 2] - columns[:, 3]
-        open_loop = abs(output / amplifier_input)
+        open_loop = abs(refused_ratio(output, amplifier_input))
         below = np.nonzero(open_loop < UNITY_READ)[0]
         if below.size == 0 or below[0] == 0:
-            raise measure.MeasurementError(f"section {index + 1}: |A| never falls through {UNITY_READ}")
+            raise measure.MeasurementError(f"{section}: |A| never falls through {UNITY_READ}")
+        refused = np.nonzero(np.isnan(open_loop[:below[0] + 1]))[0]
+        if refused.size or np.isnan(open_loop[low]):
+            point = refused[0] if refused.size else low
+            raise measure.MeasurementError(f"{section}: the amplifier input is zero at {frequency[point]:g} Hz,"
+                                           " where the open-loop gain is needed")
         pair = slice(below[0] - 1, below[0] + 1)
         crossing = np.interp(0.0, -np.log(open_loop[pair] / UNITY_READ), np.log(frequency[pair]))
+        section_gain = refused_ratio(output[low:low + 1], section_input[low:low + 1])[0]
+        if np.isnan(section_gain) or section_gain == 0:
+            raise measure.MeasurementError(f"{section}: no section gain at {frequency[low]:g} Hz")
         # nulling branch: Z = Rz + 1 / (s Cc), read where the two terms are comparable
+        if columns[high, 6] == 0:
+            raise measure.MeasurementError(f"{section}: no current in the nulling branch at {frequency[high]:g} Hz")
         branch = (columns[high, 4] - columns[high, 5]) / columns[high, 6]
         nulling = branch.real
         miller = -1 / (2 * np.pi * frequency[high] * branch.imag)
@@ -342,7 +366,7 @@ def amplifier_figures(table, gm2_values):
         zero = 1 / (2 * np.pi * miller * difference) if difference != 0 else np.inf
         figures.append({
             "aol_db": float(20 * np.log10(open_loop[low])),
-            "gain_db": float(20 * np.log10(abs(output[low] / section_input[low]))),
+            "gain_db": float(20 * np.log10(abs(section_gain))),
             "amp_ugf_mhz": float(UNITY_READ * np.exp(crossing) / 1e6),
             "zero_mhz": float(zero / 1e6),
             "rz_ohm": float(nulling),
