@@ -4,7 +4,7 @@ CONFIG := signoff/tatrim.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all setup test sim signoff design osdi plots layout drc lvs crossings offset-200 spread clean
+.PHONY: all setup test sim signoff design osdi plots layout drc lvs crossings offset-200 spread im3-tones clean
 
 all: osdi test signoff
 
@@ -75,6 +75,16 @@ spread: osdi
 	printf '%s\n' $(SPREAD_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
 		'signoff sim signoff/spread/tatrim_spread.toml model_blocks --corner {} --samples 0 -j 1 --out build/spread/{} > build/spread.{}.log 2>&1 || true'
 	$(PYTHON) -m tools.spread build/spread --samples $(SPREAD_SAMPLES) --jobs $(JOBS) --record doc/trim_spread.md --plot doc/trim_spread.png
+
+# Outside CI: IM3 against tone position at codes 5 and 10, recorded in doc/
+IM3_CORNERS ?= tt ff_cold
+IM3_OUT ?= build/im3_tones
+
+im3-tones: layout
+	mkdir -p $(IM3_OUT)
+	printf '%s\n' $(IM3_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
+		'signoff sim signoff/im3_tones/tatrim_im3_tones.toml im3_tones --corner {} --samples 0 -j 1 --out $(IM3_OUT)/{} > $(IM3_OUT).{}.log 2>&1 || true'
+	$(PYTHON) -m tools.im3_tones record $(IM3_OUT) --corners $(IM3_CORNERS) --record doc/im3_tones.md --plot doc/im3_tones.png
 
 clean:
 	rm -rf build
