@@ -367,3 +367,110 @@ fitted at 10 MHz good to -0.62 to +0.08 % of f-3dB in its own nodal model,
 the schematic amplifier fair for the drawn first section (a 10 % slower
 amplifier moves f-3dB by -0.17 %), and the parabola of the loop difference
 good to 0.04 % where a code is left out.
+
+Review of the second-release plan
+---------------------------------
+
+The plan for the second release adds two parts: the cutoff held over
+temperature by a temperature-dependent share of the tap current, and every
+block drawn and the macro assembled. One reviewer read it with the
+specification and the release's circuits, records and check configuration,
+and worked each case by reading and arithmetic. No circuit was simulated. The
+plan carries every fix below. When these entries were written, neither the
+share nor any block but biquad_q193 was in the design, so each entry says
+which part of its fix and which covering run is not yet built or run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Finding
+     - Severity
+     - Fix, or reason for none
+     - Covering run
+   * - R33. Both planted circuit faults stop being caught once the blocks
+       that they touch are drawn. ``tests/faults/loop_load_mirror.patch``
+       widens a load device of the loop amplifier in the tuning loop, and
+       ``tests/faults/channel_pin.patch`` moves unit 7's switch to ch0 in
+       biquad_q071 and biquad_q052. The faulted copy keeps the GDS drawn
+       from the clean schematics, so LVS fails on the width or the gate net,
+       the extraction loses the schematic's net names and the bench stops.
+       A crash is no catch, so the fault check would fail on every run, as it
+       did once for the release's first model fault.
+     - serious
+     - Every layout script takes each device's W, L, finger count and nets
+       from the block's schematic, every [[fault]] rebuilds the layout in its
+       copy through its ``build`` key, and both circuit faults are run again
+       before a block that they touch is listed. Not yet built: the scripts
+       of the other blocks, and the ``build`` key of the two circuit faults.
+       biquad_q193's script reads its nets from the schematics but keeps its
+       own table of W, L and fingers, checked by LVS, and only its layout
+       fault rebuilds the layout.
+     - The fault check of ``signoff/tatrim.toml`` after each block is
+       listed. Not yet run, since no block that the faults touch is drawn.
+   * - R34. The assembly's LVS cannot pass with estimates in the top-level
+       schematic. ``circuits/tatrim.sp`` holds 18 pocket-junction estimates
+       of 38.7 fF, and the tuning loop holds one on replica_mid, which is no
+       port. LVS of the assembly fails on the ideal capacitors, and the drawn
+       loop either fails its own LVS or drops the replica's junction from
+       every bench.
+     - serious
+     - The assembly's LVS reads a copy of ``circuits/tatrim.sp`` without the
+       estimates, written by make and held to the original by a test.
+       replica_mid becomes a port of tuning_loop, so that its estimate moves
+       up to ``circuits/tatrim.sp``. Not yet built: the copy, its test and
+       the new port.
+     - LVS of the assembly and of the drawn tuning loop. Not yet run, since
+       neither is drawn.
+   * - R35. CI grows past its 30 minutes once every block is extracted finger
+       by finger. The release spent 1,106 s on the specification check and
+       232 s on faults for ``signoff/tatrim.toml`` on 8 cores, about 8,400 s
+       of job time, 4,733 s of it in function, p1db, im3 and restart. The
+       extraction of biquad_q193 holds 911 MOSFETs against 193 in its
+       schematic, and drawn the same way the macro goes from 1,471 to about
+       2,500, which puts the check at about 32 to 37 minutes before the
+       leaf and assembly configurations are added.
+     - serious
+     - The CPU budget is taken from the extracted device count, one function
+       run at ss_cold with every drawn leaf extracted is timed before the
+       leaves are listed, the longest transients are shortened, and parallel
+       fingers of the extraction are merged into one instance through
+       signoff's own-extraction key (exact in a capacitance-only extraction).
+       Not yet built: the merge, the shorter transients and the timing of
+       ``.ci/run``, which does not print its time.
+     - The time of the CI run, printed by ``.ci/run`` and named in the
+       README. The README names 17 min 19 s for commit 602f207, with
+       biquad_q193 the only drawn block. Not yet run on a drawn macro.
+   * - R36. The area budget of 0.5 mm2 does not hold at the release's
+       density. biquad_q193 is 0.203 mm2 with 35,600 um2 of MIM and
+       7,430 um2 of gate. The blocks still to draw hold about 98,500 um2 of
+       MIM, gate and chain poly, so the macro reaches about 0.67 mm2 at the
+       same density, and about 0.56 mm2 with every new MIM over devices. The
+       share's R_x alone is about 2 Mohm at 0.4 uA, some 6,500 squares.
+     - minor
+     - The macro is budgeted at 0.6 mm2 and every new block is drawn denser
+       than biquad_q193. The share is made at a larger current and mirrored
+       down, or the tap is scaled. Not yet built: the other blocks and the
+       share.
+     - Each leaf's area figure from its signoff run, and the assembly's. The
+       datasheet gives biquad_q193's from ``signoff/biquad_q193.toml``. The
+       others are not yet run, since their blocks are not drawn.
+   * - R37. The plan's section on the cutoff held over temperature had wrong
+       figures at ff_cold, for the share and for its residual. Its draft put
+       ff_cold at +4.0 % at 27 C, from an older commit, where the release's
+       trim bench reads a scale of 1.366 against code 15's reach, +6.6 % at
+       27 C. Cancelling the drift alone then leaves about 7 %, so the stretch
+       row rests on the narrowed spread, which holds (1.692 to about 1.62
+       against the window's 1.592). The kit's pnp gives -2350 ppm/K, so q is
+       about 0.18 and not 0.15, and the spread of q with the junction's
+       curvature leaves 0.3 to 0.9 % of drift at 85 C, not 0.1 to 0.3 %.
+     - minor
+     - The plan's figures are corrected. The budget of the stretch row at
+       ss_hot sums to 4.4 %, still within 6 %. The same reading puts IM3 at
+       ff_cold 1.3 to 2.1 dB worse (about -46.4 to -45.6 dBc) and vtune at
+       ss_hot 11 to 15 mV higher, so where the binding rows and the stretch
+       row pull apart the share is reduced and the binding rows win. Not yet
+       built: the share itself.
+     - The trim bench's drift from 27 C at every corner and at the crossings,
+       and im3 and tune_headroom at every corner. Not yet run on the share.
+       ``make im3-tones`` (``doc/im3_tones.md``) records IM3 against tone
+       position at tt and ff_cold on the design without it.
