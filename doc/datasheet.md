@@ -66,6 +66,7 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit 602f207 
 | pm_tune: tuning loop and replica servo | at least 45 deg | 50.7 deg | ff_hot | extracted + schematic |
 | offset: differential output offset, untrimmed, 20 mismatch samples | within 30 mV | 7.60 mV (sigma 3.13 mV) | tt | extracted + schematic |
 | supply_current: idle | at most 15 mA | 11.16 mA | tt | extracted + schematic |
+| power: idle supply current times the 1.8 V supply | none | 20.09 mW | tt | extracted + schematic, supply bench by `signoff sim` on commit cd10d95 (11.159 mA) |
 | function_gain_tt: 5 MHz tone after a switch from code 5 to 10 | -1 to 1 dB | -0.01 dB | tt | extracted + schematic |
 | function_reject_tt: 20 MHz tone below the 5 MHz tone | at least 30 dB | 37.7 dB | tt | extracted + schematic |
 | function_gain | -1 to 1 dB | 0.11 and -0.10 dB | ss_hot, ff_cold | extracted + schematic |
@@ -183,5 +184,11 @@ The untrimmed offset over 200 mismatch samples (`make offset-200`, `doc/offset_2
 ## Layout
 
 biquad_q193 is drawn by `layout/biquad_q193.py` (`make layout`, 400.8 x 507.3 um). Its six triode resistors sit in p-well pockets of one deep n-well, each pocket tied to its resistor's midpoint, with each p and n pair placed about a common centroid. The amplifier's input pair, loads and CMFB pair are interdigitated with dummies. C1, C2p and C2n are arrays of one 11.92 um MIM unit, with C2p and C2n common-centroid. `signoff/biquad_q193.toml` holds its DRC (both of the kit's decks), LVS and extraction, and one row on the section alone. The other blocks are schematics with estimated wire loads.
+
+| Block | Area | Source |
+| --- | --- | --- |
+| biquad_q193 | 203,330 um2 (0.203 mm2) | biquad_q193.area_um2 from `signoff run signoff/biquad_q193.toml` on commit 823df59, SIGNOFF PASS |
+
+The other blocks are not drawn yet, so they have no area figure.
 
 ![biquad_q193 layout](biquad_q193_layout.png)
