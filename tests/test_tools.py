@@ -128,7 +128,7 @@ def test_record_lists_figures_and_missing_corner(tmp_path):
     text = (tmp_path / "im3.md").read_text()
     assert "| tt | | | | | | | | not run |" in text
     assert "| ff_cold | 10 | 2.00 and 2.20 | 0.2 | -60.0 | -53.2 | -47.7 | 15 (saturated) | im3_c10_p20 |" in text
-    assert "commit abc1234" in text
+    assert "ff_cold on commit abc1234" in text
     assert (tmp_path / "im3.png").stat().st_size > 0
 
 
