@@ -101,4 +101,4 @@ biquad_q193 is drawn by `layout/biquad_q193.py` (`make layout`, 401 x 507 um). I
 
 ## Records outside CI
 
-`make crossings` runs the trim, stability and supply benches at seven crossings of the ranges that the five corners leave out (`signoff/crossings/`), and writes `doc/crossings.md`. `make offset-200` runs the offset deck on 200 mismatch samples and writes `doc/offset_200.md`. `make spread` fits the model to block runs at the transistor, resistor and capacitor corners, runs the trim procedure on the model over process spread, and writes `doc/trim_spread.md` and its plot.
+`make crossings` runs the trim, stability and supply benches at seven crossings of the ranges that the five corners leave out (`signoff/crossings/`), and writes `doc/crossings.md`. `make offset-200` runs the offset deck on 200 mismatch samples and writes `doc/offset_200.md`. `make spread` fits the model to block runs at the transistor, resistor and capacitor corners, runs the trim procedure on the model over process spread, and writes `doc/trim_spread.md` and its plot. `make im3-tones` runs the trim step and one two-tone transient for each tone pair at 0.2, 0.3 and 0.4 of the cutoff, at codes 5 and 10, at tt and ff_cold (`signoff/im3_tones/`), and writes `doc/im3_tones.md` and its plot.

@@ -179,6 +179,10 @@ The plot is drawn by `tools/spread.py` in the same run.
 
 The crossings of the ranges that the five corners leave out (`make crossings`, `doc/crossings.md`, commit a74a6da) run the trim, stability and supply benches at seven corners: ss at 1.98 V and 0 C, ff at 1.62 V and 85 C, ff and tt transistors with high resistors and capacitors at 85 C, and ss transistors with low resistors and capacitors at 0 C, at both supply ends where it matters. Every binding row is met there. The worst figures are f3db_trimmed 8.62 % (ss, low RC, 0 C, 1.98 V), tune_headroom 268.5 mV (tt, high RC, 85 C, 1.62 V), pm_diff 50.9 deg (ff, 85 C, 1.62 V), pm_cmfb 48.5 deg and pm_tune 49.3 deg (ss, low RC, 0 C) and 11.65 mA of supply current. The stretch row misses there at 8.15 and 8.62 %.
 
+IM3 grows as the tones near the cutoff, after every section. `make im3-tones` (`doc/im3_tones.md`, runs of commits 823df59 and ba93091, whose circuits are those of 602f207) repeats the im3 bench at codes 5 and 10 with the first tone at 0.2, 0.3 and 0.4 of the cutoff and the second 10 % above it, at tt and ff_cold. The pair at 0.2 of code 10 is the bench's own and reads as in CI (-51.0 dBc at tt, -47.7 dBc at ff_cold). The specification holds that pair only. At 0.3 of the cutoff the output reads -45.6 and -46.1 dBc at tt and -43.0 and -42.8 dBc at ff_cold (codes 5 and 10), and at 0.4 between -41.7 and -37.9 dBc. Interpolated linearly between the pairs, the output passes -45 dBc with the first tone at about 0.26 of the cutoff at ff_cold and at about 0.31 to 0.33 at tt. ss_cold, ss_hot and ff_hot were not run.
+
+![IM3 against tone position](im3_tones.png)
+
 The untrimmed offset over 200 mismatch samples (`make offset-200`, `doc/offset_200.md`, circuits of commit 278456f, typical corner, code 10) reads at worst -9.21 mV with a sigma of 2.92 mV, against 30 mV. The later circuit changes touched capacitors only and were not run again.
 
 ## Layout
