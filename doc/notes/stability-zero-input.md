@@ -1,6 +1,6 @@
 # Stability bench divides by a zero amplifier input
 
-The stability bench printed numpy's divide-by-zero and invalid-value warnings at every corner. The open-loop gain of each amplifier is read as its output over its input from the drive sweep. Above about 5 GHz the differential input of the third section's amplifier rounds to exactly zero in the table (points from 5.0 to 10 GHz at tt, code 5, trim code 15), so the ratio there was inf or nan. The unity-gain read of |A| = 10 lies near 350 MHz and never reached those points, so no printed figure came from them, but nothing stopped one from doing so.
+The stability bench printed numpy's divide-by-zero and invalid-value warnings at every corner. The open-loop gain of each amplifier is read as its output over its input from the drive sweep. Above about 5 GHz the differential input of the third section's amplifier rounds to exactly zero in the table (points from 5.0 to 10 GHz at tt, code 5, trim code 15), so the ratio there was inf or nan. The read of |A| = 10 lies near 36 MHz for that amplifier (359 MHz of unity-gain frequency at tt) and never reached those points, so no printed figure came from them, but nothing stopped one from doing so.
 
 ## Fix
 
