@@ -4,7 +4,7 @@ CONFIG := signoff/tatrim.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all setup test sim signoff design osdi plots layout drc lvs crossings offset-200 spread clean
+.PHONY: all setup test sim signoff design osdi plots layout extracted drc lvs crossings offset-200 spread clean
 
 all: osdi test signoff
 
@@ -38,6 +38,17 @@ layout: build/gds/biquad_q193.gds
 build/gds/biquad_q193.gds: layout/biquad_q193.py circuits/biquad_q193.sp circuits/triode_res.sp circuits/gate_switch.sp circuits/fd_amp.sp
 	$(PYTHON_EXE) layout/biquad_q193.py $@
 
+# Every macro bench simulates each drawn section from Magic's extraction with
+# its parallel fingers merged into one instance, which is exact in a
+# capacitance-only extraction and cuts the transient time by about half.
+DRAWN := biquad_q193
+
+extracted: layout
+	for cell in $(DRAWN); do \
+		signoff extract signoff/$$cell.toml $$cell && \
+		$(PYTHON) -m tatrim.extraction build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
+	done
+
 drc: layout
 	signoff run signoff/biquad_q193.toml --only drc
 
@@ -56,13 +67,13 @@ CROSSINGS := x_ss_cold_hv x_ff_hot_lv x_ff_hirc_hot_lv x_ff_hirc_hot_hv x_tt_hir
 CROSSING_BENCHES := trim stability supply
 JOBS ?= 8
 
-crossings:
+crossings: extracted
 	mkdir -p build/crossings
 	printf '%s\n' $(CROSSINGS) | xargs -P $(JOBS) -I{} sh -c \
 		'signoff sim signoff/crossings/tatrim_crossings.toml $(CROSSING_BENCHES) --corner {} --samples 0 -j 1 --out build/crossings/{} > build/crossings.{}.log 2>&1 || true'
 	$(PYTHON) -m tools.crossings_record build/crossings
 
-offset-200:
+offset-200: extracted
 	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/offset200
 	$(PYTHON) -m tools.offset_stats build/offset200/spec/offset --samples 200 --record doc/offset_200.md
 
@@ -70,7 +81,7 @@ offset-200:
 SPREAD_CORNERS := $(foreach process,ss_typ tt_typ ff_typ tt_low tt_high,$(foreach supply,lv nv hv,s_$(process)_$(supply)))
 SPREAD_SAMPLES ?= 200
 
-spread: osdi
+spread: osdi extracted
 	mkdir -p build/spread
 	printf '%s\n' $(SPREAD_CORNERS) | xargs -P $(JOBS) -I{} sh -c \
 		'signoff sim signoff/spread/tatrim_spread.toml model_blocks --corner {} --samples 0 -j 1 --out build/spread/{} > build/spread.{}.log 2>&1 || true'
