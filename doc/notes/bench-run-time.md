@@ -10,3 +10,23 @@ The whole `signoff run signoff/tatrim.toml -j 8` on commit 278456f took 34 min 3
 - p1db runs one deck a level, and reads two periods after 0.5 us at 2 ns in place of four after 1 us at 1 ns (1104.55 mV against 1104.2 mV at tt).
 
 At tt, before (in the whole run, 8 jobs) and after (`signoff sim`, beside 2 to 7 other jobs): trim 192 s to 140 s, stability 479 s to 123 s, p1db killed (597 s one deck a level at 1 ns) to 248 s.
+
+## Merged fingers of the drawn sections
+
+Magic keeps every finger of a drawn device as a device of its own, so the extraction of biquad_q193 holds 1034 instances (911 MOSFETs) where its schematic has 193. `make extracted` takes Magic's netlist from `signoff extract` and writes one instance for each group of fingers that share model, W, L and all four nets, with m set to the finger count (221 instances). The tatrim configuration hands that netlist to signoff with its `extracted` key.
+
+- ngspice multiplies a kit device by m exactly. At ff a w=10 pfet_01v8_lvt with m=50 carries the current of 50 separate fingers to every printed digit, while one device of w=500 with nf=50 reads 0.3 % less and five triode cells merged by nf read 27 % less, because the kit's threshold shift depends on the total width.
+- m copies share one mismatch draw, so every merged instance also carries mult equal to its count, which the kit's mismatch term divides by. The offset and mismatch samples therefore keep their spread but draw other numbers than before.
+- A finger listed with drain and source swapped joins its group with its junctions swapped too. Each group's junction areas and perimeters are averaged, which keeps their sums, and the junction model is linear in both.
+- The coupling capacitors and the resistors are copied unchanged, and the MIM units are merged the same way with their plate order kept.
+
+Checked on biquad_q193 (commit 7be2cbf, one thread each):
+
+| Run | Magic's netlist | Merged | Figures |
+| --- | --- | --- | --- |
+| Section alone, op and AC 1 MHz to 1 GHz, ss and ff at 0 C, one deck with both | | | op equal, gain ratio 0.9999998 to 1.0000000, phase within 2e-6 deg |
+| trim at tt | 113 s | 54 s | f3db_error_pct 0.086 against 0.080 %, vtune 1.2831 V in both |
+| stability at tt | 109 s | 67 s | all 29 figures equal to the printed digits |
+| function at tt | 255 s | 110 s | every printed figure equal |
+
+The trim figures differ in the third decimal of a percent, within the settling of the tuning loop's operating point.
