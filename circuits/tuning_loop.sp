@@ -58,6 +58,44 @@ xprep28 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=
 xprep29 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xprep30 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
+* TEMPERATURE SHARE
+* The tap takes V_x / R_x beside its copy of the bench current. V_x is the pnp's emitter voltage,
+* which falls with temperature, so the tap-to-replica ratio falls and cancels the chain's +514 ppm/K.
+* The share goes as 1/R_x, which also narrows the sheet spread that the trim must cover.
+xshfeed share_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, a mirror unit, so the share has no start-up state of its own
+xshref share_gate share_gate share_emitter vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ level shift that the followers take off again
+xshpnp vss vss share_emitter sky130_fd_pr__pnp_05v5_W3p40L3p40  $ 1 uA, about 0.68 V and -1.9 mV/K at 27 C
+xshfol1 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ seven units at the reference's density, so share_top sits at the emitter voltage
+xshfol2 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshfol3 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshfol4 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshfol5 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshfol6 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshfol7 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xshres1 share_top share_r1 vss sky130_fd_pr__res_high_po w=2.85 l=228  $ R_x, 2.85 um wide against the poly width shift
+xshres2 share_r1 share_r2 vss sky130_fd_pr__res_high_po w=2.85 l=228
+xshres3 share_r2 share_r3 vss sky130_fd_pr__res_high_po w=2.85 l=228
+xshres4 share_r3 vss vss sky130_fd_pr__res_high_po w=2.85 l=228
+* The followers' current comes down 16:1 to the tap. lvt at L = 4 keeps the mirror diode low
+* enough that the followers stay saturated at ss, 1.62 V, 0 C.
+xshmir1 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir2 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir3 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir4 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir5 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir6 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir7 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir8 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir9 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir10 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir11 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir12 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir13 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir14 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir15 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir16 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshtap tap15 share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 0.4 uA, 0.17 of the tap current
+
 * REPLICA
 xreplica replica_top return replica_mid vtune vtune vtune vtune vtune vtune triode_res
 cpocket replica_mid vdd 43f  $ pocket junction estimate, 120 um2 and 44 um of edge by the kit's pw2dn model
@@ -121,24 +159,26 @@ xinvn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xinvp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAP CHAIN
-* Segments are 10.5 um wide, so the 17 heads below tap 15 stay under 2 % of it.
-xrbase1 return base vss sky130_fd_pr__res_high_po w=10.5 l=292.54
-xrbase2 base tap0 vss sky130_fd_pr__res_high_po w=10.5 l=292.54
-xrstep1 tap0 tap1 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep2 tap1 tap2 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep3 tap2 tap3 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep4 tap3 tap4 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep5 tap4 tap5 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep6 tap5 tap6 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep7 tap6 tap7 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep8 tap7 tap8 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep9 tap8 tap9 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep10 tap9 tap10 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep11 tap10 tap11 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep12 tap11 tap12 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep13 tap12 tap13 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep14 tap13 tap14 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
-xrstep15 tap14 tap15 vss sky130_fd_pr__res_high_po w=10.5 l=21.9
+* Segments are 10.5 um wide, so the 17 heads below tap 15, which have no temperature
+* coefficient in the kit, stay near 2 % of it. The share adds about a fifth to the tap
+* current, so the chain is shorter by as much and the replica keeps its 45 mV drop.
+xrbase1 return base vss sky130_fd_pr__res_high_po w=10.5 l=242.6
+xrbase2 base tap0 vss sky130_fd_pr__res_high_po w=10.5 l=242.6
+xrstep1 tap0 tap1 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep2 tap1 tap2 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep3 tap2 tap3 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep4 tap3 tap4 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep5 tap4 tap5 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep6 tap5 tap6 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep7 tap6 tap7 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep8 tap7 tap8 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep9 tap8 tap9 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep10 tap9 tap10 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep11 tap10 tap11 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep12 tap11 tap12 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep13 tap12 tap13 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep14 tap13 tap14 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+xrstep15 tap14 tap15 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
 
 * SELECTION TREE
 * Each level passes the lower tap of a pair while its trim bit is low. The tree only feeds a gate.
@@ -256,4 +296,11 @@ cwpick2_2 pick2_2 vss 5f
 cwpick2_3 pick2_3 vss 5f
 cwpick3_0 pick3_0 vss 5f
 cwpick3_1 pick3_1 vss 5f
+cwsharegate share_gate vss 10f
+cwshareemitter share_emitter vss 5f
+cwsharetop share_top vss 10f
+cwsharemirror share_mirror vss 30f
+cwsharer1 share_r1 vss 2f
+cwsharer2 share_r2 vss 2f
+cwsharer3 share_r3 vss 2f
 .ends tuning_loop
