@@ -8,8 +8,9 @@ from tatrim import measure, spice, trim
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = ["tuning_loop", "biquad_q071", "biquad_q052", "tatrim"]
 TRIM_CODES = (5, 8, 10)
-NOMINAL_TRIM = 6
+NOMINAL_TRIM = 7
 TRIM_TEMP = 27.0
+IREF = 10e-6
 
 
 class Corner:
@@ -21,6 +22,8 @@ class Corner:
         self.vdd = float(os.environ["SIGNOFF_VDD"])
         self.temp = float(os.environ["SIGNOFF_TEMP"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
+        # `--at iref=...` moves the bench current of the held runs, never that of the trim
+        self.iref = float(os.environ.get("SIGNOFF_IREF", IREF))
 
 
 def deck(corner, title, body, temp=None, parents=PARENTS):
@@ -64,7 +67,7 @@ def nodesets(instance, out_p, out_n):
     return ".nodeset " + " ".join(f"v({node})=0.5" for node in nodes) + "\n"
 
 
-def ac_macro(tag, code, trim_code, cell="tatrim", nodeset=True):
+def ac_macro(tag, code, trim_code, cell="tatrim", nodeset=True, iref=IREF):
     """One macro driven by a 100 ohm differential source with an AC input of 1 V differential."""
     channels, trims = static_pins(code, trim_code)
     return f"""
@@ -73,7 +76,7 @@ vs{tag}p s{tag}p 0 dc 0.5 ac 0.5
 vs{tag}n s{tag}n 0 dc 0.5 ac 0.5 180
 rs{tag}p s{tag}p i{tag}p 50
 rs{tag}n s{tag}n i{tag}n 50
-iref{tag} 0 iref{tag} dc 10u
+iref{tag} 0 iref{tag} dc {iref:.6g}
 xdut{tag} i{tag}p i{tag}n o{tag}p o{tag}n vdd 0 iref{tag} vcm {channels} {trims} vt{tag} {cell}
 cl{tag}p o{tag}p 0 1p
 cl{tag}n o{tag}n 0 1p
@@ -90,7 +93,7 @@ vcm vcm 0 dc 0.5
 """
 
 
-def ac_sweep(corner, name, macros, temp=None):
+def ac_sweep(corner, name, macros, temp=None, iref=IREF):
     """AC response of each macro, one deck apiece: {tag: (freq, complex differential gain)}.
 
     Macros sharing one deck slow the operating point down more than they save.
@@ -102,7 +105,7 @@ def ac_sweep(corner, name, macros, temp=None):
         run = f"{name}_{tag}"
         control = [".control", "set num_threads=1", "set wr_singlescale",
                    "ac dec 40 100k 100meg", f"let h = v(o{tag}p) - v(o{tag}n)", f"wrdata {run}.txt real(h) imag(h)", ".endc"]
-        body = [SUPPLIES, ac_macro(tag, code, trim_code), FAST_SOLVER, *control]
+        body = [SUPPLIES, ac_macro(tag, code, trim_code, iref=iref), FAST_SOLVER, *control]
         text = deck(corner, f"{run} at {corner.name}", "\n".join(body), temp)
         spice.run(text, corner.folder, run, timeout_s=1800)
         table = spice.read_table(corner.folder / f"{run}.txt", 3)

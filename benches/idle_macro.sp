@@ -12,8 +12,8 @@ vsn sn 0 dc 0.5
 rsp sp ip 50
 rsn sn in 50
 iref 0 iref dc 10u
-* code 10, trim code 6 (0110)
-xdut ip in op on vdd 0 iref vcm vdd vdd vdd vdd vdd 0 vdd vdd 0 vt tatrim
+* code 10, trim code 7 (0111)
+xdut ip in op on vdd 0 iref vcm vdd vdd vdd vdd vdd vdd vdd vdd 0 vt tatrim
 clp op 0 1p
 cln on 0 1p
 * fd_amp_lite has a latched state with its outputs at vdd, so the operating point starts at the common mode

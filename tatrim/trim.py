@@ -3,9 +3,9 @@ import numbers
 from collections.abc import Mapping
 from dataclasses import dataclass
 
-NOMINAL_CODE = 6
+NOMINAL_CODE = 7
 CODE_COUNT = 16
-TAP_BASE = 0.76          # R(0) / R0, the window leans toward slow RC
+TAP_BASE = 0.745         # R(0) / R0
 TAP_STEP = 0.03
 CHANNEL_CODES = range(5, 11)
 CHANNEL_STEP_HZ = 1e6

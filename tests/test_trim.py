@@ -25,14 +25,14 @@ def bench(scale, codes=BENCH_CODES):
 @pytest.mark.parametrize(
     "scale, code, bits, saturated",
     [
-        (0.78, 0, (0, 0, 0, 0), True),
-        (0.8, 0, (0, 0, 0, 0), False),
-        (0.9, 3, (0, 0, 1, 1), False),
-        (1.0, 6, (0, 1, 1, 0), False),
-        (1.1, 9, (1, 0, 0, 1), False),
-        (1.25, 14, (1, 1, 1, 0), False),
-        (1.3, 15, (1, 1, 1, 1), False),
-        (1.33, 15, (1, 1, 1, 1), True),
+        (0.76, 0, (0, 0, 0, 0), True),
+        (0.8, 1, (0, 0, 0, 1), False),
+        (0.9, 4, (0, 1, 0, 0), False),
+        (1.0, 7, (0, 1, 1, 1), False),
+        (1.1, 10, (1, 0, 1, 0), False),
+        (1.2, 13, (1, 1, 0, 1), False),
+        (1.24, 15, (1, 1, 1, 1), False),
+        (1.3, 15, (1, 1, 1, 1), True),
     ],
 )
 def test_butterworth_channels(scale, code, bits, saturated):
@@ -43,7 +43,7 @@ def test_butterworth_channels(scale, code, bits, saturated):
     assert result.scale == pytest.approx(scale, rel=1e-3)
     assert result.spread_pct < 0.01
     assert result.fit_residual_pct < 0.01
-    expected_residual = 100 * (result.scale * tap_resistance(6) / tap_resistance(code) - 1)
+    expected_residual = 100 * (result.scale * tap_resistance(7) / tap_resistance(code) - 1)
     assert result.predicted_residual_pct == pytest.approx(expected_residual)
     if not saturated:
         assert abs(result.predicted_residual_pct) < 1.6
@@ -53,8 +53,8 @@ def test_exact_scale():
     result = trim({5: 5.5e6, 8: 8.8e6, 10: 11e6})
     assert result.scale == pytest.approx(1.1)
     assert result.ratios == pytest.approx({5: 1.1, 8: 1.1, 10: 1.1})
-    assert result.code == 9
-    assert result.predicted_residual_pct == pytest.approx(100 * (1.1 * 0.94 / 1.03 - 1))
+    assert result.code == 10
+    assert result.predicted_residual_pct == pytest.approx(100 * (1.1 * 0.955 / 1.045 - 1))
     assert result.spread_pct == pytest.approx(0, abs=1e-9)
 
 
@@ -64,21 +64,21 @@ def test_least_squares_fit():
     assert result.scale == pytest.approx(scale)
     assert result.spread_pct == pytest.approx(100 * (1.04 / 0.98 - 1))
     assert result.fit_residual_pct == pytest.approx(100 * (1.04 / scale - 1))
-    assert result.code == 6
+    assert result.code == 7
 
 
 def test_slow_part_needs_less_resistance():
-    assert trim(bench(0.95)).code < 6 < trim(bench(1.05)).code
+    assert trim(bench(0.95)).code < 7 < trim(bench(1.05)).code
 
 
 @pytest.mark.parametrize("codes", [(5, 6, 7), (5, 7, 9, 10), (5, 6, 7, 8, 9, 10)])
 def test_other_code_sets(codes):
-    assert trim(bench(1.1, codes)).code == 9
+    assert trim(bench(1.1, codes)).code == 10
 
 
 def test_numpy_types():
     result = trim({np.int64(5): np.float64(5.5e6), np.int32(8): 8.8e6, 10: 11_000_000})
-    assert result.code == 9
+    assert result.code == 10
 
 
 # REFUSALS
@@ -118,8 +118,8 @@ def test_spread_message():
 # TAP LAW
 
 def test_tap_law():
-    assert tap_resistance(0) == pytest.approx(0.76)
-    assert tap_resistance(6, r0=2.0) == pytest.approx(1.88)
-    assert tap_resistance(15) / tap_resistance(0) == pytest.approx(1.21 / 0.76)
+    assert tap_resistance(0) == pytest.approx(0.745)
+    assert tap_resistance(7, r0=2.0) == pytest.approx(1.91)
+    assert tap_resistance(15) / tap_resistance(0) == pytest.approx(1.195 / 0.745)
     steps = np.diff([tap_resistance(code) for code in range(16)])
     assert steps == pytest.approx(np.full(15, 0.03))
