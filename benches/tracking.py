@@ -1,17 +1,20 @@
 """Filter resistor against the replica at 0, 27 and 85 C, and the replica midpoint, for the trim bench.
 
 One tuning loop per trim code (the code that the trim chose, 0 and 15) runs
-with one filter resistor on its vtune, at the corner's process and supply. An
-ammeter spliced into a copy of the loop reads the replica current.
+with one filter resistor on its vtune, at the corner's process and supply.
+Ammeters spliced into a copy of the loop read the replica current and the
+temperature share that the tap takes.
 """
 
 from tatrim import spice
 
 from benches import common
-from benches.stability import split_node, transistor_drain
+from benches.stability import series_probe, split_node, transistor_drain
 
 TEMPERATURES = (0.0, 27.0, 85.0)
 EDGE_CODES = (0, 15)
+SHARE_DEVICE = "xshtap"
+CHAIN_FOOT = "xrbase1"
 
 
 def loop_instance(code):
@@ -34,16 +37,20 @@ xunit{tag} pa{tag} pb{tag} pm{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{ta
 
 
 def settle(corner, codes, temperature, name):
-    """The settled loop at each trim code: vtune, replica drop and resistance, one filter resistor, midpoint."""
+    """The settled loop at each trim code: vtune, replica drop and resistance, one filter resistor, midpoint, share."""
     loop = (common.ROOT / "circuits" / "tuning_loop.sp").read_text()
     loop = split_node(loop, "replica_top", transistor_drain, "meter")
+    loop = series_probe(loop, SHARE_DEVICE, "tap15", "share")
+    loop = series_probe(loop, CHAIN_FOOT, "return", "chain")
     control = [common.FAST_SOLVER, ".control", "set num_threads=1", "save all", "op"]
     for code in codes:
         tag = f"t{code}"
         control += [f"let drop{tag} = v(xloop{tag}.replica_top) - v(xloop{tag}.return)",
                     f"let replica{tag} = -drop{tag} / v.xloop{tag}.vprobe_meter#branch",
                     f"let mid{tag} = v(xloop{tag}.replica_mid) - v(vcm)",
-                    f"print v(vt{tag}) drop{tag} replica{tag} mid{tag}"]
+                    f"let share{tag} = -v.xloop{tag}.vshare#branch",
+                    f"let chain{tag} = -v.xloop{tag}.vchain#branch",
+                    f"print v(vt{tag}) drop{tag} replica{tag} mid{tag} share{tag} chain{tag}"]
     control.append("ac lin 1 1k 1k")
     for code in codes:
         control += [f"let unit{code} = 1 / mag(i(vpat{code}))", f"print unit{code}"]
@@ -51,20 +58,30 @@ def settle(corner, codes, temperature, name):
     body = "\n".join([loop, ".param inj_v_meter=0 inj_i_meter=0", common.SUPPLIES,
                       *(loop_instance(code) for code in codes), *control])
     text = common.deck(corner, f"{name} at {corner.name}", body, temp=temperature, parents=[])
-    expect = [f"{kind}t{code}" for code in codes for kind in ("replica", "mid", "drop")] + [f"unit{code}" for code in codes]
+    expect = [f"{kind}t{code}" for code in codes for kind in ("replica", "mid", "drop", "share", "chain")] + [f"unit{code}" for code in codes]
     values, _ = spice.run(text, corner.folder, name, timeout_s=900, expect=expect)
     return {code: {"vtune": values[f"v(vtt{code})"], "drop": values[f"dropt{code}"], "replica": values[f"replicat{code}"],
-                   "unit": values[f"unit{code}"], "mid": values[f"midt{code}"]} for code in codes}
+                   "unit": values[f"unit{code}"], "mid": values[f"midt{code}"],
+                   "share": values[f"sharet{code}"], "chain": values[f"chaint{code}"]}
+            for code in codes}
 
 
 def measure(corner, chosen):
-    """Unit against replica and midpoint against vcm at the chosen trim code and at codes 0 and 15."""
+    """Unit against replica and midpoint against vcm at the chosen trim code and at codes 0 and 15.
+
+    The share's current is read at each temperature and at the corner's own,
+    at the chosen code, since it does not depend on the code.
+    """
     codes = sorted({chosen, *EDGE_CODES})
     figures = {}
     worst_tracking, worst_mid = 0.0, 0.0
-    for temperature in TEMPERATURES:
-        settled = settle(corner, codes, temperature, f"tracking_{temperature:.0f}c")
-        label = f"{temperature:.0f}c"
+    for temperature in sorted({*TEMPERATURES, corner.temp}):
+        settled = settle(corner, codes, temperature, f"tracking_{temperature:g}c")
+        label = f"{temperature:g}c"
+        figures[f"share_{label}_ua"] = 1e6 * settled[chosen]["share"]
+        if temperature == corner.temp:
+            figures["share_ua"] = 1e6 * settled[chosen]["share"]
+            figures["share_of_tap"] = settled[chosen]["share"] / settled[chosen]["chain"]
         for code in codes:
             state = settled[code]
             tracking = 100 * (state["unit"] / state["replica"] - 1)

@@ -14,7 +14,7 @@ def check_at_trim_temperature(corner, result):
     errors = {code: 100 * (measure.f3db(*responses[f"c{code}"]) / (code * 1e6) - 1) for code in common.TRIM_CODES}
     figures = {f"check27_error_code{code}_pct": value for code, value in errors.items()}
     figures["check27_error_pct"] = sum(errors.values()) / len(errors)
-    return figures
+    return figures, errors
 
 
 def common_modes(corner, code):
@@ -62,11 +62,13 @@ def main():
     figures |= {f"trim_ratio_{code}": result.ratios[code] for code in common.TRIM_CODES}
     figures |= {"trim_spread_pct": result.spread_pct, "trim_fit_residual_pct": result.fit_residual_pct,
                 "trim_predicted_pct": result.predicted_residual_pct}
-    figures |= check_at_trim_temperature(corner, result)
+    check, check_errors = check_at_trim_temperature(corner, result)
+    figures |= check
 
     # RESPONSE AFTER TRIM
     codes = range(5, 11)
-    responses = common.ac_sweep(corner, "trimmed", [(f"c{code}", code, result.code) for code in codes])
+    responses = common.ac_sweep(corner, "trimmed", [(f"c{code}", code, result.code) for code in codes], iref=corner.iref)
+    figures["iref_held_ua"] = 1e6 * corner.iref
     errors = {}
     for code in codes:
         freq, gain = responses[f"c{code}"]
@@ -76,6 +78,11 @@ def main():
     attenuation = {code: measure.attenuation_db(*responses[f"c{code}"], 2 * code * 1e6) for code in (5, 10)}
     figures |= {f"atten_2fc_code{code}_db": value for code, value in attenuation.items()}
     figures["atten_2fc_db"] = min(attenuation.values())
+
+    # DRIFT FROM THE TRIM TEMPERATURE
+    drift = measure.drift({code: errors[code] for code in common.TRIM_CODES}, check_errors)
+    figures |= {f"drift_code{code}_pct": value for code, value in drift.items()}
+    figures["drift_worst_pct"] = max(drift.values(), key=abs)
 
     # COMMON MODES, TUNING HEADROOM AND TRACKING
     figures |= common_modes(corner, result.code)

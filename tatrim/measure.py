@@ -297,3 +297,20 @@ def p1db(amplitude_in, amplitude_out):
     if level is None:
         raise MeasurementError("gain never compresses by 1 dB over the input range")
     return float(10 ** (level / 20))
+
+
+def drift(held, reference):
+    """Error at the held temperature less the error at the reference temperature, code by code.
+
+    Both are mappings of channel code to error in %, and the result is in
+    percentage points. The codes of the two must be the same.
+    """
+    tables = []
+    for table, name in ((held, "held"), (reference, "reference")):
+        if not hasattr(table, "items") or not table:
+            raise MeasurementError(f"{name} errors must be a non-empty mapping of code to %")
+        tables.append({code: _scalar(value, f"{name} error at code {code}") for code, value in table.items()})
+    held, reference = tables
+    if set(held) != set(reference):
+        raise MeasurementError(f"held codes {sorted(held)} differ from reference codes {sorted(reference)}")
+    return {code: held[code] - reference[code] for code in sorted(held)}

@@ -5,6 +5,7 @@ from scipy import optimize, signal
 from tatrim.measure import (
     MeasurementError,
     attenuation_db,
+    drift,
     f3db,
     im3_dbc,
     integrated_noise,
@@ -440,3 +441,28 @@ def test_p1db_rejects():
     output[3] = np.inf
     with pytest.raises(MeasurementError):
         p1db(amplitude_in, output)
+
+
+# DRIFT
+
+def test_drift_known_answer():
+    held = {5: -1.5, 8: -2.0, 10: 0.75}
+    reference = {10: 0.25, 5: 0.5, 8: -1.0}
+    assert drift(held, reference) == pytest.approx({5: -2.0, 8: -1.0, 10: 0.5})
+
+
+def test_drift_sign_follows_the_held_temperature():
+    assert drift({5: 1.0}, {5: 3.0})[5] == pytest.approx(-2.0)
+    assert drift({5: 3.0}, {5: 1.0})[5] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("held, reference", [
+    ({5: 1.0, 8: 1.0}, {5: 1.0, 10: 1.0}),
+    ({5: 1.0}, {}),
+    ({5: "1.0"}, {5: 1.0}),
+    ({5: float("nan")}, {5: 1.0}),
+    ([1.0], {5: 1.0}),
+])
+def test_drift_refuses_missing_or_garbled_errors(held, reference):
+    with pytest.raises(MeasurementError):
+        drift(held, reference)
