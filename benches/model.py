@@ -190,8 +190,9 @@ def fit_corner(corner, temperature, capacitances, label):
     # left the loop's range, so its replica no longer meets the tap's line.
     codes = [code for code in LOOP_CODES if min(settled[code]["vtune"], corner.vdd - settled[code]["vtune"]) >= TUNE_HEADROOM]
     dropped = [code for code in LOOP_CODES if code not in codes]
+    share = float(np.mean([settled[code]["share"] / settled[code]["chain"] for code in codes]))
     loop = fit.loop(codes, [settled[code]["replica"] for code in codes],
-                    [100 * (settled[code]["unit"] / settled[code]["replica"] - 1) for code in codes])
+                    [100 * (settled[code]["unit"] / settled[code]["replica"] - 1) for code in codes], share)
     nominal = settled[min(LOOP_CODES, key=lambda code: abs(code - trim.NOMINAL_CODE))]["vtune"]
     responses, input_capacitance, common_mode = amplifier_runs(corner, temperature, nominal, label)
     unit = float(law.conductance(nominal, VCM))
@@ -205,6 +206,7 @@ def fit_corner(corner, temperature, capacitances, label):
         loads[section]["cs"] += input_capacitance[f"{section}l"]
 
     figures = {f"law_error_{label}_pct": law.worst_error_pct, f"tap_error_{label}_pct": loop.tap_error_pct,
+               f"share_{label}": loop.share,
                f"unit_gate_capacitance_{label}_ff": 1e15 * gate_capacitance,
                f"loop_codes_dropped_{label}": len(dropped)}
     for code in LOOP_CODES:
@@ -217,7 +219,7 @@ def fit_corner(corner, temperature, capacitances, label):
     figures |= {f"{section}_{key}_{label}_pf": 1e12 * value for section, values in loads.items() for key, value in values.items()}
     params = {
         "unit": {key: getattr(law, key) for key in ("beta", "vt0", "theta", "knee")},
-        "loop": {key: getattr(loop, key) for key in ("rtap0", "rtap_step", "d0", "d1", "d2")},
+        "loop": {key: getattr(loop, key) for key in ("rtap0", "rtap_step", "share", "d0", "d1", "d2")},
         "sections": {section: loads[section] | {"cg": gate_capacitance, "a0": amplifier.a0, "fp": amplifier.fp,
                                                 "rout": amplifier.rout, "vos_cm": common_mode[f"{section}l"]}
                      for section, amplifier in amplifiers.items()},

@@ -14,8 +14,9 @@ module tuning_loop(vtune, trim0, trim1, trim2, trim3, vcm, vdd, vss);
     parameter real knee = 0.05 from (0:inf);        // V
 
     // TAP CHAIN AND REPLICA
-    parameter real rtap0 = 11e3 from (0:inf);       // tap resistance at trim code 0, ohm
+    parameter real rtap0 = 11e3 from (0:inf);       // tap resistance at trim code 0, bench copy alone, ohm
     parameter real rtap_step = 430 from (0:inf);    // ohm per trim code
+    parameter real share = 0 from [0:1);            // temperature share's part of the tap current
     parameter real unit_count = 10 from (0:inf);    // replica units in parallel
     // filter unit over replica resistance, less 1: d0 + d1 k + d2 k^2 at trim code k
     parameter real d0 = 0;
@@ -42,7 +43,7 @@ module tuning_loop(vtune, trim0, trim1, trim2, trim3, vcm, vdd, vss);
     analog begin
         code = level(V(trim0, vss), V(vdd, vss)) + 2 * level(V(trim1, vss), V(vdd, vss))
              + 4 * level(V(trim2, vss), V(vdd, vss)) + 8 * level(V(trim3, vss), V(vdd, vss));
-        tap = rtap0 + rtap_step * code;
+        tap = (rtap0 + rtap_step * code) / (1 - share);
 
         overdrive = softplus(V(vtune, vcm) - vt0, knee);
         unit = beta * overdrive / (1 + theta * overdrive);

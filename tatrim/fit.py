@@ -61,8 +61,10 @@ class Amplifier:
 
 @dataclass(frozen=True)
 class Loop:
+    """Tap line at the bench copy alone, in replica ohms, and the share of the tap current beside it."""
     rtap0: float
     rtap_step: float
+    share: float
     d0: float
     d1: float
     d2: float
@@ -154,11 +156,19 @@ def amplifier(freq, unloaded, loaded, load_ohm, f_ref):
 
 # TUNING LOOP
 
-def loop(codes, replica_ohm, unit_over_replica_pct):
-    """Tap line and replica-to-unit difference from the settled loop at several trim codes."""
+def loop(codes, replica_ohm, unit_over_replica_pct, share=0.0):
+    """Tap line and replica-to-unit difference from the settled loop at several trim codes.
+
+    share is the temperature share's part of the tap current. The replica
+    follows the whole tap current, so the line through the replica is the
+    chain's line at the bench copy alone, divided by 1 - share.
+    """
     codes = _vector(codes, "trim codes", min_length=3)
     replica_ohm = _vector(replica_ohm, "replica resistance", min_length=3)
     difference = _vector(unit_over_replica_pct, "unit over replica", min_length=3) / 100
+    share = _scalar(share, "share")
+    if not 0 <= share < 1:
+        raise FitError(f"share {share:.4g} of the tap current must lie in 0 to 1")
     if not codes.size == replica_ohm.size == difference.size:
         raise FitError("trim codes, replica resistances and differences differ in length")
     if np.any(replica_ohm <= 0):
@@ -170,12 +180,13 @@ def loop(codes, replica_ohm, unit_over_replica_pct):
     if step <= 0 or tap_error > TAP_TOLERANCE_PCT:
         raise FitError(f"replica resistance is not a rising line in the trim code (worst {tap_error:.3g} %)")
     d2, d1, d0 = np.polyfit(codes, difference, 2)
-    return Loop(rtap0=float(base), rtap_step=float(step), d0=float(d0), d1=float(d1), d2=float(d2), tap_error_pct=tap_error)
+    return Loop(rtap0=float(base * (1 - share)), rtap_step=float(step * (1 - share)), share=float(share),
+                d0=float(d0), d1=float(d1), d2=float(d2), tap_error_pct=tap_error)
 
 
 def settled_vtune(law, loop_fit, code, vcm, unit_count=10):
     """The gate voltage at which the replica's conductance equals the tap's."""
-    tap = loop_fit.rtap0 + loop_fit.rtap_step * code
+    tap = (loop_fit.rtap0 + loop_fit.rtap_step * code) / (1 - loop_fit.share)
     difference = loop_fit.d0 + loop_fit.d1 * code + loop_fit.d2 * code ** 2
 
     def mismatch(gate):

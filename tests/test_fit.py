@@ -120,6 +120,24 @@ def test_loop_recovered_and_settles():
     assert fit.settled_vtune(law, loop, 0, VCM) > fit.settled_vtune(law, loop, 15, VCM)
 
 
+def test_loop_share_moves_the_line_and_keeps_the_gate():
+    codes = [0, 5, 10, 15]
+    replica = [1220.0 + 47.5 * code for code in codes]
+    difference = [0.0] * 4
+    alone = fit.loop(codes, replica, difference)
+    shared = fit.loop(codes, replica, difference, share=0.2)
+    assert (shared.rtap0, shared.rtap_step, shared.share) == pytest.approx((976.0, 38.0, 0.2), rel=1e-9)
+    law = fit.UnitLaw(**LAW, worst_error_pct=0.0)
+    for code in (0, 15):
+        assert fit.settled_vtune(law, shared, code, VCM) == pytest.approx(fit.settled_vtune(law, alone, code, VCM), abs=1e-9)
+
+
+@pytest.mark.parametrize("share", [1.0, -0.1, float("nan"), "0.2"])
+def test_loop_refuses_a_share_outside_its_range(share):
+    with pytest.raises(FitError):
+        fit.loop([0, 5, 10], [1220.0, 1457.5, 1695.0], [0.0, 0.0, 0.0], share=share)
+
+
 @pytest.mark.parametrize(
     "codes, replica, difference, message",
     [

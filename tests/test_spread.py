@@ -23,7 +23,8 @@ def corner_params(scale):
                "cg": 1.55e-14, "a0": 680.0, "fp": 1.2e6, "rout": 104.0, "vos_cm": -2.3e-3}
     return {
         "unit": dict(LAW),
-        "loop": {"rtap0": 1220.0 * scale, "rtap_step": 47.5 * scale, "d0": -7e-4, "d1": 1.2e-4, "d2": -1.4e-5},
+        "loop": {"rtap0": 1220.0 * scale, "rtap_step": 47.5 * scale, "share": 0.18 / scale,
+                 "d0": -7e-4, "d1": 1.2e-4, "d2": -1.4e-5},
         "sections": {name: {key: value * (scale if key in ("c1", "c2", "a0") else 1) for key, value in section.items()}
                      for name in ("q193", "q071", "q052")},
         "gate_sweep": {"gate": gate.tolist(),
@@ -56,6 +57,7 @@ def test_each_axis_moves_its_own_parameters(params):
     assert fast["sections"]["q071"]["a0"] == pytest.approx(1.2 * 680.0)
     low_r = spread.sample_params(params, "nv", 27, 0.0, -1.0, 0.0)
     assert low_r["loop"]["rtap0"] == pytest.approx(0.9 * 1220.0)
+    assert low_r["loop"]["share"] == pytest.approx(0.2)
     assert low_r["sections"]["q071"]["c1"] == pytest.approx(28e-12)
     high_c = spread.sample_params(params, "nv", 27, 0.0, 0.0, 1.0)
     assert high_c["sections"]["q052"]["c2"] == pytest.approx(1.1 * 1.75e-12)

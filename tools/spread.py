@@ -68,7 +68,8 @@ def sample_params(params, supply, temperature, process, resistor, capacitor):
     unit = {key: getattr(law, key) for key in ("beta", "vt0", "theta", "knee")}
 
     loop = {key: on_process(lambda corner, key=key: corner["loop"][key]) for key in ("d0", "d1", "d2")}
-    for key in ("rtap0", "rtap_step"):
+    # the share goes as 1 / R_x, so it moves along the resistor axis as well
+    for key in ("rtap0", "rtap_step", "share"):
         loop[key] = on_process(lambda corner, key=key: corner["loop"][key]) * rc_scale(resistor, lambda corner, key=key: corner["loop"][key])
 
     sections = {}
