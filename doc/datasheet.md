@@ -50,6 +50,8 @@ tatrim is a fully differential sixth-order Butterworth low-pass channel filter f
 | Reference current | 10 uA |
 | Trim | Set once at 27 C at the part's process and supply, then held over temperature |
 
+Every figure in this datasheet assumes a reference current that is constant over temperature. The replica and the tap's bench copy follow iref, but the tap's temperature share does not, so the held cutoff moves with iref by about a sixth of its change. With iref 1 % high and the trim held at code 7, the cutoff rose by 0.16 to 0.18 % at codes 5 to 10 (trim bench at tt with `--at iref=1.01e-5`, commit 05373e8). An iref that drifts by 1000 ppm/K therefore moves the cutoff by about +170 ppm/K, which is +1.0 % at 85 C and -0.5 % at 0 C against 27 C.
+
 ## Performance
 
 Every figure below comes from `bash .ci/run` on a clean clone of commit 602f207 with an empty HOME, unless it names another run. That run ended with exit 0 after 17 min 19 s, and signoff/biquad_q193.toml and signoff/tatrim.toml both ended in SIGNOFF PASS. The macro benches simulate biquad_q193 from its extraction (capacitance only) and the other blocks as schematics with estimated wire loads, so their source is written as extracted + schematic. The model figures compare the Verilog-A model with that same macro. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
@@ -122,7 +124,7 @@ Each fault is planted by signoff in a copy of the project, and each was caught i
 
 The procedure in `tatrim/trim.py` measures f-3dB at channel codes 5, 8 and 10 with the nominal trim code 6 at 27 C. It fits one common scale factor s to the three ratios of measured to target cutoff and picks the code k whose tap R(k) = R0 (0.76 + 0.03 k) lies nearest to R(6) s, clamped to 0 to 15. It reports the predicted residual and whether the code saturated. It refuses fewer than three measurements, a value that is not a positive finite number, a code outside 5 to 10 and a ratio spread above 10 %. Every bench that judges a trimmed figure runs this procedure on the transistors first, and the trim over spread below runs the same code on the model.
 
-The window of 15 steps of 0.03 R0 spans 0.81 to 1.29 times the nominal tap R(6). It leans toward slow RC because the tap chain's drift at 85 C (about -3.3 % in cutoff) is larger than at 0 C. The trim sits at code 15, saturated, at ff_cold and at code 0 at ss_hot, which is where the trimmed error is largest.
+The tap carries a share of its current, V_x / R_x from the kit's vertical pnp, that falls with temperature and cancels the tap chain's +514 ppm/K, so the held cutoff moves little from its value at 27 C. The share also narrows the resistor spread that the window must cover. The window of 15 steps of 0.03 R0 spans 0.78 to 1.25 times the nominal tap R(7). Its low end is where ss at 27 C trims (code 0), and its high end leaves ff at 27 C about 2.5 % short at code 15, saturated, because taking the rest would cost IM3 at ff_cold. The largest trimmed errors are at ss_hot, where the cutoff drifts by about -2.2 % from 27 to 85 C, most of it from the loop amplifier's offset, and at ff_cold.
 
 ## Behavioural model
 
