@@ -65,7 +65,7 @@ xprep30 replica_top mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=
 xshfeed share_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ 1 uA, a mirror unit, so the share has no start-up state of its own
 xshref share_gate share_gate share_emitter vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ level shift that the followers take off again
 xshpnp vss vss share_emitter sky130_fd_pr__pnp_05v5_W3p40L3p40  $ 1 uA, about 0.68 V and -1.9 mV/K at 27 C
-xshfol1 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ seven units at the reference's density, so share_top sits at the emitter voltage
+xshfol1 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58  $ seven units near the reference's 1 uA each, so share_top sits at the emitter voltage
 xshfol2 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshfol3 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xshfol4 share_mirror share_gate share_top vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
