@@ -35,7 +35,7 @@ $(OSDI_DIR)/%.osdi: model/%.va
 
 layout: build/gds/biquad_q193.gds
 
-build/gds/biquad_q193.gds: layout/biquad_q193.py circuits/biquad_q193.sp circuits/triode_res.sp circuits/gate_switch.sp circuits/fd_amp.sp
+build/gds/biquad_q193.gds: layout/biquad_q193.py layout/drawing.py circuits/biquad_q193.sp circuits/triode_res.sp circuits/gate_switch.sp circuits/fd_amp.sp
 	$(PYTHON_EXE) layout/biquad_q193.py $@
 
 drc: layout

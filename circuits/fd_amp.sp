@@ -3,13 +3,15 @@
 
 * BIAS
 * Every mirror on ib shares L = 1 so the tail tracks the reference across the
-* tail drain swing (0.4 V at ss 1.62 V, 1 V at ff).
+* tail drain swing (0.4 V at ss 1.62 V, 1 V at ff). Each is drawn in 10 um
+* fingers (nf): with 8 um tail fingers against 5 um reference fingers the ratio
+* moved enough that the drawn section latched at ss_hot.
 xreference ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20 uA at 2 uA/um
-xtail_a tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 ad=145 as=145 pd=1000.58 ps=1000.58 ; 2 mA tail with xtail_b
-xtail_b tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 ad=145 as=145 pd=1000.58 ps=1000.58
-xload_p outp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 ; 1.28 mA per side
-xload_n outn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
-xcmfb_tail cmfb_tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 uA
+xtail_a tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=50 ad=145 as=145 pd=1000.58 ps=1000.58 ; 2 mA tail with xtail_b
+xtail_b tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=50 ad=145 as=145 pd=1000.58 ps=1000.58
+xload_p outp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=1280.58 ps=1280.58 ; 1.28 mA per side
+xload_n outn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=1 nf=64 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
+xcmfb_tail cmfb_tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 uA
 xnbias_source nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Replica of one fixed load at 1/44 of its current, same 0.19 V degeneration
@@ -26,29 +28,29 @@ xnbias_filter nbias nbias_slow vss sky130_fd_pr__res_high_po w=0.35 l=53.8
 * At ff_hot its source sits only 0.45 V above the gates, so its drain-source
 * voltage is short there. L = 1 keeps its output conductance, and with it the
 * open-loop gain into 750 ohm, above 50 dB at that corner.
-xinput_p first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 ad=290 as=290 pd=2000.58 ps=2000.58
-xinput_n first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 ad=290 as=290 pd=2000.58 ps=2000.58
+xinput_p first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 ad=290 as=290 pd=2000.58 ps=2000.58
+xinput_n first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=1000 l=1 nf=100 ad=290 as=290 pd=2000.58 ps=2000.58
 
 * FIRST-STAGE LOADS
 * The fixed loads carry 85 % of the pair current. Nearer 95 % they can outrun
 * the tail at ss_cold, and the section then latches with its outputs high.
 * The 220 ohm source resistors suppress the loads' noise.
-xfixed_p first_p nbias_slow source_p vss sky130_fd_pr__nfet_01v8_lvt w=360 l=3 ad=104.4 as=104.4 pd=720.58 ps=720.58
-xfixed_n first_n nbias_slow source_n vss sky130_fd_pr__nfet_01v8_lvt w=360 l=3 ad=104.4 as=104.4 pd=720.58 ps=720.58
+xfixed_p first_p nbias_slow source_p vss sky130_fd_pr__nfet_01v8_lvt w=360 l=3 nf=36 ad=104.4 as=104.4 pd=720.58 ps=720.58
+xfixed_n first_n nbias_slow source_n vss sky130_fd_pr__nfet_01v8_lvt w=360 l=3 nf=36 ad=104.4 as=104.4 pd=720.58 ps=720.58
 xdegeneration_p source_p vss vss sky130_fd_pr__res_high_po w=8 l=4.125
 xdegeneration_n source_n vss vss sky130_fd_pr__res_high_po w=8 l=4.125
 
 * CMFB-controlled trim loads, about 110 to 150 uA over the corners. Their gate
 * sits within a few tens of mV of xcmfb_diode's, so the CMFB amplifier adds
 * little systematic offset to the output common mode.
-xtrim_p first_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; short gate keeps the CM pole high
-xtrim_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xtrim_p first_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; short gate keeps the CM pole high
+xtrim_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * OUTPUT STAGE
 * Wide drivers keep their gate near 0.52 V at ff_hot, which leaves the input
 * pair its drain-source voltage.
-xdriver_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 ad=203 as=203 pd=1400.58 ps=1400.58 ; about 20 mS at 1.28 mA
-xdriver_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 ad=203 as=203 pd=1400.58 ps=1400.58
+xdriver_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 nf=70 ad=203 as=203 pd=1400.58 ps=1400.58 ; about 20 mS at 1.28 mA
+xdriver_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 nf=70 ad=203 as=203 pd=1400.58 ps=1400.58
 
 * MILLER COMPENSATION
 * The output pole sits near 0.6 GHz with the section load. The 220 ohm
@@ -87,8 +89,8 @@ xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=31.62 l=31.62
 * and a 2/0.5 mirror it was 8.5 mV sigma, so the pair has 30 um2. The mirror is
 * 6/1: at 6/2 the pole of its diode node cost the drawn section's CM loop
 * 6 deg at ss_cold (42.4 deg against 48.0 deg, doc/notes/pm-cmfb-drawn.md).
-xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
