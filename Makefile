@@ -33,16 +33,22 @@ $(OSDI_DIR)/%.osdi: model/%.va
 	mkdir -p $(OSDI_DIR)
 	openvaf $< -o $@
 
-layout: build/gds/biquad_q193.gds
+SECTIONS := biquad_q193 biquad_q071 biquad_q052
+DRAWN := layout/drawing.py circuits/triode_res.sp circuits/gate_switch.sp
 
-build/gds/biquad_q193.gds: layout/biquad_q193.py layout/drawing.py circuits/biquad_q193.sp circuits/triode_res.sp circuits/gate_switch.sp circuits/fd_amp.sp
+layout: $(SECTIONS:%=build/gds/%.gds)
+
+build/gds/biquad_q193.gds: layout/biquad_q193.py $(DRAWN) circuits/biquad_q193.sp circuits/fd_amp.sp
 	$(PYTHON_EXE) layout/biquad_q193.py $@
 
+build/gds/biquad_q071.gds build/gds/biquad_q052.gds: build/gds/%.gds: layout/lite_section.py $(DRAWN) circuits/%.sp circuits/fd_amp_lite.sp
+	$(PYTHON_EXE) layout/lite_section.py $* $@
+
 drc: layout
-	signoff run signoff/biquad_q193.toml --only drc
+	for section in $(SECTIONS); do signoff run signoff/$$section.toml --only drc || exit 1; done
 
 lvs: layout
-	signoff run signoff/biquad_q193.toml --only lvs
+	for section in $(SECTIONS); do signoff run signoff/$$section.toml --only lvs || exit 1; done
 
 RUN := build/signoff/tatrim/spec
 

@@ -13,12 +13,12 @@ rsn sn inn 50
 xdut inp inn outp outn vtune vdd vdd vdd vdd vdd m1p m1n m2p m2n m3p m3n vcm ib vdd 0 biquad_q193
 
 * POCKET JUNCTIONS, AS ESTIMATED IN THE MACRO
-cjm1p m1p vdd 43f
-cjm1n m1n vdd 43f
-cjm2p m2p vdd 43f
-cjm2n m2n vdd 43f
-cjm3p m3p vdd 43f
-cjm3n m3n vdd 43f
+cjm1p m1p vdd 38.7f
+cjm1n m1n vdd 38.7f
+cjm2p m2p vdd 38.7f
+cjm2n m2n vdd 38.7f
+cjm3p m3p vdd 38.7f
+cjm3n m3n vdd 38.7f
 
 * LOAD, THE NEXT SECTION'S R1 AT CODE 10
 vload load 0 dc 0.5

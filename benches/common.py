@@ -6,7 +6,7 @@ from pathlib import Path
 from tatrim import measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ["tuning_loop", "biquad_q071", "biquad_q052", "tatrim"]
+PARENTS = ["tuning_loop", "tatrim"]
 TRIM_CODES = (5, 8, 10)
 NOMINAL_TRIM = 6
 TRIM_TEMP = 27.0

@@ -161,7 +161,7 @@ def capacitance_run(corner, label):
         control.append("print " + " ".join(keys))
         names += keys
     control.append(".endc")
-    parents = [cell for cell, _, _, _ in SECTIONS.values() if cell != "biquad_q193"]
+    parents = [cell for cell, _, _, _ in SECTIONS.values() if cell in common.PARENTS]
     # At 85 C the off devices of the fast corner leak enough to couple the
     # nodes, so the run is made at 27 C, where only the junctions differ a little.
     text = common.deck(corner, f"{name} at {corner.name}", "\n".join(lines + control), temp=common.TRIM_TEMP,

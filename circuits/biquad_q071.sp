@@ -20,32 +20,74 @@ xr3p xp sp m3p vtune g6 g7 g8 g9 g10 triode_res
 xr3n xn sn m3n vtune g6 g7 g8 g9 g10 triode_res
 
 * CAPACITORS
-xc1 xp xn sky130_fd_pr__cap_mim_m3_1 w=72.72 l=72.72  $ 10.621 pF
-xc2p sp outn sky130_fd_pr__cap_mim_m3_1 w=48.82 l=48.82  $ 4.797 pF
-xc2n sn outp sky130_fd_pr__cap_mim_m3_1 w=48.82 l=48.82
+* One MIM unit, 12.925 um square (342.62 fF at tt by the kit's model), repeated.
+* The single squares they replace held 10.624 pF (C1) and 4.799 pF (C2) at the
+* capacitor scale of design/sections.py: 31 units give 10.621 pF (-0.03 %) and
+* 14 units 4.797 pF (-0.05 %), so C1/C2 is 0.02 % high. C1 is split 16 + 15 with
+* the plates of the second half swapped, so that xp and xn carry equal
+* bottom-plate loads.
+xc1a1 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a2 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a3 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a4 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a5 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a6 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a7 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a8 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a9 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a10 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a11 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a12 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a13 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a14 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a15 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a16 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b1 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b2 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b3 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b4 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b5 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b6 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b7 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b8 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b9 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b10 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b11 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b12 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b13 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b14 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1b15 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p1 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p2 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p3 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p4 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p5 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p6 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p7 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p8 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p9 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p10 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p11 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p12 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p13 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2p14 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n1 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n2 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n3 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n4 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n5 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n6 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n7 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n8 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n9 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n10 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n11 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n12 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n13 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc2n14 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
 
 * AMPLIFIER
 * Each side feeds back from the opposite output, so the section keeps the
 * sense of its input: outp follows inp.
 xamp sp sn outp outn vcm ib vdd vss fd_amp_lite
-
-* ESTIMATED WIRE LOADS
-* This section stays a schematic. Its loads are scaled from the extraction of
-* biquad_q193, whose xp and xn carry 1.58 pF each for 13,800 um2 of C1 split
-* in two, whose outputs carry 0.6 pF (0.2 pF of it C2's bottom plate) and whose
-* amplifier inputs 0.4 pF. C1 is assumed split the same way here.
-cwire_xp xp vss 608f
-cwire_xn xn vss 608f
-cwire_outp outp vss 950f
-cwire_outn outn vss 950f
-cwire_sp sp vss 400f
-cwire_sn sn vss 400f
-cwire_inp inp vss 15f
-cwire_inn inn vss 15f
-cwire_vtune vtune vss 120f
-cwire_g6 g6 vss 60f
-cwire_g7 g7 vss 60f
-cwire_g8 g8 vss 60f
-cwire_g9 g9 vss 60f
-cwire_g10 g10 vss 60f
 .ends biquad_q071

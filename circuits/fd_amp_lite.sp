@@ -3,13 +3,13 @@
 
 * BIAS
 * Every mirror on ib shares L = 1 so the tail tracks the reference across the
-* tail drain swing.
+* tail drain swing, and is drawn in 10 um fingers as in fd_amp.
 xreference ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; 20 uA at 2 uA/um
-xtail_a tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58 ; 0.8 mA tail with xtail_b
-xtail_b tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 ad=58 as=58 pd=400.58 ps=400.58
-xload_p outp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 ad=145 as=145 pd=1000.58 ps=1000.58 ; 1 mA per side
-xload_n outn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 ad=145 as=145 pd=1000.58 ps=1000.58
-xcmfb_tail cmfb_tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 uA
+xtail_a tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=58 as=58 pd=400.58 ps=400.58 ; 0.8 mA tail with xtail_b
+xtail_b tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=1 nf=20 ad=58 as=58 pd=400.58 ps=400.58
+xload_p outp ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=50 ad=145 as=145 pd=1000.58 ps=1000.58 ; 1 mA per side
+xload_n outn ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=500 l=1 nf=50 ad=145 as=145 pd=1000.58 ps=1000.58
+xcmfb_tail cmfb_tail ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 40 uA
 xnbias_source nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Replica of one fixed load at 1/17.6 of its current, same 0.13 V degeneration
@@ -19,29 +19,36 @@ xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=19.16 ;
 * The fixed loads take nbias through 250 kohm. After the start-up guard lets
 * go they return slowly enough for the CMFB to follow without overshooting
 * back into the latched state. With 100 kohm biquad_q052 cycled between the
-* rails at ss and 1.62 V (design review R23).
-xnbias_filter nbias nbias_slow vss sky130_fd_pr__res_high_po w=0.5 l=385
+* rails at ss and 1.62 V (design review R23). Seven segments of 55 um keep
+* the resistor row as low as the sense resistors.
+xnbias_filter1 nbias nbias_filter1 vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter2 nbias_filter1 nbias_filter2 vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter3 nbias_filter2 nbias_filter3 vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter4 nbias_filter3 nbias_filter4 vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter5 nbias_filter4 nbias_filter5 vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter6 nbias_filter5 nbias_filter6 vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter7 nbias_filter6 nbias_slow vss sky130_fd_pr__res_high_po w=0.5 l=55
 
 * INPUT PAIR
-xinput_p first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
-xinput_n first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 ad=116 as=116 pd=800.58 ps=800.58
+xinput_p first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=116 as=116 pd=800.58 ps=800.58
+xinput_n first_n inn tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=116 as=116 pd=800.58 ps=800.58
 
 * FIRST-STAGE LOADS
 * Fixed loads at 85 % of the pair current, as in fd_amp
-xfixed_p first_p nbias_slow source_p vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58
-xfixed_n first_n nbias_slow source_n vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xfixed_p first_p nbias_slow source_p vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 nf=16 ad=41.76 as=41.76 pd=288.58 ps=288.58
+xfixed_n first_n nbias_slow source_n vss sky130_fd_pr__nfet_01v8_lvt w=144 l=3 nf=16 ad=41.76 as=41.76 pd=288.58 ps=288.58
 xdegeneration_p source_p vss vss sky130_fd_pr__res_high_po w=8 l=7.94 ; 375 ohm
 xdegeneration_n source_n vss vss sky130_fd_pr__res_high_po w=8 l=7.94
 
-xtrim_p first_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; CMFB-controlled, 45 to 75 uA
-xtrim_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xtrim_p first_p cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; CMFB-controlled, 45 to 75 uA
+xtrim_n first_n cmfb vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * OUTPUT STAGE
 * The output stage takes most of the current. In biquad_q052 the 6.6 pF C2 and
 * the 1 pF pin hold the output pole near 0.45 GHz, and 1 mA with a short
 * gate is what keeps it clear of the 0.3 GHz crossover at the ff corners.
-xdriver_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=470 l=0.35 ad=136.3 as=136.3 pd=940.58 ps=940.58
-xdriver_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=470 l=0.35 ad=136.3 as=136.3 pd=940.58 ps=940.58
+xdriver_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=470 l=0.35 nf=50 ad=136.3 as=136.3 pd=940.58 ps=940.58
+xdriver_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=470 l=0.35 nf=50 ad=136.3 as=136.3 pd=940.58 ps=940.58
 
 * MILLER COMPENSATION
 xmiller_p outp miller_p sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 ; 1.3 pF
@@ -72,27 +79,4 @@ xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 a
 xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=14.4
 xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=84.85 l=84.85 ; 14.4 pF, zero near 2.2 MHz: at 7.2 pF the low-RC crossing left 45 degrees
-
-* ESTIMATED WIRE LOADS
-* This cell stays a schematic. The largest are the first-stage outputs, which
-* run to the 470 um drivers and the nulling resistors, the outputs, which run
-* to C2, R2 and the next section, and the tail, shared by 80 pair fingers.
-cwire_first_p first_p vss 30f
-cwire_first_n first_n vss 30f
-cwire_outp outp vss 40f
-cwire_outn outn vss 40f
-cwire_tail tail vss 20f
-cwire_inp inp vss 10f
-cwire_inn inn vss 10f
-cwire_miller_p miller_p vss 8f
-cwire_miller_n miller_n vss 8f
-cwire_source_p source_p vss 5f
-cwire_source_n source_n vss 5f
-cwire_nbias nbias vss 5f
-cwire_nbias_slow nbias_slow vss 15f
-cwire_kill kill vss 5f
-cwire_cmfb cmfb vss 10f
-cwire_cmfb_ref cmfb_ref vss 5f
-cwire_cmfb_tail cmfb_tail vss 5f
-cwire_sense sense vss 8f
 .ends fd_amp_lite

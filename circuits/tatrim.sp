@@ -10,9 +10,9 @@ xs3 a2p a2n outp outn vtune ch0 ch1 ch2 ch3 ch4 s3m1p s3m1n s3m2p s3m2n s3m3p s3
 
 * POCKET JUNCTIONS
 * Each resistor's p-well pockets meet the deep n-well over 83.2 um2 and 61.6 um
-* of edge as drawn in biquad_q193, 38.7 fF at 1.3 V of reverse bias by the
-* kit's pw2dn model. Magic extracts no such junction, so the estimate sits here
-* for every section. The kit's diode itself stalls the transient at its first step.
+* of edge, the same in all three drawn sections, 38.7 fF at 1.3 V of reverse
+* bias by the kit's pw2dn model. Magic extracts no such junction, so the
+* estimate sits here for every section. The kit's diode itself stalls the transient at its first step.
 cj1m1p s1m1p vdd 38.7f
 cj1m1n s1m1n vdd 38.7f
 cj1m2p s1m2p vdd 38.7f

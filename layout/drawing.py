@@ -500,6 +500,48 @@ class Drawing:
             self.links.append((bottom_net, "m4", bottom_strap, x + span + 3.0))
         return straps["A"][0] + 0.5 - y
 
+    def mim_grid(self, x, y, pattern, side, nets, gap=2.0, channel=5.6):
+        """Two interleaved capacitors, one unit of side per letter of pattern (a
+        string per line, bottom line first; A, B or a space). nets gives each
+        letter's (top net, bottom net). Each line takes A from the strap channel on
+        one side and B from the other, alternately, so that each channel between
+        two lines carries one capacitor's pair of straps. Returns the height used."""
+        pitch = side + gap
+        span = max(len(line) for line in pattern) * pitch - gap
+        right = x + span + 1.0
+        lines = len(pattern)
+        for number, line in enumerate(pattern):
+            base = y + channel + number * (side + channel)
+            for column, which in enumerate(line):
+                if which == " ":
+                    continue
+                ux = x + column * pitch
+                self.mim_unit(ux, base, side, side)
+                self.box("m3", ux - 0.2, base - 0.2, ux + side + 0.2, base + side + 0.2)
+                if (which == "A") == (number % 2 == 0):
+                    strap = base + side
+                    self.box("m3", ux + 1.0, base + side, ux + 2.0, strap + 2.5)
+                    self.box("m4", ux + side - 2.0, base + side - 0.5, ux + side - 1.0, strap + 4.5)
+                else:
+                    strap = base - channel
+                    self.box("m3", ux + 1.0, strap + 1.5, ux + 2.0, base)
+                    self.box("m4", ux + side - 2.0, strap + 3.5, ux + side - 1.0, base + 0.5)
+        for number in range(lines + 1):
+            strap = y + number * (side + channel)
+            above = pattern[number] if number < lines else ""
+            below = pattern[number - 1] if number else ""
+            used = {which for which in "AB" if (which == "A") == (number % 2 == 1)}
+            if not any(which in above + below for which in used):
+                continue
+            top_net, bottom_net = nets[used.pop()]
+            self.box("m3", x, strap + 1.5, right, strap + 2.5)
+            self.box("m4", right - 1.0, strap + 1.5, right + 2.0, strap + 2.5)
+            self.via3_row(right - 1.0, right, strap + 2.0)
+            self.box("m4", x, strap + 3.5, right + 2.0, strap + 4.5)
+            self.links.append((bottom_net, "m4", strap + 2.0, right + 2.0))
+            self.links.append((top_net, "m4", strap + 4.0, right + 2.0))
+        return lines * (side + channel) + channel
+
     # CHANNEL
     # One met3 trunk for every port and every net with more than one bus or strap,
     # on tracks left of x = 0. Nets whose spans do not overlap share a track.
