@@ -51,8 +51,11 @@ xdriver_p outp first_p vss vss sky130_fd_pr__nfet_01v8_lvt w=470 l=0.35 nf=50 ad
 xdriver_n outn first_n vss vss sky130_fd_pr__nfet_01v8_lvt w=470 l=0.35 nf=50 ad=136.3 as=136.3 pd=940.58 ps=940.58
 
 * MILLER COMPENSATION
-xmiller_p outp miller_p sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5 ; 1.3 pF
-xmiller_n outn miller_n sky130_fd_pr__cap_mim_m3_1 w=25.5 l=25.5
+* At 1.3 pF the drawn biquad_q052 kept 51.9 deg at ff_hot. 1.37 pF gives 53.6
+* deg there and keeps the unity-gain frequency at ss_hot above 250 MHz
+* (doc/notes/pm-lite-drawn.md).
+xmiller_p outp miller_p sky130_fd_pr__cap_mim_m3_1 w=26.02 l=26.02 ; 1.37 pF
+xmiller_n outn miller_n sky130_fd_pr__cap_mim_m3_1 w=26.02 l=26.02
 xnulling_p miller_p first_p vss sky130_fd_pr__res_high_po w=5 l=3.336 ; 300 ohm
 xnulling_n miller_n first_n vss sky130_fd_pr__res_high_po w=5 l=3.336
 
@@ -64,19 +67,25 @@ xkill_rest kill vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.12
 xkill nbias_slow kill vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; outruns the filter's 9 to 19 uA
 
 * COMMON-MODE SENSE
+* The drawn sense node carries 0.14 pF of wiring. Against 0.2 pF bypass
+* capacitors the doublet sat on the 18 MHz CM crossover and pm_cmfb fell to
+* 42 deg at ss_cold. At 0.35 pF it sits lower, while each output sees little
+* more load for the differential loop. The bottom plates hang on the outputs,
+* so that the plates' own wiring stays off the sense node.
 xsense_p outp sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24 ; 40 kohm
 xsense_n outn sense vss sky130_fd_pr__res_high_po w=0.5 l=61.24
-xsense_bypass_p outp sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; 0.2 pF
-xsense_bypass_n outn sense sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsense_bypass_p sense outp sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05 ; 0.35 pF
+xsense_bypass_n sense outn sky130_fd_pr__cap_mim_m3_1 w=13.05 l=13.05
 
 * CMFB AMPLIFIER
-* The pair as in fd_amp, for the output common mode in mismatch. The mirror
-* stays 6/2: without the drawn section's sense wiring this CM loop keeps 63 deg
-* or more at the corners and 55 deg at the low-RC crossing.
-xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* The pair as in fd_amp. The mirror is 4/1.5, whose diode sits at the trim
+* loads' gate voltage, so the output common mode keeps under 0.3 mV of
+* systematic offset (up to 1.1 mV at 6/2 and 3.1 mV at 6/1), and whose node
+* pole stays above the drawn sections' CM crossover.
+xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=14.4
 xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=84.85 l=84.85 ; 14.4 pF, zero near 2.2 MHz: at 7.2 pF the low-RC crossing left 45 degrees
 .ends fd_amp_lite

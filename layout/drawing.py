@@ -551,9 +551,13 @@ class Drawing:
         for net, *_ in self.links:
             pieces[net] = pieces.get(net, 0) + 1
         self.trunked = [net for net in pieces if pieces[net] > 1 or net in ports]
+        # a port that no device uses still gets its pin, so that LVS reads a
+        # schematic slip as drawn rather than the script stopping
+        self.trunked += [net for net in ports if net not in pieces]
         self.spans = {}
         for net in self.trunked:
             ys = [centre for _, centre, *_ in self.buses.get(net, [])] + [y for name, _, y, _ in self.links if name == net]
+            ys = ys or [0.0]
             self.spans[net] = (min(ys) - 1.5, max(ys) + 1.5)
         tracks = []
         track_of = {}
