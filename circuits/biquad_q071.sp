@@ -2,7 +2,7 @@
 .subckt biquad_q071 inp inn outp outn vtune ch0 ch1 ch2 ch3 ch4 m1p m1n m2p m2n m3p m3n vcm ib vdd vss
 * R1 = R2 = R3, each one triode_res of ten units. C1 and C2 come from the
 * predistortion at 7.5 MHz and the noise integral of design/sections.py,
-* scaled by its MACRO_SCALE so that the typical macro trims to code 6.
+* scaled by its MACRO_SCALE so that the trim window spans the corners.
 
 * CHANNEL GATES
 xg6 ch0 g6 vtune vdd vss gate_switch
@@ -20,71 +20,72 @@ xr3p xp sp m3p vtune g6 g7 g8 g9 g10 triode_res
 xr3n xn sn m3n vtune g6 g7 g8 g9 g10 triode_res
 
 * CAPACITORS
-* One MIM unit, 12.925 um square (342.62 fF at tt by the kit's model), repeated.
-* The single squares they replace held 10.624 pF (C1) and 4.799 pF (C2) at the
-* capacitor scale of design/sections.py: 31 units give 10.621 pF (-0.03 %) and
-* 14 units 4.797 pF (-0.05 %), so C1/C2 is 0.02 % high. C1 is split 16 + 15 with
+* One MIM unit, 12.785 um square (335.33 fF at tt by the kit's model), repeated:
+* 31 units give C1 10.395 pF and 14 units C2 4.695 pF. The unit was 12.925 um
+* (342.62 fF) until the sections were drawn; their wiring slowed the trimmed
+* macro by about 2 %, and the capacitor scale of design/sections.py fell by
+* 0.9786, the unit's side with it (0.9787 here). C1 is split 16 + 15 with
 * the plates of the second half swapped, so that xp and xn carry equal
 * bottom-plate loads.
-xc1a1 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a2 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a3 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a4 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a5 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a6 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a7 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a8 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a9 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a10 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a11 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a12 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a13 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a14 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a15 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1a16 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b1 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b2 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b3 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b4 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b5 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b6 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b7 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b8 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b9 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b10 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b11 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b12 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b13 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b14 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc1b15 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p1 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p2 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p3 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p4 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p5 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p6 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p7 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p8 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p9 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p10 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p11 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p12 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p13 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2p14 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n1 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n2 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n3 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n4 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n5 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n6 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n7 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n8 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n9 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n10 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n11 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n12 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n13 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
-xc2n14 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.925 l=12.925
+xc1a1 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a2 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a3 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a4 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a5 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a6 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a7 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a8 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a9 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a10 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a11 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a12 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a13 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a14 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a15 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1a16 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b1 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b2 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b3 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b4 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b5 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b6 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b7 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b8 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b9 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b10 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b11 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b12 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b13 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b14 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc1b15 xn xp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p1 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p2 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p3 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p4 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p5 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p6 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p7 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p8 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p9 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p10 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p11 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p12 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p13 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2p14 sp outn sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n1 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n2 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n3 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n4 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n5 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n6 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n7 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n8 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n9 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n10 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n11 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n12 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n13 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
+xc2n14 sn outp sky130_fd_pr__cap_mim_m3_1 w=12.785 l=12.785
 
 * AMPLIFIER
 * Each side feeds back from the opposite output, so the section keeps the

@@ -15,9 +15,11 @@ F_PREDISTORT = 7.5e6
 # then 1.62 % slow once the triode cell moved to W = 1.4 um with its body at
 # vcm (trim bench at tt both times). With the 45 mV replica drop it ran 3.08 %
 # slow (trim scale 0.9692, trim bench at tt), and the window leans toward slow
-# RC, so the typical macro is set about 1.5 % fast at code 6. The last factor
-# evens out ss_hot (-6.60 %) and ff_cold (+5.74 %) after trim.
-MACRO_SCALE = 1.0407 * 0.98377 * 0.95865 * 0.99572
+# RC, so the typical macro is set about 1.5 % fast at code 6. The fourth factor
+# evened out ss_hot (-6.60 %) and ff_cold (+5.74 %) after trim. With the
+# temperature share and all three sections drawn, ss_hot read -4.73 % (code 0)
+# and ff_cold +0.77 % (code 15), and the last factor moves both to about 2.7 %.
+MACRO_SCALE = 1.0407 * 0.98377 * 0.95865 * 0.99572 * 0.9786
 
 
 def cascade(freq, sections, units, gbw_list, temperature=300.15, amp_noise=3e-9):
