@@ -31,8 +31,11 @@ vcm vcm 0 pwl(0 0 {RAMP} {VCM})
     time = wave["time"]
 
     # START-UP
+    # vtune settles to the same value at both codes, so its final value is taken
+    # from the last microsecond of the record: a mean just before the switch
+    # moved with a tail still settling there, as at tt with three sections drawn.
     before = time < SWITCH
-    settled = np.mean(wave["v(vta)"][(time >= SWITCH - 1e-6) & before])
+    settled = np.mean(wave["v(vta)"][time >= WINDOW[1] - 1e-6])
     finish = [measure.settling_time(time[before], wave["v(vta)"][before], settled, 5e-3, RAMP)]
     for positive, negative in SECTION_OUTPUTS:
         common_mode = (wave[f"v({positive})"] + wave[f"v({negative})"]) / 2

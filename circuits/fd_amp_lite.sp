@@ -16,18 +16,22 @@ xnbias_source nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.
 xnbias_replica nbias nbias nbias_source vss sky130_fd_pr__nfet_01v8_lvt w=8.2 l=3 ad=2.378 as=2.378 pd=16.98 ps=16.98
 xnbias_degeneration nbias_source vss vss sky130_fd_pr__res_high_po w=1 l=19.16 ; 6.6 kohm
 
-* The fixed loads take nbias through 250 kohm. After the start-up guard lets
+* The fixed loads take nbias through 360 kohm. After the start-up guard lets
 * go they return slowly enough for the CMFB to follow without overshooting
 * back into the latched state. With 100 kohm biquad_q052 cycled between the
-* rails at ss and 1.62 V (design review R23). Seven segments of 55 um keep
-* the resistor row as low as the sense resistors.
+* rails at ss and 1.62 V (design review R23), and drawn with 250 kohm it still
+* did at ss_cold from power-up (doc/notes/q052-startup-cycle-drawn.md). Ten
+* segments of 55 um keep the resistor row as low as the sense resistors.
 xnbias_filter1 nbias nbias_filter1 vss sky130_fd_pr__res_high_po w=0.5 l=55
 xnbias_filter2 nbias_filter1 nbias_filter2 vss sky130_fd_pr__res_high_po w=0.5 l=55
 xnbias_filter3 nbias_filter2 nbias_filter3 vss sky130_fd_pr__res_high_po w=0.5 l=55
 xnbias_filter4 nbias_filter3 nbias_filter4 vss sky130_fd_pr__res_high_po w=0.5 l=55
 xnbias_filter5 nbias_filter4 nbias_filter5 vss sky130_fd_pr__res_high_po w=0.5 l=55
 xnbias_filter6 nbias_filter5 nbias_filter6 vss sky130_fd_pr__res_high_po w=0.5 l=55
-xnbias_filter7 nbias_filter6 nbias_slow vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter7 nbias_filter6 nbias_filter7 vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter8 nbias_filter7 nbias_filter8 vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter9 nbias_filter8 nbias_filter9 vss sky130_fd_pr__res_high_po w=0.5 l=55
+xnbias_filter10 nbias_filter9 nbias_slow vss sky130_fd_pr__res_high_po w=0.5 l=55
 
 * INPUT PAIR
 xinput_p first_p inp tail tail sky130_fd_pr__pfet_01v8_lvt w=400 l=1 nf=40 ad=116 as=116 pd=800.58 ps=800.58
