@@ -90,6 +90,11 @@ xcmfb_sense cmfb sense cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 
 xcmfb_ref cmfb_ref vcm cmfb_tail cmfb_tail sky130_fd_pr__pfet_01v8_lvt w=30 l=1 nf=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcmfb_mirror cmfb cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcmfb_diode cmfb_ref cmfb_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=14.4
-xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=84.85 l=84.85 ; 14.4 pF, zero near 2.2 MHz: at 7.2 pF the low-RC crossing left 45 degrees
+* The zero network sets the CM loop's gain above its zero. Drawn, with 4.7
+* kohm, the loop kept 51 deg at ss_cold but 29 deg at ss with low resistors
+* and capacitors, 0 C and 1.62 V, where the pair's tail sits near the edge of
+* saturation; 7.0 kohm gives 45 deg there and 54.7 deg or more at the five
+* corners (doc/notes/pm-cmfb-lite-crossing.md).
+xcmfb_zero_res cmfb cmfb_zero vss sky130_fd_pr__res_high_po w=1 l=21.6 ; 7.0 kohm
+xcmfb_zero_cap cmfb_zero vss sky130_fd_pr__cap_mim_m3_1 w=84.85 l=84.85 ; 14.4 pF, zero near 1.6 MHz: at 7.2 pF the low-RC crossing left 45 degrees
 .ends fd_amp_lite
