@@ -115,7 +115,8 @@ def record(found, folder, path):
              f" signoff/im3_tones/tatrim_im3_tones.toml, run by `signoff sim` into {folder}/CORNER"
              f" ({listed(commits) or 'no run'}). Do not edit by hand.", "",
              "Each corner runs the trim step at 27 C, then one two-tone transient for each pair on the macro with"
-             " biquad_q193 extracted and the other blocks as schematics (extracted + schematic). The tones carry"
+             " its three sections extracted and the tuning loop and the bias as schematics (extracted + schematic)."
+             " The tones carry"
              f" {im3.TONE_PEAK * 1e3:.0f} mV peak differential each, the first at"
              f" {listed([f'{position:g}' for position in positions]) or 'no position'} of the code's"
              f" cutoff and the second {SPACING:.0%} above it. After at least {im3.SETTLE * 1e6:g} us of settling each"
