@@ -12,25 +12,14 @@ SPLIT = {"xinput_p": 2, "xfixed_p": 2}      # matched pairs drawn over two rows
 section = drawing.Section("biquad_q193", PORTS)
 canvas = drawing.Drawing("biquad_q193", WIDE)
 
-# POCKETS AND GATE DRIVERS
-y = canvas.row(0.0, 0.0, drawing.pocket_islands(section.resistors), pocket=True, group_gap=3.0,
-               top_tap=("n", "vdd")) + 2.0
-for name in ("xg6", "xg7", "xg8", "xg9", "xg10"):
-    y = canvas.row(0.0, y, drawing.driver_islands(section.switches[name])) + 2.0
-
-# AMPLIFIER
-y = drawing.amplifier(canvas, section.amp, y, SPLIT)
+# POCKETS, GATE DRIVERS AND AMPLIFIER
+y = drawing.device_rows(canvas, section, SPLIT)
 
 # CAPACITORS
 # Drawn in a cell of their own, then placed left of the channel. C1 is split
 # in two arrays with the plates swapped, so that xp and xn see the same
 # bottom-plate load, and C2p and C2n share one ABBA line.
-c1a = drawing.unit_capacitors(section.devices, "xc1a")
-c1b = drawing.unit_capacitors(section.devices, "xc1b")
-c2p = drawing.unit_capacitors(section.devices, "xc2p")
-c2n = drawing.unit_capacitors(section.devices, "xc2n")
-assert c2p[:2] == c2n[:2] and c1a[1] == c1b[1] == c2p[1]
-side = c2p[1]
+c1a, c1b, c2p, c2n, side = drawing.section_capacitors(section)
 
 devices_cell = canvas.top
 canvas.top = canvas.layout.create_cell("capacitors")

@@ -624,6 +624,23 @@ class Drawing:
         return self.top.dbbox()
 
 
+# The rows of a section from the bottom up: the resistors' pockets, the five
+# gate drivers and the amplifier. Returns the top of the last row.
+def device_rows(canvas, section, split):
+    y = canvas.row(0.0, 0.0, pocket_islands(section.resistors), pocket=True, group_gap=3.0,
+                   top_tap=("n", "vdd")) + 2.0
+    for switch in ("xg6", "xg7", "xg8", "xg9", "xg10"):
+        y = canvas.row(0.0, y, driver_islands(section.switches[switch])) + 2.0
+    return amplifier(canvas, section.amp, y, split)
+
+
+# C1's two halves, C2p and C2n as unit arrays, and the one unit side they share.
+def section_capacitors(section):
+    c1a, c1b, c2p, c2n = (unit_capacitors(section.devices, name) for name in ("xc1a", "xc1b", "xc2p", "xc2n"))
+    assert c2p[:2] == c2n[:2] and c1a[1] == c1b[1] == c2p[1]
+    return c1a, c1b, c2p, c2n, c2p[1]
+
+
 # AMPLIFIER
 # fd_amp and fd_amp_lite are drawn alike: the ib mirrors in one row, loads,
 # input and CMFB pairs interdigitated with dummies, first-stage loads one island
