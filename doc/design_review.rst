@@ -253,6 +253,9 @@ section output and amplifier input at 1.55 V.
        0.498 to 0.500 V (ss 0 C codes 5 to 10 and trim 15, ss 27 C codes 5, 7
        and 9, ss 85 C, tt, ff 0 C and 85 C). Noise at tt moved from 112.04 to
        112.02 uV and the CM crossover of biquad_q052 by less than 0.1 MHz.
+       Drawn, biquad_q052 cycled again at ss_cold from power-up with 250
+       kohm, and the filter is 357 kohm since
+       (``doc/notes/q052-startup-cycle-drawn.md``).
      - The forced-state transient at ss 0 C and 27 C, codes 5 and 7, and the
        ``function`` bench, which powers up through a 1 us ramp at every
        corner.
@@ -376,9 +379,10 @@ temperature by a temperature-dependent share of the tap current, and every
 block drawn and the macro assembled. One reviewer read it with the
 specification and the release's circuits, records and check configuration,
 and worked each case by reading and arithmetic. No circuit was simulated. The
-plan carries every fix below. When these entries were written, neither the
-share nor any block but biquad_q193 was in the design, so each entry says
-which part of its fix and which covering run is not yet built or run.
+entries below give each finding with what the design now carries and the run
+that covers it. The share and the three drawn sections are built; the drawn
+tuning loop, the drawn bias and the assembly are not, and each entry says
+which part of its fix waits for them.
 
 .. list-table::
    :header-rows: 1
@@ -398,15 +402,19 @@ which part of its fix and which covering run is not yet built or run.
        did once for the release's first model fault.
      - serious
      - Every layout script takes each device's W, L, finger count and nets
-       from the block's schematic, every [[fault]] rebuilds the layout in its
-       copy through its ``build`` key, and both circuit faults are run again
-       before a block that they touch is listed. Not yet built: the scripts
-       of the other blocks, and the ``build`` key of the two circuit faults.
-       biquad_q193's script reads its nets from the schematics but keeps its
-       own table of W, L and fingers, checked by LVS, and only its layout
-       fault rebuilds the layout.
-     - The fault check of ``signoff/tatrim.toml`` after each block is
-       listed. Not yet run, since no block that the faults touch is drawn.
+       from the block's schematic (``layout/drawing.py`` reads the
+       subcircuits, and fd_amp and fd_amp_lite carry their finger counts as
+       nf). Both circuit faults carry ``build = "make extracted
+       PYTHON_EXE=python3"``, so each faulted copy redraws and re-extracts
+       its sections. The channel pin fault first stopped the redraw, since
+       no device of the faulted sections used ch1 any more; a port without
+       devices now gets a trunk of its own
+       (``doc/notes/fault-port-without-devices.md``). The tuning loop is not
+       drawn yet, so the loop fault's redraw touches the sections only.
+     - The fault check of ``signoff/tatrim.toml`` in the CI run that the
+       README names, with all three sections listed: channel_pin caught by model_agreement, 7.70 % at tt;
+       loop_load_mirror caught by f3db_trimmed, 21.4 to 222.5 % at all five
+       corners.
    * - R34. The assembly's LVS cannot pass with estimates in the top-level
        schematic. ``circuits/tatrim.sp`` holds 18 pocket-junction estimates
        of 38.7 fF, and the tuning loop holds one on replica_mid, which is no
@@ -418,7 +426,9 @@ which part of its fix and which covering run is not yet built or run.
        estimates, written by make and held to the original by a test.
        replica_mid becomes a port of tuning_loop, so that its estimate moves
        up to ``circuits/tatrim.sp``. Not yet built: the copy, its test and
-       the new port.
+       the new port, which come with the drawn loop and the assembly. The 18
+       pocket estimates now stand for all three drawn sections, none of
+       whose schematics carries an estimate.
      - LVS of the assembly and of the drawn tuning loop. Not yet run, since
        neither is drawn.
    * - R35. CI grows past its 30 minutes once every block is extracted finger
@@ -430,16 +440,19 @@ which part of its fix and which covering run is not yet built or run.
        2,500, which puts the check at about 32 to 37 minutes before the
        leaf and assembly configurations are added.
      - serious
-     - The CPU budget is taken from the extracted device count, one function
-       run at ss_cold with every drawn leaf extracted is timed before the
-       leaves are listed, the longest transients are shortened, and parallel
-       fingers of the extraction are merged into one instance through
-       signoff's own-extraction key (exact in a capacitance-only extraction).
-       Not yet built: the merge, the shorter transients and the timing of
-       ``.ci/run``, which does not print its time.
-     - The time of the CI run, printed by ``.ci/run`` and named in the
-       README. The README names 17 min 19 s for commit 602f207, with
-       biquad_q193 the only drawn block. Not yet run on a drawn macro.
+     - ``make extracted`` merges each extraction's parallel fingers into one
+       instance with m and mult (``tatrim/extraction.py``, 14 tests), which
+       signoff reads through each section's own-extraction key: biquad_q193
+       goes from 1,034 instances to 221, biquad_q071 from 697 to 230 and
+       biquad_q052 from 705 to 230. On biquad_q193 alone the merge halved the
+       trim, stability and function runs at tt with the same figures
+       (``doc/notes/bench-run-time.md``). One function run at ss_cold with
+       all three sections extracted and merged took 192 s on one core,
+       beside seven other runs. No transient was shortened and no row moved.
+       ``.ci/run`` prints its wall time.
+     - The CI run that the README names: 11 min 43 s for the whole of ``bash .ci/run`` on
+       8 cores (commit bc33bbe), of which the specification check of
+       ``signoff/tatrim.toml`` took 492 s and its faults 153 s.
    * - R36. The area budget of 0.5 mm2 does not hold at the release's
        density. biquad_q193 is 0.203 mm2 with 35,600 um2 of MIM and
        7,430 um2 of gate. The blocks still to draw hold about 98,500 um2 of
@@ -448,12 +461,15 @@ which part of its fix and which covering run is not yet built or run.
        share's R_x alone is about 2 Mohm at 0.4 uA, some 6,500 squares.
      - minor
      - The macro is budgeted at 0.6 mm2 and every new block is drawn denser
-       than biquad_q193. The share is made at a larger current and mirrored
-       down, or the tap is scaled. Not yet built: the other blocks and the
-       share.
-     - Each leaf's area figure from its signoff run, and the assembly's. The
-       datasheet gives biquad_q193's from ``signoff/biquad_q193.toml``. The
-       others are not yet run, since their blocks are not drawn.
+       than biquad_q193: biquad_q071 and biquad_q052 place their MIM grids
+       partly over the device rows. The share runs at 1 uA through seven
+       followers onto an R_x of 2.85 x 912 um and is mirrored 16:1 into the
+       tap. Not yet drawn: the tuning loop with the share, the bias and the
+       assembly.
+     - Each section's area from its own signoff run in the CI run that the
+       README names: biquad_q193 201,761 um2, biquad_q071
+       80,473 um2 and biquad_q052 83,290 um2, 0.366 mm2 for the three. The loop, the bias and the assembly have no
+       area figure yet.
    * - R37. The plan's section on the cutoff held over temperature had wrong
        figures at ff_cold, for the share and for its residual. Its draft put
        ff_cold at +4.0 % at 27 C, from an older commit, where the release's
@@ -464,13 +480,33 @@ which part of its fix and which covering run is not yet built or run.
        about 0.18 and not 0.15, and the spread of q with the junction's
        curvature leaves 0.3 to 0.9 % of drift at 85 C, not 0.1 to 0.3 %.
      - minor
-     - The plan's figures are corrected. The budget of the stretch row at
-       ss_hot sums to 4.4 %, still within 6 %. The same reading puts IM3 at
-       ff_cold 1.3 to 2.1 dB worse (about -46.4 to -45.6 dBc) and vtune at
-       ss_hot 11 to 15 mV higher, so where the binding rows and the stretch
-       row pull apart the share is reduced and the binding rows win. Not yet
-       built: the share itself.
-     - The trim bench's drift from 27 C at every corner and at the crossings,
-       and im3 and tune_headroom at every corner. Not yet run on the share.
-       ``make im3-tones`` (``doc/im3_tones.md``) records IM3 against tone
-       position at tt and ff_cold on the design without it.
+     - The share is 0.174 of the tap current at tt (model bench), and the
+       window was centred again on the spread that remains (base 0.745 R0,
+       nominal code 7) and once more after the sections were drawn (the
+       capacitor scale 0.9786 lower). The binding rows won where they pulled
+       apart from the stretch row: the share was not raised beyond the
+       kit's figure.
+     - The trim bench in the CI run that the README names: the bench prints the share's current at 0, 27
+       and 85 C (0.432 uA at 27 C at tt) and the drift from 27 C at every
+       corner (-2.13 % at ss_hot, within 0.38 % elsewhere). f3db_trimmed_tight
+       is met at every corner (3.06 % at worst, ff_cold), tune_headroom at
+       ss_hot reads 210.3 mV and im3 at ff_cold -46.3 dBc. The crossings, the
+       spread and the IM3 tone record are summed up in the datasheet.
+   * - R38. Drawn, the lite sections' common-mode loop lost its margin at
+       one crossing of the ranges: ss transistors with low resistors and
+       capacitors, 0 C and 1.62 V (``make crossings`` on commit 1a104da).
+       biquad_q052 read 29.1 deg and biquad_q071 32.4 deg against 45 deg,
+       where the five corners read 51.3 deg or more. The first stage's tail
+       sits 0.36 V below vdd there, near the edge of saturation.
+     - serious
+     - The CMFB zero resistor of fd_amp_lite goes from 4.7 to 7.0 kohm
+       (``doc/notes/pm-cmfb-lite-crossing.md``). Variants of the zero network,
+       the CMFB mirror and the sense bypass were run at that crossing and at
+       the five corners; 7.0 kohm raised the crossing to 45.3 deg and the
+       worst of the five corners from 51.3 to 54.7 deg, and left every other
+       crossing at 54.9 deg or more. More headroom for the tail was not
+       tried.
+     - ``make crossings`` and the stability bench at every corner in the CI
+       run that the README names: pm_cmfb 54.7 deg at worst (ss_cold).
+       ``make crossings`` on commit d7dfd01 (circuits of bc33bbe): 45.3 deg
+       at x_ss_lorc_cold_lv, 54.9 deg or more at the other six.

@@ -30,3 +30,7 @@ Checked on biquad_q193 (commit 7be2cbf, one thread each):
 | function at tt | 255 s | 110 s | every printed figure equal |
 
 The trim figures differ in the third decimal of a percent, within the settling of the tuning loop's operating point.
+
+## All three sections drawn
+
+With biquad_q071 and biquad_q052 drawn and merged as well (697 and 705 instances merged to 230 each), one function run at ss_cold took 192 s on one core beside seven other runs (`signoff sim`, integ merge 159d5a6). The whole of `bash .ci/run` on a clean clone printed a wall time of 15 min 53 s on commit 4a5df0b (716 s in the specification check of `signoff/tatrim.toml`, 172 s in its faults) and 11 min 43 s on commit bc33bbe (492 s and 153 s), on the same machine with nothing else running; the difference between the two was not traced. No transient was shortened.

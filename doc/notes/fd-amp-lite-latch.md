@@ -16,7 +16,7 @@ Each amplifier now carries a start-up guard (circuits/fd_amp.sp, circuits/fd_amp
 
 - A pmos detector has its source on the CM sense node and its gate on vcm. It is off while the output common mode sits at vcm and conducts once it is a threshold above, near 1 V.
 - Its drain (kill), held low by a long nmos, drives an nmos that pulls the fixed loads' gate to vss. The pair then lifts the first stage, and the drivers bring the outputs down.
-- The fixed loads take their bias through 50 kohm (fd_amp) or 100 kohm (fd_amp_lite, 250 kohm since, see below). After the guard lets go they return slowly, so the CMFB brings the outputs back without overshooting at once into the same state.
+- The fixed loads take their bias through 50 kohm (fd_amp) or 100 kohm (fd_amp_lite, then 250 kohm, see below, and 357 kohm once the sections were drawn, q052-startup-cycle-drawn.md). After the guard lets go they return slowly, so the CMFB brings the outputs back without overshooting at once into the same state.
 
 With the guard, the latched state is no longer an equilibrium. The operating point of the macro with the extracted section now converges by dynamic gmin stepping in about 13 s, against 50 s or more before.
 

@@ -22,3 +22,5 @@ The figures of the first row are the CI run of 4a5df0b and the crossing record, 
 Not tried: more headroom for the tail, which would need wider mirrors on ib throughout or a shorter channel, both changes of the bias that every mirror's ratio rests on.
 
 The function bench, which is not among the crossings' benches, was run once at x_ss_lorc_cold_lv with the fix (`signoff sim signoff/crossings/tatrim_crossings.toml function --corner x_ss_lorc_cold_lv`). It stopped with an unsettled record: biquad_q193's output common mode was still 11 mV below vcm at 6 us (0.489 V, falling slowly from 0.535 V at 3.5 us) and settled at 0.504 V after the channel switch, while vtune and both lite sections had settled by about 5 us. The bench cannot see a start-up that ends after its switch at 6 us, so that crossing's start-up is not measured; the specification's corners read 3.5 to 4.7 us.
+
+`make crossings` on commit d7dfd01 (circuits of bc33bbe) then read pm_cmfb 45.3 deg at x_ss_lorc_cold_lv and 54.9 deg or more at the other six crossings (`doc/crossings.md`).
