@@ -10,7 +10,7 @@ import pytest
 from benches import common
 from tatrim import spice
 from tatrim.measure import MeasurementError
-from tools import crossings_record, im3_tones
+from tools import crossings_record, im3_tones, provenance
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
@@ -179,3 +179,14 @@ def test_sweep_results_feed_the_record(tmp_path, monkeypatch):
     assert found["tt"]["runs"][0]["im3_dbc"]["section3"] == pytest.approx(-40, abs=0.01)
     assert im3_tones.record(found, tmp_path, tmp_path / "im3.md") == []
     assert "| tt | 5 | 1.50 and 1.65 | 0.3 | -40.0 | -40.0 | -40.0 | 7 | im3_c5_p30 |" in (tmp_path / "im3.md").read_text()
+
+
+def test_record_refuses_a_tree_that_git_cannot_name(tmp_path, monkeypatch):
+    monkeypatch.setattr(provenance.common, "ROOT", tmp_path)
+    with pytest.raises(provenance.ProvenanceError, match="cannot name"):
+        provenance.commit_of_tree()
+
+
+def test_record_names_the_commit_of_this_tree():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
+    assert provenance.commit_of_tree().startswith(head.stdout.strip())

@@ -2,7 +2,6 @@
 
 import argparse
 import json
-import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -10,7 +9,7 @@ from pathlib import Path
 from tatrim import measure, spice
 
 from benches import common, im3
-from tools import plotting
+from tools import plotting, provenance
 
 CODES = (5, 10)
 POSITIONS = (0.2, 0.3, 0.4)
@@ -36,21 +35,11 @@ def tone_pair(code, position, spacing=SPACING):
     return first, second
 
 
-def source():
-    """The commit of the working tree, marked when it held changes."""
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=common.ROOT, capture_output=True, text=True)
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=common.ROOT,
-                             capture_output=True, text=True)
-    if commit.returncode != 0 or changed.returncode != 0:
-        raise RecordError("git cannot name the commit of this run")
-    return commit.stdout.strip() + (" with uncommitted changes" if changed.stdout.strip() else "")
-
-
 # SWEEP AT ONE CORNER
 
 def sweep(arguments):
     corner = common.Corner()
-    commit = source()
+    commit = provenance.commit_of_tree()
     result, _ = common.trim_step(corner)
     runs = []
     for code in arguments.codes:
