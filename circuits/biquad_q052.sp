@@ -24,9 +24,9 @@ xr3n xn sn m3n vtune g6 g7 g8 g9 g10 triode_res
 * 25 units give C1 7.680 pF and 21 units C2 6.451 pF. The unit was 12.365 um
 * (313.93 fF) until the sections were drawn; their wiring slowed the trimmed
 * macro by about 2 %, and the capacitor scale of design/sections.py fell by
-* 0.9786, the unit's side with it. C1 is split 13 + 12 with
-* the plates of the second half swapped, so that xp and xn carry equal
-* bottom-plate loads.
+* 0.9786, the unit's capacitance with it. C1 is split 13 + 12 with
+* the plates of the second half swapped, so that the bottom-plate
+* loads on xp and xn differ by one unit only.
 xc1a1 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.23 l=12.23
 xc1a2 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.23 l=12.23
 xc1a3 xp xn sky130_fd_pr__cap_mim_m3_1 w=12.23 l=12.23

@@ -25,8 +25,9 @@ xr3n xn sn m3n vtune g6 g7 g8 g9 g10 triode_res
 * 97 units give C1 27.72 pF and 6 units C2 1.715 pF. The unit was 11.92 um
 * (292.02 fF) until the sections were drawn, whose wiring slowed the trimmed
 * macro by about 2 %; the capacitor scale of design/sections.py then fell by
-* 0.9786, the unit's side with it, and both C1/C2 and the unit counts stayed.
-* Half of C1 has its plates swapped, so that xp and xn carry equal bottom-plate loads.
+* 0.9786, the unit's capacitance with it, and both C1/C2 and the unit counts stayed.
+* Half of C1 (48 of 97 units) has its plates swapped, so that the bottom-plate
+* loads on xp and xn differ by one unit only.
 xc1a1 xp xn sky130_fd_pr__cap_mim_m3_1 w=11.79 l=11.79
 xc1a2 xp xn sky130_fd_pr__cap_mim_m3_1 w=11.79 l=11.79
 xc1a3 xp xn sky130_fd_pr__cap_mim_m3_1 w=11.79 l=11.79
