@@ -20,10 +20,8 @@ cjm2n m2n vdd 38.7f
 cjm3p m3p vdd 38.7f
 cjm3n m3n vdd 38.7f
 
-* LOAD, THE NEXT SECTION'S R1 AT CODE 10
-vload load 0 dc 0.5
-rlp outp load 1.5k
-rln outn load 1.5k
+* LOAD, THE MACRO'S OUTPUT PINS: this is the last section, whose next stage
+* is the specification's 1 pF per side
 clp outp 0 1p
 cln outn 0 1p
 

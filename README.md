@@ -19,7 +19,7 @@ tatrim is a hard macro for the analog baseband of a multistandard satellite and 
 
 The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a clean clone of commit acec72a with an empty HOME (signoff 1.6c, 8 cores), in which every configuration ended in SIGNOFF PASS and which printed a wall time of 16 min 49 s. Its circuits and layout scripts draw the same cells as those of commit bc33bbe. Every macro bench simulates the three sections from their extractions (capacitance only, parallel fingers merged) and the tuning loop and the bias as schematics with estimated wire loads.
 
-- signoff/biquad_q193.toml, signoff/biquad_q071.toml and signoff/biquad_q052.toml each end in SIGNOFF PASS: DRC clean in both decks, LVS matched (371, 330 and 338 devices), and the section gain row met (-0.34 to -0.45, -0.27 to -0.39 and -0.27 to -0.39 dB against -0.6 to 0.2 dB). The planted layout fault of biquad_q193 is caught by its LVS.
+- signoff/biquad_q193.toml, signoff/biquad_q071.toml and signoff/biquad_q052.toml each end in SIGNOFF PASS: DRC clean in both decks, LVS matched (371, 330 and 338 devices), and the section gain row met (-0.34 to -0.45, -0.27 to -0.39 and -0.26 to -0.38 dB against -0.6 to 0.2 dB). The planted layout fault of biquad_q193 is caught by its LVS.
 - signoff/tatrim.toml ends in SIGNOFF PASS: every binding row and every stretch row is met at every corner, and both planted circuit faults are caught with the sections drawn (channel_pin by model_agreement, 7.70 % at tt; loop_load_mirror by f3db_trimmed, 21.4 to 222.5 % at all five corners). `signoff/pending` is empty.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |

@@ -81,7 +81,7 @@ Every figure below comes from `bash .ci/run` on a clean clone of commit acec72a 
 | restart (own row): settling from every output at 1.55 V, codes 5 and 7 | at most 10 us | 6.39 us | ff_hot | extracted + schematic |
 | f3db_trimmed_mismatch (own row): trimmed error on 4 mismatch samples each | at most 10 % | 5.80 % | ff_cold | extracted + schematic |
 | model_agreement_corners (own stretch row) | at most 5 % | 0.80 % | ss_hot | model against extracted + schematic |
-| section_gain of each section alone (its own configuration) | -0.6 to 0.2 dB | -0.45 dB (biquad_q193), -0.39 dB (biquad_q071, biquad_q052) | ff_cold | extracted |
+| section_gain of each section alone (its own configuration) | -0.6 to 0.2 dB | -0.45 dB (biquad_q193), -0.39 dB (biquad_q071), -0.38 dB (biquad_q052) | ff_cold | extracted |
 
 Every binding row and every stretch row is met, and signoff/pending is empty. The worst trimmed error sits at the fast corners, where the trim saturates at code 15 with the cutoff 2.9 % high at 27 C, and at ss_hot, where the held cutoff drifts by -2.13 % from its value at 27 C.
 
