@@ -450,9 +450,9 @@ which part of its fix waits for them.
        all three sections extracted and merged took 192 s on one core,
        beside seven other runs. No transient was shortened and no row moved.
        ``.ci/run`` prints its wall time.
-     - The CI run that the README names: 16 min 49 s for the whole of ``bash .ci/run`` on
-       8 cores (commit acec72a, circuits of bc33bbe with comments changed), of which the
-       specification check of ``signoff/tatrim.toml`` took 749 s and its faults 193 s.
+     - The CI run that the README names: 17 min 21 s for the whole of ``bash .ci/run`` on
+       8 cores (commit fff7263, circuits of bc33bbe with comments changed), of which the
+       specification check of ``signoff/tatrim.toml`` took 823 s and its faults 132 s.
    * - R36. The area budget of 0.5 mm2 does not hold at the release's
        density. biquad_q193 is 0.203 mm2 with 35,600 um2 of MIM and
        7,430 um2 of gate. The blocks still to draw hold about 98,500 um2 of

@@ -17,7 +17,7 @@ tatrim is a hard macro for the analog baseband of a multistandard satellite and 
 
 ## Results
 
-The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a clean clone of commit acec72a with an empty HOME (signoff 1.6c, 8 cores), in which every configuration ended in SIGNOFF PASS and which printed a wall time of 16 min 49 s. Its circuits and layout scripts draw the same cells as those of commit bc33bbe. Every macro bench simulates the three sections from their extractions (capacitance only, parallel fingers merged) and the tuning loop and the bias as schematics with estimated wire loads.
+The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a clean clone of commit fff7263 with an empty HOME (signoff 1.6c, 8 cores), in which every configuration ended in SIGNOFF PASS and which printed a wall time of 17 min 21 s. Its circuits and layout scripts draw the same cells as those of commit bc33bbe. Every macro bench simulates the three sections from their extractions (capacitance only, parallel fingers merged) and the tuning loop and the bias as schematics with estimated wire loads.
 
 - signoff/biquad_q193.toml, signoff/biquad_q071.toml and signoff/biquad_q052.toml each end in SIGNOFF PASS: DRC clean in both decks, LVS matched (371, 330 and 338 devices), and the section gain row met (-0.34 to -0.45, -0.27 to -0.39 and -0.26 to -0.38 dB against -0.6 to 0.2 dB). The planted layout fault of biquad_q193 is caught by its LVS.
 - signoff/tatrim.toml ends in SIGNOFF PASS: every binding row and every stretch row is met at every corner, and both planted circuit faults are caught with the sections drawn (channel_pin by model_agreement, 7.70 % at tt; loop_load_mirror by f3db_trimmed, 21.4 to 222.5 % at all five corners). `signoff/pending` is empty.
@@ -99,13 +99,13 @@ The three sections are drawn by short klayout.db scripts (`make layout`) that ta
 
 | Block | Size | Area | Source |
 | --- | --- | --- | --- |
-| biquad_q193 | 399.2 x 505.4 um | 201,761 um2 | biquad_q193.area_um2 of signoff/biquad_q193.toml in the CI run of acec72a |
-| biquad_q071 | 219.5 x 366.7 um | 80,473 um2 | biquad_q071.area_um2 of signoff/biquad_q071.toml in the CI run of acec72a |
-| biquad_q052 | 219.5 x 379.5 um | 83,290 um2 | biquad_q052.area_um2 of signoff/biquad_q052.toml in the CI run of acec72a |
+| biquad_q193 | 399.2 x 505.4 um | 201,761 um2 | biquad_q193.area_um2 of signoff/biquad_q193.toml in the CI run of fff7263 |
+| biquad_q071 | 219.5 x 366.7 um | 80,473 um2 | biquad_q071.area_um2 of signoff/biquad_q071.toml in the CI run of fff7263 |
+| biquad_q052 | 219.5 x 379.5 um | 83,290 um2 | biquad_q052.area_um2 of signoff/biquad_q052.toml in the CI run of fff7263 |
 
 ![biquad_q193](doc/biquad_q193_layout.png) ![biquad_q071](doc/biquad_q071_layout.png) ![biquad_q052](doc/biquad_q052_layout.png)
 
-The pictures are drawn by `layout/render.py` from the GDS that `make layout` writes on commit acec72a, the GDS of the CI run above (drawn again from it, the pictures came out byte for byte the same as those drawn from commit bc33bbe).
+The pictures are drawn by `layout/render.py` from the GDS that `make layout` writes on commit fff7263, the GDS of the CI run above (drawn again from it, the pictures came out byte for byte the same as those drawn from commit bc33bbe).
 
 ## Records outside CI
 

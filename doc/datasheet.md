@@ -55,7 +55,7 @@ Every figure in this datasheet assumes a reference current that is constant over
 
 ## Performance
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit acec72a with an empty HOME, unless it names another run; its circuits differ from those of commit bc33bbe in comments only. In that run signoff/biquad_q193.toml, signoff/biquad_q071.toml, signoff/biquad_q052.toml and signoff/tatrim.toml all ended in SIGNOFF PASS, and it printed a wall time of 16 min 49 s on 8 cores. The macro benches simulate the three sections from their extractions (capacitance only, with their parallel fingers merged into one instance each) and the tuning loop and the bias as schematics with estimated wire loads, so their source is written as extracted + schematic. The model figures compare the Verilog-A model with that same macro. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
+Every figure below comes from `bash .ci/run` on a clean clone of commit fff7263 with an empty HOME, unless it names another run; its circuits differ from those of commit bc33bbe in comments only. In that run signoff/biquad_q193.toml, signoff/biquad_q071.toml, signoff/biquad_q052.toml and signoff/tatrim.toml all ended in SIGNOFF PASS, and it printed a wall time of 17 min 21 s on 8 cores. The macro benches simulate the three sections from their extractions (capacitance only, with their parallel fingers merged into one instance each) and the tuning loop and the bias as schematics with estimated wire loads, so their source is written as extracted + schematic. The model figures compare the Verilog-A model with that same macro. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
@@ -203,4 +203,4 @@ The three sections are drawn by short klayout.db scripts (`make layout`) that ta
 
 ![biquad_q193 layout](biquad_q193_layout.png) ![biquad_q071 layout](biquad_q071_layout.png) ![biquad_q052 layout](biquad_q052_layout.png)
 
-The pictures are drawn by `layout/render.py` from the GDS that `make layout` writes on commit acec72a, the GDS of the CI run above (drawn again from it, the pictures came out byte for byte the same as those drawn from commit bc33bbe).
+The pictures are drawn by `layout/render.py` from the GDS that `make layout` writes on commit fff7263, the GDS of the CI run above (drawn again from it, the pictures came out byte for byte the same as those drawn from commit bc33bbe).

@@ -33,4 +33,4 @@ The trim figures differ in the third decimal of a percent, within the settling o
 
 ## All three sections drawn
 
-With biquad_q071 and biquad_q052 drawn and merged as well (697 and 705 instances merged to 230 each), one function run at ss_cold took 192 s on one core beside seven other runs (`signoff sim`, integ merge 159d5a6). The whole of `bash .ci/run` on a clean clone printed a wall time of 15 min 53 s on commit 4a5df0b (716 s in the specification check of `signoff/tatrim.toml`, 172 s in its faults), 11 min 43 s on commit bc33bbe (492 s and 153 s) 13 min 58 s on commit 73fd4ac, whose circuits are those of bc33bbe (628 s and 150 s), and 16 min 49 s on commit acec72a, whose circuits differ from those only in comments (749 s and 193 s), on the same machine with nothing else running and with the same figures; the spread between these runs was not traced. No transient was shortened.
+With biquad_q071 and biquad_q052 drawn and merged as well (697 and 705 instances merged to 230 each), one function run at ss_cold took 192 s on one core beside seven other runs (`signoff sim`, integ merge 159d5a6). The whole of `bash .ci/run` on a clean clone printed a wall time of 15 min 53 s on commit 4a5df0b (716 s in the specification check of `signoff/tatrim.toml`, 172 s in its faults), 11 min 43 s on commit bc33bbe (492 s and 153 s) 13 min 58 s on commit 73fd4ac, whose circuits are those of bc33bbe (628 s and 150 s), 16 min 49 s on commit acec72a, whose circuits differ from those only in comments (749 s and 193 s), and 17 min 21 s on commit fff7263 (823 s and 132 s), on the same machine with nothing else running and with the same figures; the spread between these runs was not traced. No transient was shortened.
