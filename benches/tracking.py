@@ -29,7 +29,9 @@ xbias{tag} iref{tag} ib1{tag} ib2{tag} ib3{tag} ibloop{tag} vdd 0 bias
 vib1{tag} ib1{tag} 0 dc 1
 vib2{tag} ib2{tag} 0 dc 1
 vib3{tag} ib3{tag} 0 dc 1
-xloop{tag} vt{tag} {trims} vcm ibloop{tag} vdd 0 tuning_loop
+xloop{tag} vt{tag} {trims} vcm ibloop{tag} mid{tag} vdd 0 tuning_loop
+* the replica's pocket junction, as in the macro
+cjmid{tag} mid{tag} vdd 43f
 vpa{tag} pa{tag} 0 dc 0.5 ac 1
 vpb{tag} pb{tag} 0 dc 0.5
 xunit{tag} pa{tag} pb{tag} pm{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{tag} triode_res
@@ -47,7 +49,7 @@ def settle(corner, codes, temperature, name):
         tag = f"t{code}"
         control += [f"let drop{tag} = v(xloop{tag}.replica_top) - v(xloop{tag}.return)",
                     f"let replica{tag} = -drop{tag} / v.xloop{tag}.vprobe_meter#branch",
-                    f"let mid{tag} = v(xloop{tag}.replica_mid) - v(vcm)",
+                    f"let mid{tag} = v(mid{tag}) - v(vcm)",
                     f"let share{tag} = -v.xloop{tag}.vshare#branch",
                     f"let chain{tag} = -v.xloop{tag}.vchain#branch",
                     f"print v(vt{tag}) drop{tag} replica{tag} mid{tag} share{tag} chain{tag}"]

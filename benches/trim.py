@@ -43,7 +43,7 @@ op
         nodes = [node if node in ("op", "on") else f"xdut.{node}" for node in (positive, negative)]
         body += f"let cm_{section} = (v({nodes[0]}) + v({nodes[1]})) / 2 - v(vcm)\n"
         names.append(f"cm_{section}")
-    body += "let cm_mid = v(xdut.xloop.replica_mid) - v(vcm)\n"
+    body += "let cm_mid = v(xdut.loop_mid) - v(vcm)\n"
     names += ["cm_mid", "v(vt)"]
     body += f"print {' '.join(names)}\n.endc\n"
     text = common.deck(corner, f"common_modes at {corner.name}", body)

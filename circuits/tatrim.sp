@@ -31,9 +31,11 @@ cj3m2p s3m2p vdd 38.7f
 cj3m2n s3m2n vdd 38.7f
 cj3m3p s3m3p vdd 38.7f
 cj3m3n s3m3n vdd 38.7f
+* The tuning loop's replica is one more such resistor, in a pocket of 120 um2 and 44 um of edge.
+cjloop loop_mid vdd 43f
 
 * TUNING
-xloop vtune trim0 trim1 trim2 trim3 vcm ibloop vdd vss tuning_loop
+xloop vtune trim0 trim1 trim2 trim3 vcm ibloop loop_mid vdd vss tuning_loop
 
 * BIAS
 xbias iref ib1 ib2 ib3 ibloop vdd vss bias

@@ -1,26 +1,26 @@
 * tuning_loop: constant-resistance tuning loop for the MOSFET-C filter resistors
-.subckt tuning_loop vtune trim0 trim1 trim2 trim3 vcm ib vdd vss
+.subckt tuning_loop vtune trim0 trim1 trim2 trim3 vcm ib replica_mid vdd vss
 
 * BIAS
-xpref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode on ib, 10 uA
-xpcopy nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 uA
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ nmos unit, 10 uA
-xnpbias pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 40 uA, so the large pbias gate settles quickly at power-up
-xnmirror mirror_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 20 uA
+xpref ib ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ diode on ib, 10 uA
+xpcopy nbias ib vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=16 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ 10 uA
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=8 nf=2 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ nmos unit, 10 uA
+xnpbias pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=64 l=8 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58  $ 40 uA, so the large pbias gate settles quickly at power-up
+xnmirror mirror_gate nbias vss vss sky130_fd_pr__nfet_01v8 w=32 l=8 nf=4 ad=9.28 as=9.28 pd=64.58 ps=64.58  $ 20 uA
 * The replica mirror has its own diode, so its 30 pF of gate settles within a microsecond.
-xpmirror mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 1 uA per w=4 unit
-xpbias1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ pmos unit, 5 uA at low vdsat
-xpbias2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpbias3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpbias4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpbias5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpbias6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpbias7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpbias8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpcas1 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xpcas2 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xncast vcas vcas cascode_foot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of xacas
-xncasb cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of xadrive, so amp_cascode sits at the level of amp_diode
+xpmirror mirror_gate mirror_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=20 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58  $ 1 uA per w=4 unit
+xpbias1 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ pmos unit, 5 uA at low vdsat
+xpbias2 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias3 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias4 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias5 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias6 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias7 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpbias8 pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpcas1 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpcas2 vcas pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xncast vcas vcas cascode_foot vss sky130_fd_pr__nfet_01v8_lvt w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ copy of xacas
+xncasb cascode_foot cascode_foot vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ copy of xadrive, so amp_cascode sits at the level of amp_diode
 
 * REPLICA AND CHAIN CURRENTS
 * Units of 1 uA, long for current matching. The tap takes two and the replica thirty, so
@@ -78,33 +78,32 @@ xshres3 share_r2 share_r3 vss sky130_fd_pr__res_high_po w=2.85 l=228
 xshres4 share_r3 vss vss sky130_fd_pr__res_high_po w=2.85 l=228
 * The followers' current comes down 16:1 to the tap. lvt at L = 4 keeps the mirror diode low
 * enough that the followers stay saturated at ss, 1.62 V, 0 C.
-xshmir1 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir2 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir3 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir4 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir5 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir6 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir7 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir8 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir9 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir10 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir11 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir12 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir13 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir14 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir15 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshmir16 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xshtap tap15 share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 0.4 uA, 0.17 of the tap current
+xshmir1 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir2 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir3 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir4 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir5 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir6 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir7 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir8 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir9 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir10 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir11 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir12 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir13 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir14 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir15 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshmir16 share_mirror share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xshtap tap15 share_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=4 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ about 0.4 uA, 0.17 of the tap current
 
 * REPLICA
 xreplica replica_top return replica_mid vtune vtune vtune vtune vtune vtune triode_res
-cpocket replica_mid vdd 43f  $ pocket junction estimate, 120 um2 and 44 um of edge by the kit's pw2dn model
 
 * REPLICA COMMON-MODE SERVO
-xstail1 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
-xstail2 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xsin1 servo_diode replica_mid servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ 0.35 mV pair sigma
-xsin2 sink_gate vcm servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 ad=46.4 as=46.4 pd=320.58 ps=320.58
+xstail1 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 10 uA in all
+xstail2 servo_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xsin1 servo_diode replica_mid servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58  $ 0.35 mV pair sigma
+xsin2 sink_gate vcm servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 nf=16 ad=46.4 as=46.4 pd=320.58 ps=320.58
 * lvt loads keep the pair's drains well below its tail at 85 C. With nfet_01v8 loads the pair
 * left saturation at ff_hot, and the midpoint sat 6 mV below vcm.
 xsload1 servo_diode servo_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -115,32 +114,32 @@ xccomp sink_gate return sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF Miller
 * LOOP AMPLIFIER
 * Every current ratio in the amplifier is built from whole units to keep its offset low.
 * The loads are lvt for the same headroom reason as the servo's.
-xatail1 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 40 uA in all
-xatail2 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xatail3 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xatail4 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xatail5 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xatail6 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xatail7 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xatail8 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xain1 amp_diode sel amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=640 l=8 ad=185.6 as=185.6 pd=1280.58 ps=1280.58  $ 0.18 mV pair sigma against a 45 mV drop
-xain2 amp_out replica_top amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=640 l=8 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
-xaload1a amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xaload1b amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xaload2a amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xaload2b amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xatail1 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 40 uA in all
+xatail2 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail3 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail4 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail5 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail6 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail7 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xatail8 amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xain1 amp_diode sel amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=640 l=8 nf=64 ad=185.6 as=185.6 pd=1280.58 ps=1280.58  $ 0.18 mV pair sigma against a 45 mV drop
+xain2 amp_out replica_top amp_tail amp_tail sky130_fd_pr__pfet_01v8_lvt w=640 l=8 nf=64 ad=185.6 as=185.6 pd=1280.58 ps=1280.58
+xaload1a amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload1b amp_diode amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload2a amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xaload2b amp_out amp_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * The servo moves the return node by half of every change in the replica drop. Without xcboot,
 * sel lags that move behind the chain resistance and the pair gate, and the tuning loop loses its margin.
 xcboot sel return sky130_fd_pr__cap_mim_m3_1 w=54.7 l=54.7  $ 6 pF, above the sel capacitance; 8 pF cost margin at ss_cold, trim 15
 xrgain amp_diode amp_out vss sky130_fd_pr__res_high_po w=1 l=100  $ first stage gain well above one, so the output stage adds little offset
-xadrive1 amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 20 uA in all, two copies of a load
-xadrive2 amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xacas vtune vcas amp_cascode vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xadrive1 amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58  $ 20 uA in all, two copies of a load
+xadrive2 amp_cascode amp_out vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=12 nf=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xacas vtune vcas amp_cascode vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.5 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * 20 uA lets vtune recover within 2 us from the kick that the sections give it as they start.
-xapull1 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 20 uA in all
-xapull2 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xapull3 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
-xapull4 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xapull1 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58  $ 20 uA in all
+xapull2 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xapull3 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xapull4 vtune pbias vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=8 nf=4 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * RESERVOIR
 xcres1 vtune vss sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7  $ 16 pF in all: holds the five-pin dip below 0.1 V, and keeps the loop crossover below the servo's (12 pF left 39 degrees at ss, 1.98 V, 0 C)
@@ -159,26 +158,52 @@ xinvn3 trim3_b trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.
 xinvp3 trim3_b trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TAP CHAIN
-* Segments are 10.5 um wide, so the 17 heads below tap 15, which have no temperature
-* coefficient in the kit, stay near 2 % of it. The share adds about a fifth to the tap
-* current, so the chain is shorter by as much and the replica keeps its 45 mV drop.
-xrbase1 return base vss sky130_fd_pr__res_high_po w=10.5 l=242.6
-xrbase2 base tap0 vss sky130_fd_pr__res_high_po w=10.5 l=242.6
-xrstep1 tap0 tap1 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep2 tap1 tap2 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep3 tap2 tap3 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep4 tap3 tap4 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep5 tap4 tap5 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep6 tap5 tap6 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep7 tap6 tap7 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep8 tap7 tap8 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep9 tap8 tap9 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep10 tap9 tap10 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep11 tap10 tap11 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep12 tap11 tap12 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep13 tap12 tap13 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep14 tap13 tap14 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
-xrstep15 tap14 tap15 vss sky130_fd_pr__res_high_po w=10.5 l=18.35
+* One run of identical segments, 10.5 um wide, so that every tap is a whole number of
+* them, heads included: R(k) = R0 (0.75 + 0.03 k) with the base 25 segments and each
+* 3 % step one. The 40 heads below tap 15, which have no temperature coefficient in the
+* kit, stay near 5 % of it. The share adds about a fifth to the tap current, so the chain
+* is shorter by as much and the replica keeps its 45 mV drop. 18.25 um keeps R(15) of
+* the earlier two-segment base.
+xrbase1 return base1 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase2 base1 base2 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase3 base2 base3 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase4 base3 base4 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase5 base4 base5 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase6 base5 base6 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase7 base6 base7 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase8 base7 base8 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase9 base8 base9 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase10 base9 base10 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase11 base10 base11 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase12 base11 base12 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase13 base12 base13 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase14 base13 base14 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase15 base14 base15 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase16 base15 base16 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase17 base16 base17 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase18 base17 base18 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase19 base18 base19 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase20 base19 base20 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase21 base20 base21 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase22 base21 base22 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase23 base22 base23 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase24 base23 base24 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrbase25 base24 tap0 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep1 tap0 tap1 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep2 tap1 tap2 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep3 tap2 tap3 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep4 tap3 tap4 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep5 tap4 tap5 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep6 tap5 tap6 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep7 tap6 tap7 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep8 tap7 tap8 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep9 tap8 tap9 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep10 tap9 tap10 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep11 tap10 tap11 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep12 tap11 tap12 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep13 tap12 tap13 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep14 tap13 tap14 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
+xrstep15 tap14 tap15 vss sky130_fd_pr__res_high_po w=10.5 l=18.25
 
 * SELECTION TREE
 * Each level passes the lower tap of a pair while its trim bit is low. The tree only feeds a gate.
@@ -246,61 +271,4 @@ xp4_0 pick3_0 trim3 sel vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 p
 xn4_1 pick3_1 trim3 sel vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xp4_1 pick3_1 trim3_b sel vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* WIRE LOADS
-* Estimates until the loop is drawn, at about 0.1 fF per um of metal 2 with
-* fringe. vtune runs to all three sections, the tap lines from a chain about
-* 300 um long into the tree, and the mirror and bias gates across every copy.
-cwvtune vtune vss 300f
-cwtop replica_top vss 50f
-cwreturn return vss 50f
-cwmid replica_mid vss 20f
-cwsel sel vss 30f
-cwmirror mirror_gate vss 100f
-cwpbias pbias vss 100f
-cwnbias nbias vss 30f
-cwvcas vcas vss 20f
-cwtail amp_tail vss 30f
-cwdiode amp_diode vss 20f
-cwout amp_out vss 20f
-cwcascode amp_cascode vss 5f
-cwservotail servo_tail vss 20f
-cwservodiode servo_diode vss 20f
-cwsink sink_gate vss 20f
-cwtap0 tap0 vss 10f
-cwtap1 tap1 vss 10f
-cwtap2 tap2 vss 10f
-cwtap3 tap3 vss 10f
-cwtap4 tap4 vss 10f
-cwtap5 tap5 vss 10f
-cwtap6 tap6 vss 10f
-cwtap7 tap7 vss 10f
-cwtap8 tap8 vss 10f
-cwtap9 tap9 vss 10f
-cwtap10 tap10 vss 10f
-cwtap11 tap11 vss 10f
-cwtap12 tap12 vss 10f
-cwtap13 tap13 vss 10f
-cwtap14 tap14 vss 10f
-cwtap15 tap15 vss 10f
-cwpick1_0 pick1_0 vss 5f
-cwpick1_1 pick1_1 vss 5f
-cwpick1_2 pick1_2 vss 5f
-cwpick1_3 pick1_3 vss 5f
-cwpick1_4 pick1_4 vss 5f
-cwpick1_5 pick1_5 vss 5f
-cwpick1_6 pick1_6 vss 5f
-cwpick1_7 pick1_7 vss 5f
-cwpick2_0 pick2_0 vss 5f
-cwpick2_1 pick2_1 vss 5f
-cwpick2_2 pick2_2 vss 5f
-cwpick2_3 pick2_3 vss 5f
-cwpick3_0 pick3_0 vss 5f
-cwpick3_1 pick3_1 vss 5f
-cwsharegate share_gate vss 10f
-cwshareemitter share_emitter vss 5f
-cwsharetop share_top vss 10f
-cwsharemirror share_mirror vss 30f
-cwsharer1 share_r1 vss 2f
-cwsharer2 share_r2 vss 2f
-cwsharer3 share_r3 vss 2f
 .ends tuning_loop
