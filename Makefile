@@ -37,12 +37,16 @@ SECTIONS := biquad_q193 biquad_q071 biquad_q052
 DRAWN := layout/drawing.py circuits/triode_res.sp circuits/gate_switch.sp
 
 layout: $(SECTIONS:%=build/gds/%.gds)
+layout: build/gds/bias.gds
 
 build/gds/biquad_q193.gds: layout/biquad_q193.py $(DRAWN) circuits/biquad_q193.sp circuits/fd_amp.sp
 	$(PYTHON_EXE) layout/biquad_q193.py $@
 
 build/gds/biquad_q071.gds build/gds/biquad_q052.gds: build/gds/%.gds: layout/lite_section.py $(DRAWN) circuits/%.sp circuits/fd_amp_lite.sp
 	$(PYTHON_EXE) layout/lite_section.py $* $@
+
+build/gds/bias.gds: layout/bias.py layout/drawing.py circuits/bias.sp
+	$(PYTHON_EXE) layout/bias.py $@
 
 # Every macro bench simulates each drawn section from Magic's extraction with
 # its parallel fingers merged into one instance, which is exact in a
@@ -52,6 +56,7 @@ extracted: layout
 		signoff extract signoff/$$cell.toml $$cell && \
 		$(PYTHON) -m tatrim.extraction build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done
+	signoff extract signoff/bias.toml bias
 
 drc: layout
 	for section in $(SECTIONS); do signoff run signoff/$$section.toml --only drc || exit 1; done

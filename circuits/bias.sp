@@ -17,13 +17,4 @@ xb3 ib3 iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=
 
 * TUNING LOOP COPY, 10 UA
 xl ibloop iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* WIRE LOADS
-* Estimates until the bias is drawn. The copies run several hundred um to the
-* sections and the loop, about 0.1 fF per um of metal 2 with fringe.
-cwiref iref vss 50f
-cwib1 ib1 vss 80f
-cwib2 ib2 vss 80f
-cwib3 ib3 vss 80f
-cwibloop ibloop vss 50f
 .ends bias
