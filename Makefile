@@ -4,7 +4,7 @@ CONFIG := signoff/tatrim.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all setup test sim signoff design osdi plots layout extracted drc lvs crossings offset-200 spread im3-tones clean
+.PHONY: all setup test sim signoff design osdi plots layout extracted drc lvs macro macro-extracted crossings offset-200 spread im3-tones clean
 
 all: osdi test signoff
 
@@ -47,6 +47,28 @@ build/gds/biquad_q071.gds build/gds/biquad_q052.gds: build/gds/%.gds: layout/lit
 
 build/gds/bias.gds: layout/bias.py layout/drawing.py circuits/bias.sp
 	$(PYTHON_EXE) layout/bias.py $@
+
+# THE ASSEMBLY
+# tatrim places the five leaves and draws the routes between them. Its LVS
+# reads the schematic without the estimates, and its benches the merged
+# extraction with the pocket estimates put back.
+LEAVES := $(SECTIONS) tuning_loop bias
+
+macro: build/gds/tatrim.gds build/lef/tatrim.lef build/netlists/tatrim.sp
+
+build/gds/tatrim.gds: layout/tatrim.py layout/drawing.py circuits/tatrim.sp $(LEAVES:%=build/gds/%.gds)
+	$(PYTHON_EXE) layout/tatrim.py $@
+
+build/lef/tatrim.lef: layout/lef.py build/gds/tatrim.gds
+	$(PYTHON_EXE) layout/lef.py build/gds/tatrim.gds $@
+
+build/netlists/tatrim.sp: tools/lvs_schematic.py circuits/tatrim.sp
+	$(PYTHON) -m tools.lvs_schematic circuits/tatrim.sp $@
+
+macro-extracted: macro
+	signoff extract signoff/macro.toml tatrim
+	$(PYTHON) -m tatrim.extraction build/extracted/tatrim.spice build/extracted/tatrim.merged.spice
+	$(PYTHON) -m tools.bench_netlist build/extracted/tatrim.merged.spice circuits/tatrim.sp build/extracted/tatrim.bench.spice
 
 # Every macro bench simulates each drawn section from Magic's extraction with
 # its parallel fingers merged into one instance, which is exact in a
