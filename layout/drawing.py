@@ -687,3 +687,136 @@ def amplifier(canvas, amp, y, split):
     polys = [(name, data["w"], data["l"], data["nets"][:2]) for name, data in amp.items()
              if data["model"] == POLY_RESISTOR]
     return canvas.resistors(0.0, y, polys)
+
+
+# SERIES RUNS, LYING RESISTORS AND FIXED CELLS
+class BlockDrawing(Drawing):
+    """A Drawing with the resistor runs and kit cells of the blocks beside the sections."""
+
+    def segment(self, x, y, width, length, lying=False):
+        """One res_high_po body with its two heads, lower left corner at x, y. A lying
+        segment runs along x, with its heads at the left and right ends."""
+        def box(layer, across1, along1, across2, along2):
+            if lying:
+                self.box(layer, x + along1, y + across1, x + along2, y + across2)
+            else:
+                self.box(layer, x + across1, y + along1, x + across2, y + along2)
+
+        for low in (0.0, 2.08 + length):
+            for centre in spread(width, 0.19, 0.71, 0.275 if width > 0.9 else 0.0):
+                box("licon", centre - 0.095, low + 0.08, centre + 0.095, low + 2.0)
+            box("li", 0.0, low - (0.08 if low else 0.0), width, low + 2.08 + (0.0 if low else 0.08))
+            box("m1", 0.02, low + 0.03, width - 0.02, low + 2.05)
+            for across in spread(width, 0.17, 0.36, 0.06):
+                for along in spread(2.08, 0.17, 0.36, 0.06):
+                    box("mcon", across - 0.085, low + along - 0.085, across + 0.085, low + along + 0.085)
+        box("poly", 0.0, 0.0, width, 4.16 + length)
+        box("polyres", 0.0, 2.08, width, 2.08 + length)
+
+    def implants(self, x1, y1, x2, y2):
+        self.box("rpm", x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2)
+        self.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
+        self.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
+
+    def series_run(self, x0, floor, segments, outside, dummy, gap=2.0):
+        """Identical segments of one series string side by side, joined at alternate
+        ends by met1, with a dummy segment on the dummy net at each end. Joins on
+        nets in outside get a strap to a met2 bus. Returns the base of the bodies
+        and the top of what the run used."""
+        row = len(self.row_tops)
+        sizes = {(width, length) for _, width, length, _ in segments}
+        assert len(sizes) == 1, sizes
+        (width, length), = sizes
+        heads = [(dummy, dummy)]
+        for number, (name, _, _, nets) in enumerate(segments):
+            low, high = nets if number % 2 == 0 else nets[::-1]
+            if number:
+                assert (heads[-1][1] if number % 2 else heads[-1][0]) == nets[0], name
+            heads.append((low, high))
+        heads.append((dummy, dummy))
+        pitch = width + gap
+        exits = [{}, {}]            # bottom and top: net -> x of its straps
+        for side in (0, 1):
+            for number, pair in enumerate(heads):
+                net = pair[side]
+                joined = number + 1 < len(heads) and heads[number + 1][side] == net and net != dummy
+                if number and heads[number - 1][side] == net and net != dummy:
+                    continue
+                x = x0 + number * pitch
+                if net in outside or net == dummy:
+                    exits[side].setdefault(net, []).append(x + width + gap / 2 if joined else x + width / 2)
+        below, above = list(exits[0]), list(exits[1])
+        y0 = floor + self.stack_height(below) + 1.2
+        top = y0 + 4.16 + length
+        for number, pair in enumerate(heads):
+            x = x0 + number * pitch
+            self.segment(x, y0, width, length)
+            for side, low in ((0, y0), (1, top - 2.08)):
+                if number + 1 < len(heads) and heads[number + 1][side] == pair[side] and pair[side] != dummy:
+                    self.box("m1", x + width - 0.02, low + 0.03, x + pitch + 0.02, low + 2.05)
+        self.implants(x0, y0, x0 + len(heads) * pitch - gap, top)
+
+        y = y0 - 1.2
+        for net in below:
+            bus = self.wide.get(net, 0.4)
+            centre = y - bus / 2
+            y -= bus + BUS_PITCH
+            for xs in exits[0][net]:
+                self.box("m1", xs - 0.13, centre - 0.16, xs + 0.13, y0 + 0.5)
+                self.centred("via1", xs, centre, 0.15, 0.15)
+            self.bus(net, row, centre, bus, min(exits[0][net]), max(exits[0][net]))
+        y = top + 1.2
+        for net in above:
+            bus = self.wide.get(net, 0.4)
+            centre = y + bus / 2
+            y += bus + BUS_PITCH
+            for xs in exits[1][net]:
+                self.box("m1", xs - 0.13, top - 0.5, xs + 0.13, centre + 0.16)
+                self.centred("via1", xs, centre, 0.15, 0.15)
+            self.bus(net, row, centre, bus, min(exits[1][net]), max(exits[1][net]))
+        self.row_tops.append(y)
+        return y0, y
+
+    def lying_run(self, x0, y0, segments, gap=2.0):
+        """Lying segments stacked upward from y0, each joined by met1 to the one
+        below where they share a net. Returns (left net, right net, centre y,
+        left head x, right head x) for each."""
+        placed = []
+        y = y0
+        for name, width, length, nets in segments:
+            left, right = nets
+            if placed and left == placed[-1][1]:
+                left, right = right, left
+            x_right = x0 + 2.08 + length + 1.04
+            if placed:
+                previous = placed[-1]
+                if left == previous[0]:
+                    self.box("m1", x0 + 0.03, previous[2], x0 + 2.05, y + width / 2)
+                elif right == previous[1]:
+                    self.box("m1", x_right - 1.01, previous[2], x_right + 1.01, y + width / 2)
+            self.segment(x0, y, width, length, lying=True)
+            placed.append((left, right, y + width / 2, x0 + 1.04, x_right))
+            y += width + gap
+        longest = max(length for _, _, length, _ in segments)
+        self.implants(x0, y0, x0 + 4.16 + longest, y - gap)
+        return placed
+
+    def exit(self, net, x, y):
+        """A via from met1 at x, y to a met2 bus of net that runs to its trunk."""
+        self.centred("via1", x, y, 0.15, 0.15)
+        self.bus(net, len(self.row_tops), y, 0.4, x, x)
+
+    def fixed_cell(self, path, x, y, skip=((236, 0),)):
+        """Copies the shapes of a kit cell's GDS into the top cell at x, y, without its labels."""
+        kit = db.Layout()
+        kit.read(str(path))
+        cell = kit.top_cell()
+        shift = db.DVector(x, y).to_itype(self.layout.dbu)
+        for index in kit.layer_indexes():
+            info = kit.get_info(index)
+            if (info.layer, info.datatype) in skip:
+                continue
+            shapes = db.Region(cell.begin_shapes_rec(index))
+            if not shapes.is_empty():
+                self.top.shapes(self.layout.layer(info.layer, info.datatype)).insert(shapes.moved(shift))
+        return cell.dbbox().moved(db.DVector(x, y))

@@ -1,0 +1,164 @@
+import os
+import sys
+from pathlib import Path
+
+import drawing
+from drawing import ROOT, island, chain, paired
+
+PORTS = "vtune trim0 trim1 trim2 trim3 vcm ib replica_mid vdd vss".split()
+WIDE = {"vdd": 1.0, "vss": 1.0, "amp_tail": 0.8}
+PNP = Path(os.environ.get("PDK_ROOT", "/usr/local/share/pdk")) / \
+    "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/sky130_fd_pr__pnp_05v5_W3p40L3p40.gds"
+
+ports, devices = drawing.subcircuit("tuning_loop")
+assert ports == PORTS, ports
+replica = drawing.instance("triode_res", devices["xreplica"]["nets"], "xreplica")
+canvas = drawing.BlockDrawing("tuning_loop", WIDE)
+
+
+def each(*names):
+    """Finger pairs of devices, in order."""
+    return [name for name in names for _ in range(devices[name]["nf"] // 2)]
+
+
+def line(kind, sequence, body, lvt=True):
+    """One island of finger pairs with a dummy pair at each end."""
+    width, length, _ = drawing.fingers(devices, sequence[0])
+    return paired(kind, width, length, ["dummy"] + sequence + ["dummy"], devices, body, dummy=(body, body), lvt=lvt)
+
+
+def dummy(kind, name, rail):
+    width, length, _ = drawing.fingers(devices, name)
+    return island(kind, width, length, [rail, rail], [rail], rail)
+
+
+def standard(item):
+    return dict(item, lvt=False, well="standard")
+
+
+# REPLICA POCKET
+# The replica is split into odd and even units, each half in a p-well hole
+# of its own, as every filter resistor is.
+end, mid = replica["xa1"]["nets"][0], replica["xa1"]["nets"][2]
+other = replica["xb1"]["nets"][2]
+halves = []
+for half in (1, 2):
+    regions, gates = [end], []
+    for unit in range(half, 11, 2):
+        gate = replica[f"xa{unit}"]["nets"][1]
+        regions += [mid, other if regions[-1] == end else end]
+        gates += [gate, gate]
+    cell = replica["xa1"]
+    halves.append(dict(island("n", cell["w"], cell["l"], regions, gates, mid), well=half))
+y = canvas.row(0.0, 0.0, halves, pocket=True, group_gap=3.0, top_tap=("n", "vdd"))
+pocket_base = canvas.top.dbbox_per_layer(canvas.index["diff"]).bottom
+
+# TEMPERATURE SHARE PNP
+# Placed right of the pocket with its emitter and its tied base and collector
+# on buses that cross the pocket between its bus stacks.
+pnp = canvas.fixed_cell(PNP, 60.0, pocket_base + 0.7 - 3.35)
+px, py = pnp.left, pnp.bottom
+canvas.box("m1", px + 0.2, py + 1.5, px + 1.25, py + 5.2)
+for yc in drawing.spread(3.7, 0.17, 0.5, 0.2):
+    canvas.centred("mcon", px + 0.38, py + 1.5 + yc, 0.17, 0.17)
+    canvas.centred("mcon", px + 1.125, py + 1.5 + yc, 0.17, 0.17)
+canvas.exit("vss", px + 0.7, py + 2.2)
+canvas.exit("share_emitter", px + 3.35, py + 3.35)
+y += 2.0
+
+# TAP CHAIN AND R_X
+# Base then steps in one run, R_x and the amplifier's gain resistor lying beside it.
+taps = [f"tap{k}" for k in range(16)]
+segments = [(name, data["w"], data["l"], tuple(data["nets"][:2])) for name, data in devices.items()
+            if name.startswith(("xrbase", "xrstep"))]
+base, y = canvas.series_run(0.0, y, segments, set(taps) | {"return"}, "vss")
+lying = [(name, data["w"], data["l"], tuple(data["nets"][:2])) for name, data in devices.items()
+         if name.startswith("xshres") or name == "xrgain"]
+run_right = canvas.top.dbbox().right
+ends = canvas.lying_run(run_right + 4.0, base + 0.5, lying)
+for left, right, centre, x_left, x_right in ends:
+    if left in ("share_top", "vss", "amp_diode"):
+        canvas.exit(left, x_left, centre)
+    if right == "amp_out":
+        canvas.box("m1", x_right - 0.4, centre, x_right + 0.4, centre + 2.0)
+        canvas.exit(right, x_right, centre + 1.6)
+y += 2.0
+
+# SELECTION TREE, TRIM INVERTERS AND REPLICA MIRROR DIODE
+row = []
+for kind in ("n", "p"):
+    for level, count in ((1, 8), (2, 4), (3, 2), (4, 1)):
+        for pair in range(count):
+            row.append(standard(chain(kind, devices, [f"x{kind}{level}_{2 * pair}", f"x{kind}{level}_{2 * pair + 1}"],
+                                      "vss" if kind == "n" else "vdd")))
+    row += [standard(chain(kind, devices, [f"xinv{kind}{bit}"], "vss" if kind == "n" else "vdd")) for bit in range(4)]
+row.append(line("p", each("xpmirror"), "vdd"))
+y = canvas.row(0.0, y, row) + 2.0
+
+# CURRENT UNITS
+# Thirty replica units around the two tap units and the share's feed, one island each.
+units = [f"xprep{k}" for k in range(1, 16)] + ["xptap1", "xshfeed", "xptap2"] + [f"xprep{k}" for k in range(16, 31)]
+row = [dummy("p", "xprep1", "vdd")]
+for name in units:
+    drain, gate, source = devices[name]["nets"][:3]
+    row.append(island("p", devices[name]["w"], devices[name]["l"], [source, drain], [gate], "vdd"))
+row.append(dummy("p", "xprep1", "vdd"))
+y = canvas.row(0.0, y, row) + 2.0
+
+# NMOS BIAS, LOADS, SERVO SINK AND SHARE FOLLOWERS
+row = [standard(line("n", each("xnpbias")[:2] + each("xnmirror")[:1] + each("xnbias")
+                     + each("xnmirror")[1:] + each("xnpbias")[2:], "vss"))]
+loads = ["xncasb", "xadrive1", "xaload1a", "xaload2a", "xaload2b", "xaload1b", "xadrive2"]
+row.append(dummy("n", "xaload1a", "vss"))
+row += [paired("n", *drawing.fingers(devices, name)[:2], [name], devices, "vss") for name in loads]
+row.append(dummy("n", "xaload1a", "vss"))
+row += [paired("n", *drawing.fingers(devices, "xacas")[:2], each("xacas"), devices, "vss"),
+        paired("n", *drawing.fingers(devices, "xncast")[:2], each("xncast"), devices, "vss")]
+row += [dummy("n", "xsload1", "vss"), chain("n", devices, ["xsload1", "xsload2"], "vss"),
+        dummy("n", "xsload1", "vss"), chain("n", devices, ["xsink"], "vss")]
+row += [dummy("n", "xshref", "vss"), chain("n", devices, ["xshfol1", "xshfol2", "xshfol3"], "vss"),
+        chain("n", devices, ["xshref"], "vss"),
+        chain("n", devices, ["xshfol4", "xshfol5", "xshfol6", "xshfol7"], "vss"), dummy("n", "xshref", "vss")]
+y = canvas.row(0.0, y, row) + 2.0
+
+# PMOS BIAS, TAILS, PULL-UPS AND SERVO PAIR
+sequence = each("xapull1", "xapull2", "xatail1", "xatail2", "xatail3", "xatail4", "xpbias1", "xpbias2",
+                "xpbias3", "xpbias4", "xatail5", "xatail6", "xatail7", "xatail8", "xapull3", "xapull4")
+y = canvas.row(0.0, y, [line("p", sequence, "vdd", lvt=False)]) + 2.0
+sequence = each("xpcas1", "xstail1", "xpbias5", "xpbias6", "xpbias7", "xpbias8", "xstail2", "xpcas2")
+row = [line("p", sequence, "vdd", lvt=False)]
+row += drawing.matched("p", devices, "xsin1", "xsin2", "servo_tail", ("servo_tail", "servo_tail"))
+y = canvas.row(0.0, y, row) + 2.0
+
+# LOOP AMPLIFIER PAIR, BIAS DIODES AND SHARE MIRROR
+pair = drawing.matched("p", devices, "xain1", "xain2", "amp_tail", ("amp_tail", "amp_tail"), rows=2)
+y = canvas.row(0.0, y, [pair[0], line("p", each("xpref", "xpcopy"), "vdd")]) + 2.0
+sequence = each(*[f"xshmir{k}" for k in range(1, 9)], "xshtap", *[f"xshmir{k}" for k in range(9, 17)])
+y = canvas.row(0.0, y, [pair[1], line("p", sequence, "vdd")])
+rows_box = canvas.top.dbbox()
+
+# CAPACITORS
+# Drawn in a cell of their own and placed mirrored over the device rows, whose
+# wiring stays on met1 and met2, with their straps toward the channel.
+devices_cell = canvas.top
+canvas.top = canvas.layout.create_cell("capacitors")
+cap_links = len(canvas.links)
+cy = 0.0
+for name in ("xccomp", "xcboot"):
+    data = devices[name]
+    cy += canvas.mim_array(0.0, cy, 1, 1, data["w"], data["l"], *data["nets"][:2]) + 2.0
+count, side, nets = drawing.unit_capacitors(devices, "xcres")
+cy += canvas.mim_array(0.0, cy, count, count, side, side, *nets) + 2.0
+caps = canvas.top
+caps_box = caps.dbbox()
+canvas.top = devices_cell
+
+# CHANNEL
+canvas.plan_channel(PORTS)
+canvas.place(caps, 2.0 + caps_box.right, 0.0, cap_links, mirror=True)
+canvas.draw_channel(PORTS)
+
+output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/tuning_loop.gds"
+bounds = canvas.write(output)
+print(f"tuning_loop: {bounds.width():.1f} x {bounds.height():.1f} um, rows {rows_box.width():.1f} um wide, "
+      f"capacitors {caps_box.width():.1f} x {caps_box.height():.1f} um, {canvas.tracks} channel tracks -> {output}")
