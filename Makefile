@@ -34,12 +34,17 @@ $(OSDI_DIR)/%.osdi: model/%.va
 	openvaf $< -o $@
 
 SECTIONS := biquad_q193 biquad_q071 biquad_q052
+BLOCKS += tuning_loop
 DRAWN := layout/drawing.py circuits/triode_res.sp circuits/gate_switch.sp
 
 layout: $(SECTIONS:%=build/gds/%.gds)
+layout: build/gds/tuning_loop.gds
 
 build/gds/biquad_q193.gds: layout/biquad_q193.py $(DRAWN) circuits/biquad_q193.sp circuits/fd_amp.sp
 	$(PYTHON_EXE) layout/biquad_q193.py $@
+
+build/gds/tuning_loop.gds: layout/tuning_loop.py layout/drawing.py circuits/tuning_loop.sp circuits/triode_res.sp
+	$(PYTHON_EXE) layout/tuning_loop.py $@
 
 build/gds/biquad_q071.gds build/gds/biquad_q052.gds: build/gds/%.gds: layout/lite_section.py $(DRAWN) circuits/%.sp circuits/fd_amp_lite.sp
 	$(PYTHON_EXE) layout/lite_section.py $* $@
@@ -48,7 +53,7 @@ build/gds/biquad_q071.gds build/gds/biquad_q052.gds: build/gds/%.gds: layout/lit
 # its parallel fingers merged into one instance, which is exact in a
 # capacitance-only extraction and cuts the transient time by about half.
 extracted: layout
-	for cell in $(SECTIONS); do \
+	for cell in $(SECTIONS) $(BLOCKS); do \
 		signoff extract signoff/$$cell.toml $$cell && \
 		$(PYTHON) -m tatrim.extraction build/extracted/$$cell.spice build/extracted/$$cell.merged.spice || exit 1; \
 	done

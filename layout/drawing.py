@@ -719,41 +719,50 @@ class BlockDrawing(Drawing):
         self.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
 
     def series_run(self, x0, floor, segments, outside, dummy, gap=2.0):
-        """Identical segments of one series string side by side, joined at alternate
-        ends by met1, with a dummy segment on the dummy net at each end. Joins on
-        nets in outside get a strap to a met2 bus. Returns the base of the bodies
-        and the top of what the run used."""
+        """Segments of one series string side by side on one baseline, joined at
+        alternate ends by met1, with a dummy segment of the first one's size on the
+        dummy net at each end. Joins on nets in outside get a strap to a met2 bus.
+        Returns the base of the bodies and the top of what the run used."""
         row = len(self.row_tops)
-        sizes = {(width, length) for _, width, length, _ in segments}
-        assert len(sizes) == 1, sizes
-        (width, length), = sizes
-        heads = [(dummy, dummy)]
-        for number, (name, _, _, nets) in enumerate(segments):
+        widths = {width for _, width, _, _ in segments}
+        assert len(widths) == 1, widths
+        width, = widths
+        first = segments[0][2]
+        heads = [(dummy, dummy, first)]
+        for number, (name, _, length, nets) in enumerate(segments):
             low, high = nets if number % 2 == 0 else nets[::-1]
             if number:
                 assert (heads[-1][1] if number % 2 else heads[-1][0]) == nets[0], name
-            heads.append((low, high))
-        heads.append((dummy, dummy))
+            heads.append((low, high, length))
+        heads.append((dummy, dummy, first))
         pitch = width + gap
-        exits = [{}, {}]            # bottom and top: net -> x of its straps
+        tallest = max(length for _, _, length in heads)
+
+        def joined(number, side):
+            net = heads[number][side]
+            return number + 1 < len(heads) and heads[number + 1][side] == net and net != dummy
+
+        exits = [{}, {}]            # bottom and top: net -> (x, head top) of its straps
         for side in (0, 1):
-            for number, pair in enumerate(heads):
-                net = pair[side]
-                joined = number + 1 < len(heads) and heads[number + 1][side] == net and net != dummy
-                if number and heads[number - 1][side] == net and net != dummy:
+            for number, head in enumerate(heads):
+                net = head[side]
+                if number and joined(number - 1, side):
                     continue
-                x = x0 + number * pitch
                 if net in outside or net == dummy:
-                    exits[side].setdefault(net, []).append(x + width + gap / 2 if joined else x + width / 2)
+                    x = x0 + number * pitch
+                    exits[side].setdefault(net, []).append(
+                        (x + width + gap / 2 if joined(number, side) else x + width / 2, head[2]))
         below, above = list(exits[0]), list(exits[1])
         y0 = floor + self.stack_height(below) + 1.2
-        top = y0 + 4.16 + length
-        for number, pair in enumerate(heads):
+        top = y0 + 4.16 + tallest
+        for number, head in enumerate(heads):
             x = x0 + number * pitch
-            self.segment(x, y0, width, length)
-            for side, low in ((0, y0), (1, top - 2.08)):
-                if number + 1 < len(heads) and heads[number + 1][side] == pair[side] and pair[side] != dummy:
-                    self.box("m1", x + width - 0.02, low + 0.03, x + pitch + 0.02, low + 2.05)
+            self.segment(x, y0, width, head[2])
+            if joined(number, 0):
+                self.box("m1", x + width - 0.02, y0 + 0.03, x + pitch + 0.02, y0 + 2.05)
+            if joined(number, 1):
+                lows = (y0 + 2.08 + head[2], y0 + 2.08 + heads[number + 1][2])
+                self.box("m1", x + width - 0.02, min(lows) + 0.03, x + pitch + 0.02, max(lows) + 2.05)
         self.implants(x0, y0, x0 + len(heads) * pitch - gap, top)
 
         y = y0 - 1.2
@@ -761,19 +770,19 @@ class BlockDrawing(Drawing):
             bus = self.wide.get(net, 0.4)
             centre = y - bus / 2
             y -= bus + BUS_PITCH
-            for xs in exits[0][net]:
+            for xs, _ in exits[0][net]:
                 self.box("m1", xs - 0.13, centre - 0.16, xs + 0.13, y0 + 0.5)
                 self.centred("via1", xs, centre, 0.15, 0.15)
-            self.bus(net, row, centre, bus, min(exits[0][net]), max(exits[0][net]))
+            self.bus(net, row, centre, bus, min(xs for xs, _ in exits[0][net]), max(xs for xs, _ in exits[0][net]))
         y = top + 1.2
         for net in above:
             bus = self.wide.get(net, 0.4)
             centre = y + bus / 2
             y += bus + BUS_PITCH
-            for xs in exits[1][net]:
-                self.box("m1", xs - 0.13, top - 0.5, xs + 0.13, centre + 0.16)
+            for xs, length in exits[1][net]:
+                self.box("m1", xs - 0.13, y0 + 3.66 + length, xs + 0.13, centre + 0.16)
                 self.centred("via1", xs, centre, 0.15, 0.15)
-            self.bus(net, row, centre, bus, min(exits[1][net]), max(exits[1][net]))
+            self.bus(net, row, centre, bus, min(xs for xs, _ in exits[1][net]), max(xs for xs, _ in exits[1][net]))
         self.row_tops.append(y)
         return y0, y
 
