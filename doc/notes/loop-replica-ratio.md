@@ -16,4 +16,4 @@ The three drops fit drop(k) = 1.4834 mV (25 + k) + 0.655 mV to within 0.05 mV, s
 
 ## Fix
 
-None is needed for the first cut. The row leaves 0.16 % of margin, and a step segment drawn at half its length moves the figure to 1.40 %, so the row still catches a chain fault of a third of a step. If the margin is wanted back, the amplifier's systematic offset is the term to reduce.
+None is needed for the first cut. The row leaves 0.16 % of margin, and the planted fault (one step segment drawn 9 um long instead of 18.25 um) moves code 15 by 1.2 % and the figure to 1.40 %. If the margin is wanted back, the amplifier's systematic offset is the term to reduce.
