@@ -829,3 +829,14 @@ class BlockDrawing(Drawing):
             if not shapes.is_empty():
                 self.top.shapes(self.layout.layer(info.layer, info.datatype)).insert(shapes.moved(shift))
         return cell.dbbox().moved(db.DVector(x, y))
+
+
+class Widths(dict):
+    """Bus widths by net, with a default of its own for the nets not listed."""
+
+    def __init__(self, widths, default):
+        super().__init__(widths)
+        self.default = default
+
+    def get(self, net, default=None):
+        return super().get(net, self.default)

@@ -10,10 +10,15 @@ WIDE = {"vdd": 1.0, "vss": 1.0, "amp_tail": 0.8}
 PNP = Path(os.environ.get("PDK_ROOT", "/usr/local/share/pdk")) / \
     "sky130A/libs.tech/klayout/pymacros/cells/fixed_devices/bjt/pnp/sky130_fd_pr__pnp_05v5_W3p40L3p40.gds"
 
+# The loop is drawn denser than the sections, with narrower buses at a tighter
+# pitch and a narrower channel.
+drawing.BUS_PITCH = 0.3
+drawing.TRACK = 2.0
+
 ports, devices = drawing.subcircuit("tuning_loop")
 assert ports == PORTS, ports
 replica = drawing.instance("triode_res", devices["xreplica"]["nets"], "xreplica")
-canvas = drawing.BlockDrawing("tuning_loop", WIDE)
+canvas = drawing.BlockDrawing("tuning_loop", drawing.Widths(WIDE, 0.3))
 
 
 def each(*names):
@@ -84,7 +89,8 @@ for left, right, centre, x_left, x_right in ends:
         canvas.exit(right, x_right, centre + 1.6)
 y += 2.0
 
-# SELECTION TREE, TRIM INVERTERS AND REPLICA MIRROR DIODE
+# SELECTION TREE, TRIM INVERTERS, REPLICA MIRROR DIODE AND NMOS
+# One row, so that the tree's many nets share one bus stack with the nmos.
 row = []
 for kind in ("n", "p"):
     for level, count in ((1, 8), (2, 4), (3, 2), (4, 1)):
@@ -93,20 +99,9 @@ for kind in ("n", "p"):
                                       "vss" if kind == "n" else "vdd")))
     row += [standard(chain(kind, devices, [f"xinv{kind}{bit}"], "vss" if kind == "n" else "vdd")) for bit in range(4)]
 row.append(line("p", each("xpmirror"), "vdd"))
-y = canvas.row(0.0, y, row) + 2.0
 
-# CURRENT UNITS
-# Thirty replica units around the two tap units and the share's feed, one island each.
-units = [f"xprep{k}" for k in range(1, 16)] + ["xptap1", "xshfeed", "xptap2"] + [f"xprep{k}" for k in range(16, 31)]
-row = [dummy("p", "xprep1", "vdd")]
-for name in units:
-    drain, gate, source = devices[name]["nets"][:3]
-    row.append(island("p", devices[name]["w"], devices[name]["l"], [source, drain], [gate], "vdd"))
-row.append(dummy("p", "xprep1", "vdd"))
-y = canvas.row(0.0, y, row) + 2.0
-
-# NMOS BIAS, LOADS, SERVO SINK AND SHARE FOLLOWERS
-row = [standard(line("n", each("xnpbias")[:2] + each("xnmirror")[:1] + each("xnbias")
+# nmos bias, loads, servo sink and share followers
+row += [standard(line("n", each("xnpbias")[:2] + each("xnmirror")[:1] + each("xnbias")
                      + each("xnmirror")[1:] + each("xnpbias")[2:], "vss"))]
 loads = ["xncasb", "xadrive1", "xaload1a", "xaload2a", "xaload2b", "xaload1b", "xadrive2"]
 row.append(dummy("n", "xaload1a", "vss"))
@@ -119,6 +114,16 @@ row += [dummy("n", "xsload1", "vss"), chain("n", devices, ["xsload1", "xsload2"]
 row += [dummy("n", "xshref", "vss"), chain("n", devices, ["xshfol1", "xshfol2", "xshfol3"], "vss"),
         chain("n", devices, ["xshref"], "vss"),
         chain("n", devices, ["xshfol4", "xshfol5", "xshfol6", "xshfol7"], "vss"), dummy("n", "xshref", "vss")]
+y = canvas.row(0.0, y, row) + 2.0
+
+# CURRENT UNITS
+# Thirty replica units around the two tap units and the share's feed, one island each.
+units = [f"xprep{k}" for k in range(1, 16)] + ["xptap1", "xshfeed", "xptap2"] + [f"xprep{k}" for k in range(16, 31)]
+row = [dummy("p", "xprep1", "vdd")]
+for name in units:
+    drain, gate, source = devices[name]["nets"][:3]
+    row.append(island("p", devices[name]["w"], devices[name]["l"], [source, drain], [gate], "vdd"))
+row.append(dummy("p", "xprep1", "vdd"))
 y = canvas.row(0.0, y, row) + 2.0
 
 # PMOS BIAS, TAILS, PULL-UPS AND SERVO PAIR
