@@ -71,7 +71,7 @@ build/netlists/tatrim.sp: tools/lvs_schematic.py circuits/tatrim.sp
 	$(PYTHON) -m tools.lvs_schematic circuits/tatrim.sp $@
 
 macro-extracted: macro
-	signoff extract signoff/macro.toml tatrim
+	signoff extract signoff/extract/tatrim.toml tatrim
 	$(PYTHON) -m tatrim.extraction build/extracted/tatrim.spice build/extracted/tatrim.merged.spice
 	$(PYTHON) -m tools.bench_netlist build/extracted/tatrim.merged.spice circuits/tatrim.sp build/extracted/tatrim.bench.spice
 

@@ -28,7 +28,8 @@ class Corner:
 
 
 def defined(netlist, name):
-    return re.search(rf"^\.subckt\s+{name}\s", Path(netlist).read_text(), re.M | re.I) is not None
+    path = Path(netlist)
+    return path.is_file() and re.search(rf"^\.subckt\s+{name}\s", path.read_text(), re.M | re.I) is not None
 
 
 def deck(corner, title, body, temp=None, parents=PARENTS):
@@ -72,6 +73,9 @@ def nodesets(instance, out_p, out_n):
     """
     nodes = [f"{instance}.a1p", f"{instance}.a1n", f"{instance}.a2p", f"{instance}.a2n", out_p, out_n]
     nodes += [f"{instance}.xs{index}.{side}" for index in (1, 2, 3) for side in ("sp", "sn")]
+    # The drawn macro's flat extraction names them xs1_sp and so on. ngspice
+    # passes over a node set that the netlist lacks, so both names are given.
+    nodes += [f"{instance}.xs{index}_{side}" for index in (1, 2, 3) for side in ("sp", "sn")]
     return ".nodeset " + " ".join(f"v({node})=0.5" for node in nodes) + "\n"
 
 

@@ -9,19 +9,20 @@ from drawing import ROOT, snap
 LEAVES = ("xs1", "xs2", "xs3", "xloop", "xbias")
 TOP_LAYERS = {"m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "m4pin": (71, 16), "m4text": (71, 5)}
 PAIRS = [("inp", "inn"), ("a1p", "a1n"), ("a2p", "a2n"), ("outp", "outn")]
-SUPPLY_DROPS = 3                # m5 straps from every leaf's vdd and vss trunks
+SUPPLY_DROPS = 3                # m5 straps from every long vdd and vss trunk
 M5_WIDTH, M5_SPACE = 1.6, 1.6
 M4_WIDTH, M4_SPACE = 1.2, 0.5
 SUPPLY_WIDTH = 2.6
 PAD4 = 1.2                      # m4 under a via3 and via4 stack
-GAP = 5.0                       # between blocks in a column, and around the spine
-FOOT = 9.0                      # below the lowest block, for the pins and the vss bar
+GAP = 5.0                       # between blocks, and between blocks and the spine
+EDGE = 9.0                      # above the highest block, for the pins and the vss bar
 
-# The spine's lines from left to right. vtune runs between two vss lines, and
-# each pair of a differential net lies side by side.
-SPINE = (["vdd", "ch0", "ch1", "ch2", "ch3", "ch4", "trim0", "trim1", "trim2", "trim3",
-          "iref", "ibloop", "ib1", "ib2", "ib3", "vcm"]
-         + [net for pair in PAIRS for net in pair] + ["vss_shield", "vtune", "vss"])
+# The spine's lines from left to right, with the loop's nets every other line
+# so that their met5 risers from the loop keep their spacing. The loop's nets
+# go in the order of their runs from the top down, so that no run crosses
+# another's riser. vtune lies between two vss lines and each pair side by side.
+SPINE = ["vdd", "ch0", "ibloop", "ch1", "vcm", "ch2", "trim3", "ch3", "trim2", "ch4", "trim1", "iref", "trim0",
+         "ib1", "ib2", "ib3"] + [net for pair in PAIRS for net in pair] + ["vss_shield", None, "vtune", None, "vss"]
 
 
 def box(x1, y1, x2, y2):
@@ -64,6 +65,10 @@ class Block:
         leaf_top = source.top_cell()
         self.cell = layout.create_cell(self.cell_name)
         self.cell.copy_tree(leaf_top)
+        # The leaves' labels go, since the flattened extraction would join every
+        # two pins of one name (the outp of each section).
+        for number in (drawing.LAYERS["m3text"], drawing.LAYERS["m3pin"]):
+            self.cell.shapes(layout.layer(*number)).clear()
         self.box = self.cell.dbbox()
         leaf_ports, devices = drawing.subcircuit(self.cell_name)
         nets = dict(zip(leaf_ports, leaves[instance]["nets"]))
@@ -78,12 +83,17 @@ class Block:
             assert len(found) == 1, (self.cell_name, text.string)
             if text.string in used:
                 self.pins[nets[text.string]] = found[0].bbox().to_dtype(source.dbu)
-        self.m4 = db.Region(leaf_top.begin_shapes_rec(source.find_layer(71, 20))) if source.find_layer(71, 20) is not None else db.Region()
+        m4 = source.find_layer(71, 20)
+        # copied out of the leaf's layout, which the region would otherwise only refer to
+        self.m4 = db.Region(leaf_top.begin_shapes_rec(m4)).merged() if m4 is not None else db.Region()
         self.x = self.y = 0.0
+        self.side = None
 
-    def place(self, x, y):
-        """Puts the lower left corner of the leaf's outline at x, y."""
+    def place(self, x, y, side):
+        """Puts the lower left corner of the leaf's outline at x, y. side is where
+        the block lies from the spine: left, right or below."""
         self.x, self.y = snap(x - self.box.left), snap(y - self.box.bottom)
+        self.side = side
         top.insert(db.DCellInstArray(self.cell.cell_index(), db.DTrans(db.DVector(self.x, self.y))))
 
     def trunk(self, net):
@@ -93,63 +103,54 @@ class Block:
 blocks = {instance: Block(instance) for instance in LEAVES}
 q193, q071, q052, loop, bias = (blocks[name] for name in LEAVES)
 
-
 # FLOORPLAN
-# q193 heads the left column and q071 the right one, so that a1p and a1n stay
-# short. The loop goes under q193 or under q052, whichever gives the smaller
-# outline, and the bias under the shorter column.
-def floorplan(loop_left):
-    left = [q193] + ([loop] if loop_left else [])
-    right = [q071, q052] + ([] if loop_left else [loop])
-    heights = [sum(block.box.height() for block in column) + GAP * (len(column) - 1) for column in (left, right)]
-    shorter = 0 if heights[0] < heights[1] else 1
-    (left, right)[shorter].append(bias)
-    heights[shorter] += GAP + bias.box.height()
-    spine = 2 * GAP + sum(M4_WIDTH + M4_SPACE for _ in SPINE) + 2 * (SUPPLY_WIDTH - M4_WIDTH)
-    widths = [max(block.box.width() for block in column) for column in (left, right)]
-    area = (widths[0] + spine + widths[1]) * (FOOT + max(heights))
-    return area, left, right, widths, spine, max(heights)
-
-
-_, left, right, widths, spine_width, height = min((floorplan(choice) for choice in (True, False)), key=lambda plan: plan[0])
-ceiling = FOOT + height
-for column, align in ((left, "right"), (right, "left")):
-    y = ceiling
-    for block in column:
-        y -= block.box.height()
-        x = widths[0] - block.box.width() if align == "right" else widths[0] + spine_width
-        block.place(x, y)
-        y -= GAP
-leaf_m4 = db.Region()
-for block in blocks.values():
-    leaf_m4 += block.m4.moved(db.Vector(int(round(block.x / layout.dbu)), int(round(block.y / layout.dbu))))
-leaf_m4.merge()
-
-x = widths[0] + GAP + SUPPLY_WIDTH / 2
+# The sections in one row in signal order over the loop, with the spine
+# between q193 and q071 and the bias above q071. Every pin of the macro sits
+# on the top edge at the end of its spine line.
+x = GAP + SUPPLY_WIDTH / 2
 spine_x = {}
 for net in SPINE:
-    wide = net in ("vdd", "vss")
-    if wide and spine_x:
+    if net in ("vdd", "vss") and spine_x:
         x += (SUPPLY_WIDTH - M4_WIDTH) / 2
-    spine_x[net] = snap(x)
-    x += M4_WIDTH + M4_SPACE + ((SUPPLY_WIDTH - M4_WIDTH) / 2 if wide else 0)
+    if net:
+        spine_x[net] = snap(x)
+    x += M4_WIDTH + M4_SPACE + ((SUPPLY_WIDTH - M4_WIDTH) / 2 if net in ("vdd", "vss") else 0)
+spine_width = x - M4_SPACE + GAP
+
+loop.place(0.0, 0.0, "below")
+row = loop.box.height() + GAP
+spine_left = q193.box.width()
+q193.place(0.0, row, "left")
+q071.place(spine_left + spine_width, row, "right")
+q052.place(spine_left + spine_width + q071.box.width() + GAP, row, "right")
+bias.place(spine_left + spine_width, row + q071.box.height() + GAP, "right")
+spine_bottom = row - GAP / 2
+ceiling = row + max(block.box.height() for block in (q193, q071, q052)) + EDGE
+spine_x = {net: snap(spine_left + value) for net, value in spine_x.items()}
+
+leaf_m4 = db.Region()
+for block in blocks.values():
+    leaf_m4 += block.m4.moved(db.Vector(round(block.x / layout.dbu), round(block.y / layout.dbu)))
+leaf_m4.merge()
 
 
 # ROUTES
-# Every leaf pin is reached by a via3 and via4 stack on its trunk, an optional
-# jog along the trunk's x, and a met5 run to its net's spine line on met4.
+# Every leaf pin is reached by a via3 and via4 stack on its trunk, a jog
+# along the trunk's x where its own y is taken, and a met5 run to its net's
+# spine line on met4. A run from the loop rises on met5 at the line's x to
+# the foot of the spine.
 class Router:
     def __init__(self):
         self.m5 = []            # (net, box)
         self.m4 = []            # (net, box) drawn at the top level inside leaves
-        self.routes = {}        # net -> list of connections
+        self.routes = {}        # net -> list of routes
 
-    def clear(self, net, m5, m4):
+    def clear(self, net, m5, m4, own=()):
         # shapes of one net either overlap or keep the spacing, to avoid notches
         def fits(other, shape, mine, space):
             return apart(shape, mine, space) or (other == net and overlap(shape, mine))
 
-        if not all(fits(other, shape, mine, M5_SPACE) for other, shape in self.m5 for mine in m5):
+        if not all(fits(other, shape, mine, M5_SPACE) for other, shape in list(self.m5) + list(own) for mine in m5):
             return False
         if not all(fits(other, shape, mine, 0.3) for other, shape in self.m4 for mine in m4):
             return False
@@ -159,55 +160,64 @@ class Router:
                 return False
         return True
 
-    def shapes(self, net, x, y_drop, y_line, jog):
+    def shapes(self, net, block, x, y_drop, y_line, jog):
         end = spine_x[net]
         direction = 1 if end > x else -1
         m5 = [square(x, y_line, M5_WIDTH), box(x, y_line - M5_WIDTH / 2, end + 0.8 * direction, y_line + M5_WIDTH / 2)]
+        if block.side == "below":
+            m5.append(box(end - M5_WIDTH / 2, y_line, end + M5_WIDTH / 2, spine_bottom + 0.8))
         m4 = [square(x, y_drop, PAD4)]
         if y_line != y_drop:
             if jog == "m5":
-                m5.append(box(x - M5_WIDTH / 2, y_drop, x + M5_WIDTH / 2, y_line))
-                m5.append(square(x, y_drop, M5_WIDTH))
+                m5 += [box(x - M5_WIDTH / 2, y_drop, x + M5_WIDTH / 2, y_line), square(x, y_drop, M5_WIDTH)]
             else:
-                m4.append(box(x - 0.3, y_drop, x + 0.3, y_line))
-                m4.append(square(x, y_line, PAD4))
+                m4 += [box(x - 0.3, y_drop, x + 0.3, y_line), square(x, y_line, PAD4)]
         return m5, m4
 
-    def connect(self, net, block, preferred=None, shield=False, exact=None):
-        """Routes one pin. exact = (y_drop, y_line, jog) forces a route, else the nearest free one."""
-        trunk = block.trunk(net)
-        side = "left" if block in left else "right"
-        x = snap(trunk.center().x)
+    def shields(self, block, x, y_line):
+        """vss lines on both sides of a vtune run, each to a vss spine line. The
+        loop's lower shield rises to the right of vtune's riser, the upper to its left."""
+        result = []
+        for offset in (-1, 1):
+            ys = y_line + offset * (M5_WIDTH + M5_SPACE)
+            if block.side == "below":
+                anchor = spine_x["vss"] if offset < 0 else spine_x["vss_shield"]
+            else:
+                anchor = spine_x["vss_shield"] if block.side == "left" else spine_x["vss"]
+            direction = 1 if anchor > x else -1
+            # the shields stop short of the pad, so that a jog passes them
+            result.append(box(x + 2.4 * direction, ys - M5_WIDTH / 2, anchor + 0.8 * direction, ys + M5_WIDTH / 2))
+            if block.side == "below":
+                result.append(box(anchor - M5_WIDTH / 2, ys, anchor + M5_WIDTH / 2, spine_bottom + 0.8))
+        return result
+
+    def candidates(self, trunk, preferred):
         low, high = trunk.bottom + 0.3, trunk.top - 0.3
-        if exact:
-            candidates = [exact]
-        else:
-            start = snap(min(max(preferred if preferred is not None else trunk.center().y, low), high))
-            candidates = []
-            for step in range(0, 1200):
-                for sign in (1, -1):
-                    y_line = snap(start + sign * 0.5 * step)
-                    y_drop = snap(min(max(y_line, low), high))
-                    candidates += [(y_drop, y_line, "m5"), (y_drop, y_line, "m4")] if y_drop != y_line else [(y_drop, y_line, "m5")]
-        for y_drop, y_line, jog in candidates:
-            if not FOOT / 2 < y_line < ceiling:
+        start = snap(min(max(preferred if preferred is not None else trunk.center().y, low), high))
+        for step in range(0, 1600):
+            for sign in ((1, -1) if step else (1,)):
+                y_line = snap(start + sign * 0.5 * step)
+                y_drop = snap(min(max(y_line, low), high))
+                yield y_drop, y_line, "m5"
+                if y_drop != y_line:
+                    yield y_drop, y_line, "m4"
+
+    def connect(self, net, block, preferred=None, exact=None):
+        """Routes one pin: exact = (y_drop, y_line, jog), or else the nearest free route."""
+        trunk = block.trunk(net)
+        x = snap(trunk.center().x)
+        for y_drop, y_line, jog in [exact] if exact else self.candidates(trunk, preferred):
+            if not EDGE / 2 < y_line < ceiling - EDGE or (block.side == "below" and y_line > spine_bottom - 2.0):
                 continue
-            m5, m4 = self.shapes(net, x, y_drop, y_line, jog)
-            extra = []
-            if shield:
-                # the shields stop short of the pad, so that a jog passes them
-                anchor = spine_x["vss_shield"] if side == "left" else spine_x["vss"]
-                direction = 1 if anchor > x else -1
-                for offset in (-1, 1):
-                    ys = y_line + offset * (M5_WIDTH + M5_SPACE)
-                    extra.append(box(x + 2.4 * direction, ys - M5_WIDTH / 2, anchor + 0.8 * direction, ys + M5_WIDTH / 2))
-                if not self.clear("vss", extra, []) or not all(apart(a, b, M5_SPACE) for a in extra for b in m5):
-                    continue
+            m5, m4 = self.shapes(net, block, x, y_drop, y_line, jog)
+            extra = self.shields(block, x, y_line) if net == "vtune" else []
+            if extra and not self.clear("vss", extra, [], own=[(net, shape) for shape in m5]):
+                continue
             if not self.clear(net, m5, m4):
                 continue
             self.m5 += [(net, shape) for shape in m5] + [("vss", shape) for shape in extra]
             self.m4 += [(net, shape) for shape in m4]
-            route = {"net": net, "x": x, "y_drop": y_drop, "y_line": y_line, "jog": jog, "side": side,
+            route = {"net": net, "x": x, "y_drop": y_drop, "y_line": y_line, "jog": jog,
                      "block": block, "m5": m5, "m4": m4, "shields": extra}
             self.routes.setdefault(net, []).append(route)
             return route
@@ -215,16 +225,21 @@ class Router:
 
     def remove(self, route):
         self.routes[route["net"]].remove(route)
-        self.m5 = [(net, shape) for net, shape in self.m5 if not any(shape is mine for mine in route["m5"] + route["shields"])]
-        self.m4 = [(net, shape) for net, shape in self.m4 if not any(shape is mine for mine in route["m4"])]
+        gone = [id(shape) for shape in route["m5"] + route["m4"] + route["shields"]]
+        self.m5 = [(net, shape) for net, shape in self.m5 if id(shape) not in gone]
+        self.m4 = [(net, shape) for net, shape in self.m4 if id(shape) not in gone]
 
     def length(self, net):
-        """Path length of a net's routes between its ends: jogs, met5 runs and the spine line."""
-        routes = self.routes[net]
+        """Path length between a net's ends: jogs, met5 runs, risers and the spine line."""
         total = 0.0
-        for route in routes:
+        ys = [ceiling] if net in ports else []
+        for route in self.routes[net]:
             total += abs(route["y_line"] - route["y_drop"]) + abs(spine_x[net] - route["x"])
-        ys = [route["y_line"] for route in routes] + ([0.0] if net in ports else [])
+            if route["block"].side == "below":
+                total += spine_bottom - route["y_line"]
+                ys.append(spine_bottom)
+            else:
+                ys.append(route["y_line"])
         return total + max(ys) - min(ys)
 
 
@@ -234,17 +249,28 @@ for instance in LEAVES:
     for net in blocks[instance].pins:
         users.setdefault(net, []).append(blocks[instance])
 routed = [net for net in users if net in ports or len(users[net]) > 1]
-assert set(routed) <= set(SPINE) | {"vss"}, set(routed) - set(SPINE)
+assert set(routed) <= set(spine_x), set(routed) - set(spine_x)
 
-# stubs first, since their y is fixed, then the pairs, vtune and the rest
+# The loop's runs go first, from the top down in the spine's order, then the
+# stubs, whose y is fixed, then vtune and the rest.
+loop_nets = sorted((net for net in loop.pins if net in routed), key=lambda net: spine_x[net])
+level = spine_bottom - 4.0
+for net in loop_nets:
+    trunk = loop.trunk(net)
+    if net in ("vdd", "vss"):
+        continue
+    route = router.connect(net, loop, preferred=min(level, trunk.top))
+    level = route["y_line"] - 3.4
+
+
 def stub(net, block):
-    trunk = block.trunk(net)
-    return trunk.height() < 2.0
+    return block.trunk(net).height() < 2.0
 
-order = sorted(((net, block) for net in routed if net not in ("vdd", "vss") for block in users[net]),
+
+order = sorted(((net, block) for net in routed if net not in ("vdd", "vss") for block in users[net] if block is not loop),
                key=lambda item: (not stub(*item), item[0] != "vtune"))
 for net, block in order:
-    router.connect(net, block, shield=(net == "vtune"))
+    router.connect(net, block)
 
 # SUPPLY STRAPS
 for net in ("vdd", "vss"):
@@ -252,7 +278,12 @@ for net in ("vdd", "vss"):
         trunk = block.trunk(net)
         drops = SUPPLY_DROPS if trunk.height() > 20 else 1
         for number in range(drops):
-            router.connect(net, block, preferred=trunk.bottom + trunk.height() * (number + 0.5) / drops)
+            preferred = trunk.bottom + trunk.height() * (number + 0.5) / drops
+            if block is loop:
+                preferred = trunk.top - 1.0 if net == "vdd" else trunk.bottom + 1.0
+            router.connect(net, block, preferred=preferred)
+            if block is loop:
+                break
 
 
 # MATCHED PAIRS
@@ -260,7 +291,7 @@ for net in ("vdd", "vss"):
 # together: a long trunk's drop moves along it, a stub's run jogs by half.
 def end_of(net):
     routes = sorted(router.routes[net], key=lambda route: route["y_line"])
-    return routes[-1], 1
+    return (routes[0], -1) if net in ports else (routes[-1], 1)
 
 
 def moves(route, direction, amount):
@@ -273,18 +304,18 @@ def moves(route, direction, amount):
 
 
 def shifted(net, amount):
-    """Reroutes a net's outer end to add amount to its length; the route, or None."""
+    """Reroutes a net's outer end to add amount to its length; False where it cannot."""
     if abs(amount) < 0.004:
-        return router.routes[net][-1]
+        return True
     route, direction = end_of(net)
     router.remove(route)
     for option in moves(route, direction, amount):
         try:
-            return router.connect(net, route["block"], exact=option, shield=False)
+            return router.connect(net, route["block"], exact=option)
         except RuntimeError:
             continue
     router.connect(net, route["block"], exact=(route["y_drop"], route["y_line"], route["jog"]))
-    return None
+    return False
 
 
 def equalize(positive, negative):
@@ -292,12 +323,11 @@ def equalize(positive, negative):
     shorter, longer = (negative, positive) if difference > 0 else (positive, negative)
     for step in range(0, 200):
         for shift in ((0.5 * step, -0.5 * step) if step else (0.0,)):
-            before = {net: (end_of(net)[0]) for net in (shorter, longer)}
-            saved = {net: (before[net]["y_drop"], before[net]["y_line"], before[net]["jog"]) for net in before}
-            first = shifted(longer, shift)
-            second = shifted(shorter, abs(difference) + shift) if first else None
-            if first and second and abs(router.length(positive) - router.length(negative)) < 0.01:
-                return
+            saved = {net: end_of(net)[0] for net in (shorter, longer)}
+            saved = {net: (route["y_drop"], route["y_line"], route["jog"]) for net, route in saved.items()}
+            if shifted(longer, shift) and shifted(shorter, abs(difference) + shift):
+                if abs(router.length(positive) - router.length(negative)) < 0.01:
+                    return
             for net in (shorter, longer):
                 route = end_of(net)[0]
                 if (route["y_drop"], route["y_line"], route["jog"]) != saved[net]:
@@ -315,49 +345,51 @@ def draw(layer, shape):
     top.shapes(index[layer]).insert(shape)
 
 
-for net, shape in router.m5:
-    draw("m5", shape)
-for net, shape in router.m4:
-    draw("m4", shape)
 vias = []
 
 
 def via4(x, y):
-    """A via4 unless one of the same metal shapes is already within reach."""
+    """A via4 unless one on the same met5 shape is already within reach."""
     if all(abs(x - other_x) >= 1.6 or abs(y - other_y) >= 1.6 for other_x, other_y in vias):
         vias.append((x, y))
         draw("via4", square(x, y, 0.8))
 
 
+for net, shape in router.m5:
+    draw("m5", shape)
+for net, shape in router.m4:
+    draw("m4", shape)
+
+spans = {net: [] for net in spine_x}
 for net, routes in router.routes.items():
     for route in routes:
         x, y_drop, y_line = route["x"], route["y_drop"], route["y_line"]
         draw("via3", square(x, y_drop, 0.2))
         via4(x, y_line if route["jog"] == "m4" else y_drop)
-        via4(spine_x[net], y_line)
+        riser = route["block"].side == "below"
+        joint = spine_bottom if riser else y_line
+        via4(spine_x[net], joint)
+        spans[net].append(joint)
         for shield in route["shields"]:
-            anchor = spine_x["vss_shield"] if route["side"] == "left" else spine_x["vss"]
-            via4(anchor, shield.center().y)
+            if shield.width() < shield.height():
+                anchor, joint = shield.center().x, spine_bottom
+            else:
+                side = route["block"].side
+                anchor = spine_x["vss_shield"] if side == "left" else spine_x["vss"]
+                joint = shield.center().y
+            key = "vss_shield" if anchor == spine_x["vss_shield"] else "vss"
+            via4(anchor, joint)
+            spans[key].append(joint)
 
-# spine lines, each from its lowest to its highest run, port lines down to the edge
-spans = {}
-for net, routes in router.routes.items():
-    ys = [route["y_line"] for route in routes]
-    spans[net] = [min(ys), max(ys)]
-for route in router.routes["vtune"]:
-    for shield in route["shields"]:
-        key = "vss_shield" if route["side"] == "left" else "vss"
-        spans.setdefault(key, [shield.center().y] * 2)
-        spans[key] = [min(spans[key][0], shield.center().y), max(spans[key][1], shield.center().y)]
-spans["vss_shield"][0] = 0.0
-for net in ports:
-    spans[net][0] = 0.0
-for net, (low, high) in spans.items():
+# spine lines, each from its lowest joint to its highest, port lines up to the edge
+for net in list(ports) + ["vss_shield"]:
+    spans[net].append(ceiling)
+for net, joints in spans.items():
     width = SUPPLY_WIDTH if net in ("vdd", "vss") else M4_WIDTH
-    draw("m4", box(spine_x[net] - width / 2, max(low - 0.6, 0.0), spine_x[net] + width / 2, high + 0.6))
+    draw("m4", box(spine_x[net] - width / 2, min(joints) - 0.6, spine_x[net] + width / 2, min(max(joints) + 0.6, ceiling)))
 
-# The shield line meets vss under the last runs, across vtune on met5.
-bar = FOOT / 2 - 2.5
+# The shield line meets vss above the last runs, across vtune on met5.
+bar = ceiling - EDGE / 2 + 2.0
 draw("m5", box(spine_x["vss_shield"] - 0.8, bar - M5_WIDTH / 2, spine_x["vss"] + 0.8, bar + M5_WIDTH / 2))
 for net in ("vss_shield", "vss"):
     via4(spine_x[net], bar)
@@ -365,15 +397,14 @@ for net in ("vss_shield", "vss"):
 # PINS
 for net in ports:
     width = SUPPLY_WIDTH if net in ("vdd", "vss") else M4_WIDTH
-    pin = box(spine_x[net] - width / 2, 0.0, spine_x[net] + width / 2, width)
-    draw("m4pin", pin)
-    top.shapes(index["m4text"]).insert(db.DText(net, db.DTrans(db.DVector(spine_x[net], width / 2))))
+    draw("m4pin", box(spine_x[net] - width / 2, ceiling - width, spine_x[net] + width / 2, ceiling))
+    top.shapes(index["m4text"]).insert(db.DText(net, db.DTrans(db.DVector(spine_x[net], ceiling - width / 2))))
 
 output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/tatrim.gds"
 output.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(output))
 outline = top.dbbox()
 print(f"tatrim: {outline.width():.1f} x {outline.height():.1f} um, {outline.area() / 1e6:.4f} mm2, "
-      f"loop {'left' if loop in left else 'right'}, spine {spine_width:.1f} um -> {output}")
+      f"spine {spine_width:.1f} um -> {output}")
 for positive, negative in PAIRS:
     print(f"  {positive}/{negative}: {router.length(positive):.2f} um each")
