@@ -4,7 +4,7 @@ CONFIG := signoff/tatrim.toml
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all setup test sim signoff design osdi plots layout extracted drc lvs macro macro-extracted crossings offset-200 spread im3-tones clean
+.PHONY: all setup test sim signoff design osdi plots layout extracted drc lvs macro macro-extracted route-loads crossings offset-200 spread im3-tones clean
 
 all: osdi test signoff
 
@@ -74,6 +74,10 @@ macro-extracted: macro
 	signoff extract signoff/extract/tatrim.toml tatrim
 	$(PYTHON) -m tatrim.extraction build/extracted/tatrim.spice build/extracted/tatrim.merged.spice
 	$(PYTHON) -m tools.bench_netlist build/extracted/tatrim.merged.spice circuits/tatrim.sp build/extracted/tatrim.bench.spice
+
+# Outside CI: the top-level routes' capacitance written back into circuits/tatrim.sp
+route-loads: macro-extracted
+	$(PYTHON) -m tools.route_loads
 
 # Every macro bench simulates each drawn section from Magic's extraction with
 # its parallel fingers merged into one instance, which is exact in a

@@ -39,4 +39,31 @@ xloop vtune trim0 trim1 trim2 trim3 vcm ibloop loop_mid vdd vss tuning_loop
 
 * BIAS
 xbias iref ib1 ib2 ib3 ibloop vdd vss bias
+
+* ROUTES
+* Written by tools/route_loads.py from the assembly's extraction, to vss.
+cwinp inp vss 116.0f
+cwinn inn vss 113.9f
+cwa1p a1p vss 83.0f
+cwa1n a1n vss 82.4f
+cwvtune vtune vss 321.0f
+cwch0 ch0 vss 167.0f
+cwch1 ch1 vss 186.3f
+cwch2 ch2 vss 164.1f
+cwch3 ch3 vss 155.7f
+cwch4 ch4 vss 151.7f
+cwvcm vcm vss 257.4f
+cwib1 ib1 vss 92.7f
+cwa2p a2p vss 113.1f
+cwa2n a2n vss 105.8f
+cwib2 ib2 vss 68.2f
+cwoutp outp vss 101.0f
+cwoutn outn vss 135.9f
+cwib3 ib3 vss 94.2f
+cwtrim0 trim0 vss 163.2f
+cwtrim1 trim1 vss 178.9f
+cwtrim2 trim2 vss 186.3f
+cwtrim3 trim3 vss 170.6f
+cwibloop ibloop vss 126.1f
+cwiref iref vss 34.6f
 .ends tatrim

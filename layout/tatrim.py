@@ -65,10 +65,6 @@ class Block:
         leaf_top = source.top_cell()
         self.cell = layout.create_cell(self.cell_name)
         self.cell.copy_tree(leaf_top)
-        # The leaves' labels go, since the flattened extraction would join every
-        # two pins of one name (the outp of each section).
-        for number in (drawing.LAYERS["m3text"], drawing.LAYERS["m3pin"]):
-            self.cell.shapes(layout.layer(*number)).clear()
         self.box = self.cell.dbbox()
         leaf_ports, devices = drawing.subcircuit(self.cell_name)
         nets = dict(zip(leaf_ports, leaves[instance]["nets"]))

@@ -50,7 +50,7 @@ def routes(schematic, extracted):
     ports, placed = instances(schematic)
     users = {}
     for _, nets, _ in placed:
-        for net in set(nets):
+        for net in dict.fromkeys(nets):
             users[net] = users.get(net, 0) + 1
     routed = [net for net in users if (net in ports or users[net] > 1) and net not in SUPPLIES]
     whole = loads((extracted / "tatrim.spice").read_text(), "tatrim")
