@@ -1,5 +1,7 @@
 """Trim at 27 C, then f-3dB of every channel code and the attenuation at twice the cutoff."""
 
+import sys
+
 from tatrim import measure, spice
 
 from benches import common, tracking
@@ -86,7 +88,10 @@ def main():
 
     # COMMON MODES, TUNING HEADROOM AND TRACKING
     figures |= common_modes(corner, result.code)
-    figures |= tracking.measure(corner, result.code)
+    # The tracking runs simulate the bias and the loop's schematic on their own,
+    # cells that the drawn macro's configuration does not hold apart.
+    if "--macro-only" not in sys.argv[1:]:
+        figures |= tracking.measure(corner, result.code)
     common.report(figures)
 
 

@@ -11,7 +11,12 @@ SHOWN = [
     ("89/44", "#e09020", 0),
 ]
 
+# The assembly's own routes, met4 and met5, shown with --routes
+ROUTES = [("71/20", "#808000", 1), ("72/20", "#ff2020", 0)]
+
 gds, png = sys.argv[1], sys.argv[2]
+if "--routes" in sys.argv[3:]:
+    SHOWN += ROUTES
 view = lay.LayoutView()
 view.load_layout(gds, True)
 view.clear_layers()
