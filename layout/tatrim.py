@@ -21,8 +21,9 @@ EDGE = 9.0                      # above the highest block, for the pins and the 
 # so that their met5 risers from the loop keep their spacing. The loop's nets
 # go in the order of their runs from the top down, so that no run crosses
 # another's riser. vtune lies between two vss lines and each pair side by side.
+# A free track after every pair keeps the coupling of its two lines alike.
 SPINE = ["vdd", "ch0", "ibloop", "ch1", "vcm", "ch2", "trim3", "ch3", "trim2", "ch4", "trim1", "iref", "trim0",
-         "ib1", "ib2", "ib3"] + [net for pair in PAIRS for net in pair] + ["vss_shield", None, "vtune", None, "vss"]
+         "ib1", "ib2", "ib3", None] + [net for pair in PAIRS for net in (*pair, None)] + ["vss_shield", None, "vtune", None, "vss"]
 
 
 def box(x1, y1, x2, y2):
@@ -265,8 +266,12 @@ def stub(net, block):
 
 order = sorted(((net, block) for net in routed if net not in ("vdd", "vss") for block in users[net] if block is not loop),
                key=lambda item: (not stub(*item), item[0] != "vtune"))
+# The negative net of a pair runs beside its positive one where it can, so
+# that both cross the same leaves.
+partner = {negative: positive for positive, negative in PAIRS}
 for net, block in order:
-    router.connect(net, block)
+    beside = [route["y_line"] for route in router.routes.get(partner.get(net), []) if route["block"] is block]
+    router.connect(net, block, preferred=beside[0] - M5_WIDTH - M5_SPACE if beside else None)
 
 # SUPPLY STRAPS
 for net in ("vdd", "vss"):

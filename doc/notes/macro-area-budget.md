@@ -1,6 +1,6 @@
 # Macro area over budget
 
-The assembled tatrim is 905.4 x 733.8 um, 0.664 mm2, against the budget of 0.6 mm2. This is open.
+The assembled tatrim is 913.9 x 733.8 um, 0.671 mm2, against the budget of 0.6 mm2. This is open.
 
 | Block | Outline (um) | Area (um2) |
 | --- | --- | --- |
@@ -16,4 +16,4 @@ The leaves alone hold 551,000 um2, so 0.6 mm2 leaves 49,000 um2 for the spine, t
 
 ## Fix
 
-None yet. With the row of sections over the loop as drawn now (spine 62.2 um, gaps of 5 um and 9 um for the pins), the macro meets 0.6 mm2 once the loop is at most about 144 um tall at its present width, or about 125,000 um2 at the row's width of 905 um.
+None yet. With the row of sections over the loop as drawn now (spine 70.7 um with a free track after every pair, gaps of 5 um and 9 um for the pins), the macro meets 0.6 mm2 once the loop is at most about 137 um tall at its present width of 862.5 um (about 118,000 um2).
