@@ -1,6 +1,7 @@
 """Testbench pieces shared by the command benches: the macro in its bench, and the trim step."""
 
 import os
+import re
 from pathlib import Path
 
 from tatrim import measure, spice, trim
@@ -26,10 +27,19 @@ class Corner:
         self.iref = float(os.environ.get("SIGNOFF_IREF", IREF))
 
 
+def defined(netlist):
+    """Subcircuits that a netlist defines, lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
+
+
 def deck(corner, title, body, temp=None, parents=PARENTS):
-    """A whole deck: the corner's models and cells, the macro's upper levels, then the bench."""
+    """A whole deck: the corner's models and cells, the macro's upper levels, then the bench.
+
+    A level that signoff's netlist already holds, drawn and extracted, is not included again.
+    """
     lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    lines += [f'.include "{ROOT}/circuits/{name}.sp"' for name in parents]
+    drawn = defined(corner.netlist)
+    lines += [f'.include "{ROOT}/circuits/{name}.sp"' for name in parents if name.lower() not in drawn]
     if temp is not None:
         # a second .temp after the header wins, so the trim step runs at 27 C
         lines.append(f".temp {temp}")

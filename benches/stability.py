@@ -29,7 +29,8 @@ from benches import common
 CONFIGURATIONS = [(code, trim_code) for code in (5, 10) for trim_code in (0, 15)]
 SECTIONS = [("q193", "biquad_q193", "fd_amp"), ("q071", "biquad_q071", "fd_amp_lite"), ("q052", "biquad_q052", "fd_amp_lite")]
 SENSE_PREFIX = "xsense"           # CM sense resistors and their bypass stay on the load side
-SERVO_INPUT = "xsin1"
+SERVO_DRAIN = "servo_diode"          # the servo pair's input side, xsin1
+SERVO_GATE = "replica_mid"
 TRIODE_GATES = {"vtune", "g6", "g7", "g8", "g9", "g10"}
 AMPLIFIER_NETS = "xamp_"          # nets inside the amplifier of a flat extracted section
 SENSE_NETS = "xamp_sense"
@@ -79,6 +80,24 @@ def transistor_drain(words, node):
     return len(words) > 5 and "fet" in words[5] and words[1] == node
 
 
+def channel_on(gates=None):
+    """A transistor with node on its drain or source, and its gate among gates if
+    given. An extraction may list a finger's drain and source either way round."""
+    def test(words, node):
+        return (len(words) > 5 and "fet" in words[5] and node in (words[1], words[3])
+                and (gates is None or words[2] in gates))
+    return test
+
+
+def loop_text(cells, name):
+    """The tuning loop to probe, renamed name: its extraction if signoff's netlist holds one, else its schematic."""
+    if re.search(r"(?im)^\.subckt\s+tuning_loop\s", cells):
+        text = subcircuit(cells, "tuning_loop")
+    else:
+        text = subcircuit((common.ROOT / "circuits" / "tuning_loop.sp").read_text(), "tuning_loop")
+    return re.sub(r"(?im)^(\.(?:subckt|ends)\s+)tuning_loop\b", rf"\g<1>{name}", text)
+
+
 def split_node(text, node, is_driver, tag):
     """Move node off the driving instances onto node_tag, and probe between the two."""
     moved = 0
@@ -103,6 +122,23 @@ def series_probe(text, instance, node, tag):
         raise ValueError(f"no instance {instance} on {node} to probe")
     line = " ".join(word if word != node else f"{node}_{tag}" for word in match[1].split())
     return pattern.sub(lambda found: f"{line}\nv{tag} {node} {node}_{tag} dc 0", text, count=1)
+
+
+def break_gates(text, drain, gate, tag):
+    """Move the gate of every transistor on drain and gate onto gate_tag, with the probe between the driver and it."""
+    moved = 0
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if channel_on({gate})(words, drain):
+            words[2] = f"{gate}_{tag}"
+            lines[index] = " ".join(words)
+            moved += 1
+    if not moved:
+        raise ValueError(f"no transistor on {drain} with its gate on {gate} to break")
+    end = max(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    lines.insert(end, "\n".join(probe_lines(f"{gate}_{tag}", gate, tag)))
+    return "\n".join(lines)
 
 
 def break_gate(text, instance, tag):
@@ -195,11 +231,12 @@ def probed_netlist(corner):
         if not drawn:
             biquad = (common.ROOT / "circuits" / f"{section}.sp").read_text()
             texts.append(re.sub(rf"(?im)^(xamp\s.*\s){amplifier}\s*$", rf"\g<1>{amplifier}_probe{index}", biquad))
-    loop = (common.ROOT / "circuits" / "tuning_loop.sp").read_text()
-    loop = split_node(loop, "vtune", transistor_drain, "tune")
+    loop = loop_text(cells, "tuning_loop_probe")
+    top = re.sub(r"(?im)^(xloop\s.*\s)tuning_loop\s*$", r"\g<1>tuning_loop_probe", top)
+    loop = split_node(loop, "vtune", channel_on(), "tune")
     loops["tune"] = ([Probe("xdut.xloop", "vtune", "tune", internal_is_load=False)], [1])
-    loop, gate = break_gate(loop, SERVO_INPUT, "servo")
-    loops["servo"] = ([Probe("xdut.xloop", gate, "servo", internal_is_load=True)], [1])
+    loop = break_gates(loop, SERVO_DRAIN, SERVO_GATE, "servo")
+    loops["servo"] = ([Probe("xdut.xloop", SERVO_GATE, "servo", internal_is_load=True)], [1])
     texts.append(loop)
     texts.append(top)
     return "\n".join(texts), loops, amplifiers

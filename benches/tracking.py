@@ -9,12 +9,12 @@ temperature share that the tap takes.
 from tatrim import spice
 
 from benches import common
-from benches.stability import series_probe, split_node, transistor_drain
+from benches.stability import channel_on, loop_text, split_node
 
 TEMPERATURES = (0.0, 27.0, 85.0)
 EDGE_CODES = (0, 15)
-SHARE_DEVICE = "xshtap"
-CHAIN_FOOT = "xrbase1"
+SHARE_GATE = "share_mirror"          # xshtap, the share's copy into tap15
+CHAIN_FOOT = "return"
 
 
 def loop_instance(code):
@@ -29,7 +29,7 @@ xbias{tag} iref{tag} ib1{tag} ib2{tag} ib3{tag} ibloop{tag} vdd 0 bias
 vib1{tag} ib1{tag} 0 dc 1
 vib2{tag} ib2{tag} 0 dc 1
 vib3{tag} ib3{tag} 0 dc 1
-xloop{tag} vt{tag} {trims} vcm ibloop{tag} mid{tag} vdd 0 tuning_loop
+xloop{tag} vt{tag} {trims} vcm ibloop{tag} mid{tag} vdd 0 tuning_loop_meter
 * the replica's pocket junction, as in the macro
 cjmid{tag} mid{tag} vdd 43f
 vpa{tag} pa{tag} 0 dc 0.5 ac 1
@@ -38,12 +38,28 @@ xunit{tag} pa{tag} pb{tag} pm{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{tag} vt{ta
 """
 
 
+def spliced(text, node, chosen, tag):
+    """A 0 V source v{tag} between node and the chosen devices on it, so their current can be read."""
+    moved = 0
+    lines = text.split("\n")
+    for index, line in enumerate(lines):
+        words = line.split()
+        if len(words) > 5 and words[0][0].lower() == "x" and node in words[1:4] and chosen(words):
+            lines[index] = " ".join(word if word != node else f"{node}_{tag}" for word in words)
+            moved += 1
+    if not moved:
+        raise ValueError(f"no device on {node} to splice {tag} into")
+    end = max(index for index, line in enumerate(lines) if line.lower().startswith(".ends"))
+    lines.insert(end, f"v{tag} {node} {node}_{tag} dc 0")
+    return "\n".join(lines)
+
+
 def settle(corner, codes, temperature, name):
     """The settled loop at each trim code: vtune, replica drop and resistance, one filter resistor, midpoint, share."""
-    loop = (common.ROOT / "circuits" / "tuning_loop.sp").read_text()
-    loop = split_node(loop, "replica_top", transistor_drain, "meter")
-    loop = series_probe(loop, SHARE_DEVICE, "tap15", "share")
-    loop = series_probe(loop, CHAIN_FOOT, "return", "chain")
+    loop = loop_text(corner.netlist.read_text(), "tuning_loop_meter")
+    loop = split_node(loop, "replica_top", channel_on({"mirror_gate"}), "meter")
+    loop = spliced(loop, "tap15", lambda words: "fet" in words[5] and words[2] == SHARE_GATE, "share")
+    loop = spliced(loop, CHAIN_FOOT, lambda words: "res_high_po" in words[4], "chain")
     control = [common.FAST_SOLVER, ".control", "set num_threads=1", "save all", "op"]
     for code in codes:
         tag = f"t{code}"

@@ -167,8 +167,9 @@ def test_sweep_results_feed_the_record(tmp_path, monkeypatch):
         code, saturated = 7, False
 
     class Corner:
-        header, netlist, name, folder = "h.sp", "n.sp", "tt", tmp_path / "tt" / "spec" / "im3_tones" / "tt"
+        header, netlist, name, folder = "h.sp", tmp_path / "n.sp", "tt", tmp_path / "tt" / "spec" / "im3_tones" / "tt"
 
+    Corner.netlist.write_text("* the cells' netlist\n")
     Corner.folder.mkdir(parents=True)
     monkeypatch.setattr(spice, "run", fake_run)
     monkeypatch.setattr(common, "trim_step", lambda corner: (Trim(), {}))
