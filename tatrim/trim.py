@@ -5,7 +5,7 @@ from dataclasses import dataclass
 
 NOMINAL_CODE = 7
 CODE_COUNT = 16
-TAP_BASE = 0.745         # R(0) / R0
+TAP_BASE = 0.75          # R(0) / R0, 25 of the chain's unit segments
 TAP_STEP = 0.03
 CHANNEL_CODES = range(5, 11)
 CHANNEL_STEP_HZ = 1e6

@@ -118,8 +118,8 @@ def test_spread_message():
 # TAP LAW
 
 def test_tap_law():
-    assert tap_resistance(0) == pytest.approx(0.745)
+    assert tap_resistance(0) == pytest.approx(0.75)
     assert tap_resistance(7, r0=2.0) == pytest.approx(1.91)
-    assert tap_resistance(15) / tap_resistance(0) == pytest.approx(1.195 / 0.745)
+    assert tap_resistance(15) / tap_resistance(0) == pytest.approx(1.2 / 0.75)
     steps = np.diff([tap_resistance(code) for code in range(16)])
     assert steps == pytest.approx(np.full(15, 0.03))

@@ -127,7 +127,7 @@ Each fault is planted by signoff in a copy of the project, and each was caught i
 
 ## Trim procedure
 
-The procedure in `tatrim/trim.py` measures f-3dB at channel codes 5, 8 and 10 with the nominal trim code 7 at 27 C. It fits one common scale factor s to the three ratios of measured to target cutoff and picks the code k whose tap R(k) = R0 (0.745 + 0.03 k) lies nearest to R(7) s, clamped to 0 to 15. It reports the predicted residual and whether the code saturated. It refuses fewer than three measurements, a value that is not a positive finite number, a code outside 5 to 10 and a ratio spread above 10 %. Every bench that judges a trimmed figure runs this procedure on the transistors first, and the trim over spread below runs the same code on the model.
+The procedure in `tatrim/trim.py` measures f-3dB at channel codes 5, 8 and 10 with the nominal trim code 7 at 27 C. It fits one common scale factor s to the three ratios of measured to target cutoff and picks the code k whose tap R(k) = R0 (0.75 + 0.03 k) lies nearest to R(7) s, clamped to 0 to 15. It reports the predicted residual and whether the code saturated. It refuses fewer than three measurements, a value that is not a positive finite number, a code outside 5 to 10 and a ratio spread above 10 %. Every bench that judges a trimmed figure runs this procedure on the transistors first, and the trim over spread below runs the same code on the model.
 
 The tap carries a share of its current, V_x / R_x from the kit's vertical pnp, that falls with temperature and cancels the tap chain's +514 ppm/K, so the held cutoff moves little from its value at 27 C. The share also narrows the resistor spread that the window must cover. The window of 15 steps of 0.03 R0 spans 0.78 to 1.25 times the nominal tap R(7). Its low end is where ss at 27 C trims (code 0, 0.47 % slow), and its high end leaves ff at 27 C 2.9 % fast at code 15, saturated, because taking the rest would cost IM3 at ff_cold. Drawing the sections slowed the macro by about 2 %, and the capacitor scale was lowered by 0.9786 to centre the window again (`design/sections.py`). The largest trimmed errors are at ff_cold and ff_hot, from the saturated window, and at ss_hot, where the cutoff drifts by -2.13 % from 27 to 85 C, most of it from the loop amplifier's offset.
 
