@@ -54,7 +54,7 @@ def test_exact_scale():
     assert result.scale == pytest.approx(1.1)
     assert result.ratios == pytest.approx({5: 1.1, 8: 1.1, 10: 1.1})
     assert result.code == 10
-    assert result.predicted_residual_pct == pytest.approx(100 * (1.1 * 0.955 / 1.045 - 1))
+    assert result.predicted_residual_pct == pytest.approx(100 * (1.1 * 0.96 / 1.05 - 1))
     assert result.spread_pct == pytest.approx(0, abs=1e-9)
 
 
@@ -119,7 +119,7 @@ def test_spread_message():
 
 def test_tap_law():
     assert tap_resistance(0) == pytest.approx(0.75)
-    assert tap_resistance(7, r0=2.0) == pytest.approx(1.91)
+    assert tap_resistance(7, r0=2.0) == pytest.approx(1.92)
     assert tap_resistance(15) / tap_resistance(0) == pytest.approx(1.2 / 0.75)
     steps = np.diff([tap_resistance(code) for code in range(16)])
     assert steps == pytest.approx(np.full(15, 0.03))
