@@ -252,10 +252,14 @@ class Drawing:
     # gets a vertical met1 strap down to a met2 bus of its net below the row, and
     # every gate a strap up to a bus above it. Buses of nets used elsewhere run
     # left to a met3 trunk of the net in the channel at x < 0.
-    def row(self, x0, floor, islands, pocket=False, top_tap=None, gap=0.6, group_gap=2.6):
-        """Draws a row above floor and returns the top of what it used."""
+    def row(self, x0, floor, islands, pocket=False, top_tap=None, gap=0.6, group_gap=2.6, below=None):
+        """Draws a row above floor and returns the top of what it used. below, if
+        given, orders the lower buses from the row downward."""
         row = len(self.row_tops)
-        below = list(dict.fromkeys(net for item in islands for net in item["regions"]))
+        nets = list(dict.fromkeys(net for item in islands for net in item["regions"]))
+        if below is None:
+            below = nets
+        assert sorted(below) == sorted(nets), set(below) ^ set(nets)
         y0 = floor + self.stack_height(below) + 1.4 + (2.0 if pocket else 0.0)
         height = max(item["w"] for item in islands)
         down, up = {}, {}            # net -> x of straps to the lower and upper buses

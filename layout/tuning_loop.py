@@ -89,16 +89,8 @@ for left, right, centre, x_left, x_right in ends:
         canvas.exit(right, x_right, centre + 1.6)
 y += 2.0
 
-# SELECTION TREE, TRIM INVERTERS, REPLICA MIRROR DIODE AND NMOS
-# One row, so that the tree's many nets share one bus stack with the nmos.
-row = []
-for kind in ("n", "p"):
-    for level, count in ((1, 8), (2, 4), (3, 2), (4, 1)):
-        for pair in range(count):
-            row.append(standard(chain(kind, devices, [f"x{kind}{level}_{2 * pair}", f"x{kind}{level}_{2 * pair + 1}"],
-                                      "vss" if kind == "n" else "vdd")))
-    row += [standard(chain(kind, devices, [f"xinv{kind}{bit}"], "vss" if kind == "n" else "vdd")) for bit in range(4)]
-row.append(line("p", each("xpmirror"), "vdd"))
+# REPLICA MIRROR DIODE AND NMOS
+row = [line("p", each("xpmirror"), "vdd")]
 
 # nmos bias, loads, servo sink and share followers
 row += [standard(line("n", each("xnpbias")[:2] + each("xnmirror")[:1] + each("xnbias")
@@ -129,11 +121,64 @@ y = canvas.row(0.0, y, row) + 2.0
 # PMOS BIAS, TAILS, PULL-UPS AND SERVO PAIR
 sequence = each("xapull1", "xapull2", "xatail1", "xatail2", "xatail3", "xatail4", "xpbias1", "xpbias2",
                 "xpbias3", "xpbias4", "xatail5", "xatail6", "xatail7", "xatail8", "xapull3", "xapull4")
-y = canvas.row(0.0, y, [line("p", sequence, "vdd", lvt=False)]) + 2.0
+pbias_row = [line("p", sequence, "vdd", lvt=False)]
+pbias_floor = y
+y = canvas.row(0.0, y, pbias_row) + 2.0
+servo_floor = y
 sequence = each("xpcas1", "xstail1", "xpbias5", "xpbias6", "xpbias7", "xpbias8", "xstail2", "xpcas2")
 row = [line("p", sequence, "vdd", lvt=False)]
 row += drawing.matched("p", devices, "xsin1", "xsin2", "servo_tail", ("servo_tail", "servo_tail"))
+servo_row = row
 y = canvas.row(0.0, y, row) + 2.0
+
+# SELECTION TREE AND TRIM INVERTERS
+# Placed right of the bias and servo rows. The tree's buses that run to the
+# channel cross those rows over their devices, where met2 is free, so the
+# lower stack is ordered to put them there and the tree's own pick nets between.
+tree = []
+for kind in ("n", "p"):
+    for level, count in ((1, 8), (2, 4), (3, 2), (4, 1)):
+        for pair in range(count):
+            tree.append(standard(chain(kind, devices, [f"x{kind}{level}_{2 * pair}", f"x{kind}{level}_{2 * pair + 1}"],
+                                       "vss" if kind == "n" else "vdd")))
+    tree += [standard(chain(kind, devices, [f"xinv{kind}{bit}"], "vss" if kind == "n" else "vdd")) for bit in range(4)]
+
+
+def lower_buses(items):
+    return list(dict.fromkeys(net for item in items for net in item["regions"]))
+
+
+def device_band(floor, items):
+    low = floor + canvas.stack_height(lower_buses(items)) + 1.4
+    return low - 1.4 + 0.2, low + max(item["w"] for item in items) + 1.2 - 0.2
+
+
+crossing = [device_band(pbias_floor, pbias_row), (canvas.row_tops[-2] - 0.1, servo_floor + 0.1),
+            device_band(servo_floor, servo_row)]
+nets = lower_buses(tree)
+local = [net for net in nets if net.startswith("pick")]
+through = sorted((net for net in nets if net not in local), key=lambda net: canvas.wide.get(net, 0.4))
+order = []
+floor = crossing[0][0] - 0.2
+level = floor
+while through or local:
+    def fits(net):
+        low = level + drawing.BUS_PITCH
+        high = low + canvas.wide.get(net, 0.4)
+        return any(start <= low and high <= end for start, end in crossing)
+
+    net = next((net for net in through if fits(net)), None)
+    if net:
+        through.remove(net)
+    else:
+        assert local, "tree buses do not fit the crossing bands"
+        net = local.pop(0)
+    order.append(net)
+    level += canvas.wide.get(net, 0.4) + drawing.BUS_PITCH
+right = max(x2 for pieces in canvas.buses.values() for number, _, _, _, x2 in pieces
+            if number in (len(canvas.row_tops) - 2, len(canvas.row_tops) - 1)) + 4.0
+tree_top = canvas.row(right, floor, tree, below=order[::-1])
+assert tree_top - drawing.BUS_PITCH <= crossing[2][1], tree_top
 
 # LOOP AMPLIFIER PAIR, BIAS DIODES AND SHARE MIRROR
 pair = drawing.matched("p", devices, "xain1", "xain2", "amp_tail", ("amp_tail", "amp_tail"), rows=2)
