@@ -87,7 +87,6 @@ for left, right, centre, x_left, x_right in ends:
     if right == "amp_out":
         canvas.box("m1", x_right - 0.4, centre, x_right + 0.4, centre + 2.0)
         canvas.exit(right, x_right, centre + 1.6)
-y += 2.0
 
 # REPLICA MIRROR DIODE AND NMOS
 row = [line("p", each("xpmirror"), "vdd")]
@@ -106,7 +105,7 @@ row += [dummy("n", "xsload1", "vss"), chain("n", devices, ["xsload1", "xsload2"]
 row += [dummy("n", "xshref", "vss"), chain("n", devices, ["xshfol1", "xshfol2", "xshfol3"], "vss"),
         chain("n", devices, ["xshref"], "vss"),
         chain("n", devices, ["xshfol4", "xshfol5", "xshfol6", "xshfol7"], "vss"), dummy("n", "xshref", "vss")]
-y = canvas.row(0.0, y, row) + 2.0
+y = canvas.row(0.0, y, row)
 
 # CURRENT UNITS
 # Thirty replica units around the two tap units and the share's feed, one island each.
@@ -116,7 +115,7 @@ for name in units:
     drain, gate, source = devices[name]["nets"][:3]
     row.append(island("p", devices[name]["w"], devices[name]["l"], [source, drain], [gate], "vdd"))
 row.append(dummy("p", "xprep1", "vdd"))
-y = canvas.row(0.0, y, row) + 2.0
+y = canvas.row(0.0, y, row)
 
 # PMOS BIAS, TAILS, PULL-UPS AND SERVO PAIR
 sequence = each("xapull1", "xapull2", "xatail1", "xatail2", "xatail3", "xatail4", "xpbias1", "xpbias2",
@@ -129,7 +128,7 @@ sequence = each("xpcas1", "xstail1", "xpbias5", "xpbias6", "xpbias7", "xpbias8",
 row = [line("p", sequence, "vdd", lvt=False)]
 row += drawing.matched("p", devices, "xsin1", "xsin2", "servo_tail", ("servo_tail", "servo_tail"))
 servo_row = row
-y = canvas.row(0.0, y, row) + 2.0
+y = canvas.row(0.0, y, row)
 
 # SELECTION TREE AND TRIM INVERTERS
 # Placed right of the bias and servo rows. The tree's buses that run to the
@@ -182,7 +181,7 @@ assert tree_top - drawing.BUS_PITCH <= crossing[2][1], tree_top
 
 # LOOP AMPLIFIER PAIR, BIAS DIODES AND SHARE MIRROR
 pair = drawing.matched("p", devices, "xain1", "xain2", "amp_tail", ("amp_tail", "amp_tail"), rows=2)
-y = canvas.row(0.0, y, [pair[0], line("p", each("xpref", "xpcopy"), "vdd")]) + 2.0
+y = canvas.row(0.0, y, [pair[0], line("p", each("xpref", "xpcopy"), "vdd")])
 sequence = each(*[f"xshmir{k}" for k in range(1, 9)], "xshtap", *[f"xshmir{k}" for k in range(9, 17)])
 y = canvas.row(0.0, y, [pair[1], line("p", sequence, "vdd")])
 rows_box = canvas.top.dbbox()
@@ -193,12 +192,14 @@ rows_box = canvas.top.dbbox()
 devices_cell = canvas.top
 canvas.top = canvas.layout.create_cell("capacitors")
 cap_links = len(canvas.links)
-cy = 0.0
-for name in ("xccomp", "xcboot"):
-    data = devices[name]
-    cy += canvas.mim_array(0.0, cy, 1, 1, data["w"], data["l"], *data["nets"][:2]) + 2.0
 count, side, nets = drawing.unit_capacitors(devices, "xcres")
-cy += canvas.mim_array(0.0, cy, count, count, side, side, *nets) + 2.0
+cy = canvas.mim_array(0.0, 0.0, count, count, side, side, *nets) + 2.0
+
+# xcboot sits nearer the channel than xccomp and above the height of its
+# straps, which run under it on met4.
+comp, boot = devices["xccomp"], devices["xcboot"]
+canvas.mim_array(0.0, cy, 1, 1, comp["w"], comp["l"], *comp["nets"][:2])
+canvas.mim_array(comp["w"] + 7.0, cy + 3.0 + comp["l"] / 2 + 1.5, 1, 1, boot["w"], boot["l"], *boot["nets"][:2])
 caps = canvas.top
 caps_box = caps.dbbox()
 canvas.top = devices_cell
