@@ -69,7 +69,6 @@ for yc in drawing.spread(3.7, 0.17, 0.5, 0.2):
     canvas.centred("mcon", px + 1.125, py + 1.5 + yc, 0.17, 0.17)
 canvas.exit("vss", px + 0.7, py + 2.2)
 canvas.exit("share_emitter", px + 3.35, py + 3.35)
-y += 2.0
 
 # TAP CHAIN AND R_X
 # Base then steps in one run, R_x and the amplifier's gain resistor lying beside it.
@@ -122,7 +121,7 @@ sequence = each("xapull1", "xapull2", "xatail1", "xatail2", "xatail3", "xatail4"
                 "xpbias3", "xpbias4", "xatail5", "xatail6", "xatail7", "xatail8", "xapull3", "xapull4")
 pbias_row = [line("p", sequence, "vdd", lvt=False)]
 pbias_floor = y
-y = canvas.row(0.0, y, pbias_row) + 2.0
+y = canvas.row(0.0, y, pbias_row) + 1.0
 servo_floor = y
 sequence = each("xpcas1", "xstail1", "xpbias5", "xpbias6", "xpbias7", "xpbias8", "xstail2", "xpcas2")
 row = [line("p", sequence, "vdd", lvt=False)]
