@@ -1,5 +1,4 @@
 * idle_macro: the macro at rest, code 10, nominal trim, for the offset and supply decks
-.include ../circuits/tuning_loop.sp
 .include ../circuits/tatrim.sp
 
 .param vdd=1.8

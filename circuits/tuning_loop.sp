@@ -109,7 +109,10 @@ xsin2 sink_gate vcm servo_tail servo_tail sky130_fd_pr__pfet_01v8_lvt w=160 l=8 
 xsload1 servo_diode servo_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsload2 sink_gate servo_diode vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xsink return sink_gate vss vss sky130_fd_pr__nfet_01v8_lvt w=4.3 l=1 ad=1.247 as=1.247 pd=9.18 ps=9.18  $ 32 uA with its gate at the level of servo_diode, so the servo has no built-in offset
-xccomp sink_gate return sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF Miller compensation, servo crossover near 1 MHz below the return node pole
+xccomp comp_mid return sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7  $ 10 pF Miller compensation, servo crossover near 1 MHz below the return node pole
+* xsink's gm of about 0.26 mS put the Miller zero at 4 MHz in the right half plane, 15 degrees at the
+* servo's crossover. 5 kohm, above 1/gm at every corner, moves it into the left half plane.
+xrzero sink_gate comp_mid vss sky130_fd_pr__res_high_po w=1 l=14.5
 
 * LOOP AMPLIFIER
 * Every current ratio in the amplifier is built from whole units to keep its offset low.

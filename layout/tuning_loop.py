@@ -71,19 +71,19 @@ canvas.exit("vss", px + 0.7, py + 2.2)
 canvas.exit("share_emitter", px + 3.35, py + 3.35)
 
 # TAP CHAIN AND R_X
-# Base then steps in one run, R_x and the amplifier's gain resistor lying beside it.
+# Base then steps in one run, R_x, the amplifier's gain resistor and the servo's zero resistor lying beside it.
 taps = [f"tap{k}" for k in range(16)]
 segments = [(name, data["w"], data["l"], tuple(data["nets"][:2])) for name, data in devices.items()
             if name.startswith(("xrbase", "xrstep"))]
 base, y = canvas.series_run(0.0, y, segments, set(taps) | {"return"}, "vss")
 lying = [(name, data["w"], data["l"], tuple(data["nets"][:2])) for name, data in devices.items()
-         if name.startswith("xshres") or name == "xrgain"]
+         if name.startswith("xshres") or name in ("xrgain", "xrzero")]
 run_right = canvas.top.dbbox().right
-ends = canvas.lying_run(run_right + 4.0, base + 0.5, lying)
+ends = canvas.lying_run(run_right + 4.0, base + 0.5, lying, gap=1.5)
 for left, right, centre, x_left, x_right in ends:
-    if left in ("share_top", "vss", "amp_diode"):
+    if left in ("share_top", "vss", "amp_diode", "sink_gate"):
         canvas.exit(left, x_left, centre)
-    if right == "amp_out":
+    if right in ("amp_out", "comp_mid"):
         canvas.box("m1", x_right - 0.4, centre, x_right + 0.4, centre + 2.0)
         canvas.exit(right, x_right, centre + 1.6)
 
