@@ -15,14 +15,12 @@ With the tuning loop drawn and extracted, the replica servo's phase margin fell 
 
 ## Figures
 
-Stability bench with every section and the loop extracted (`signoff sim signoff/tatrim.toml stability`, loop at 829.2 x 175.7 um):
+Stability bench with every section and the loop extracted (`signoff sim signoff/tatrim.toml stability`). Before is the loop drawn at 862.5 x 214.5 um without xrzero, after is the loop redrawn at 829.2 x 175.7 um with xrzero (commit 04b1055). pm_tune is the lower of the two.
 
-| Corner | servo before | servo after | tune after | pm_tune after |
+| Corner | servo before | tune before | servo after | tune after |
 | --- | --- | --- | --- | --- |
-| tt | 48.5 deg | 67.1 deg | 53.6 deg | 54.6 deg |
-| ss_cold | 51.7 deg | | | 53.5 deg |
-| ss_hot | | | | 58.5 deg |
-| ff_cold | 45.4 deg | 63.5 deg | 51.0 deg | 52.1 deg |
-| ff_hot | 45.6 deg | 59.5 deg | 56.0 deg | 56.4 deg |
-
-The before column and the servo and tune columns after are from the loop at 862.5 x 214.5 um, the after columns with xrzero spliced by hand into that extraction. pm_tune after is from the redrawn loop with xrzero drawn. The empty cells were not run.
+| tt | 48.5 deg | 55.1 deg | 68.2 deg | 54.6 deg |
+| ss_cold | 51.7 deg | 56.4 deg | 75.2 deg | 53.5 deg |
+| ss_hot | not run | not run | 69.1 deg | 58.5 deg |
+| ff_cold | 45.4 deg | 52.0 deg | 64.5 deg | 52.1 deg |
+| ff_hot | 45.6 deg | 56.2 deg | 60.3 deg | 56.4 deg |
