@@ -12,7 +12,7 @@ PNP = Path(os.environ.get("PDK_ROOT", "/usr/local/share/pdk")) / \
 
 # The loop is drawn denser than the sections, with narrower buses at a tighter
 # pitch and a narrower channel.
-drawing.BUS_PITCH = 0.3
+drawing.BUS_PITCH = 0.14
 drawing.TRACK = 2.0
 
 ports, devices = drawing.subcircuit("tuning_loop")
@@ -191,14 +191,18 @@ rows_box = canvas.top.dbbox()
 devices_cell = canvas.top
 canvas.top = canvas.layout.create_cell("capacitors")
 cap_links = len(canvas.links)
-count, side, nets = drawing.unit_capacitors(devices, "xcres")
-cy = canvas.mim_array(0.0, 0.0, count, count, side, side, *nets) + 2.0
 
-# xcboot sits nearer the channel than xccomp and above the height of its
-# straps, which run under it on met4.
+# In one line, each array's straps running to the channel under the arrays
+# nearer to it, so every array sits above the top strap of the one beyond it.
 comp, boot = devices["xccomp"], devices["xcboot"]
-canvas.mim_array(0.0, cy, 1, 1, comp["w"], comp["l"], *comp["nets"][:2])
-canvas.mim_array(comp["w"] + 7.0, cy + 3.0 + comp["l"] / 2 + 1.5, 1, 1, boot["w"], boot["l"], *boot["nets"][:2])
+count, side, nets = drawing.unit_capacitors(devices, "xcres")
+x = cy = 0.0
+for columns, width, length, plates in ((1, comp["w"], comp["l"], comp["nets"][:2]),
+                                       (1, boot["w"], boot["l"], boot["nets"][:2]),
+                                       (count, side, side, nets)):
+    canvas.mim_array(x, cy, columns, columns, width, length, *plates)
+    x += columns * (width + 1.5) - 1.5 + 7.0
+    cy += 3.0 + length / 2 + 1.5
 caps = canvas.top
 caps_box = caps.dbbox()
 canvas.top = devices_cell
