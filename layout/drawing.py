@@ -722,10 +722,11 @@ class BlockDrawing(Drawing):
         self.box("psdm", x1 - 0.11, y1 - 0.11, x2 + 0.11, y2 + 0.11)
         self.box("npc", x1 - 0.095, y1 - 0.095, x2 + 0.095, y2 + 0.095)
 
-    def series_run(self, x0, floor, segments, outside, dummy, gap=2.0):
+    def series_run(self, x0, floor, segments, outside, dummy, gap=2.0, across=()):
         """Segments of one series string side by side on one baseline, joined at
         alternate ends by met1, with a dummy segment of the first one's size on the
         dummy net at each end. Joins on nets in outside get a strap to a met2 bus.
+        Nets in across, in order from the foot up, get theirs over the bodies.
         Returns the base of the bodies and the top of what the run used."""
         row = len(self.row_tops)
         widths = {width for _, width, _, _ in segments}
@@ -747,13 +748,21 @@ class BlockDrawing(Drawing):
             return number + 1 < len(heads) and heads[number + 1][side] == net and net != dummy
 
         exits = [{}, {}]            # bottom and top: net -> (x, head top) of its straps
+        crossing = {}               # net -> (x, side, length, head x) of straps over the bodies
         for side in (0, 1):
             for number, head in enumerate(heads):
                 net = head[side]
                 if number and joined(number - 1, side):
                     continue
-                if net in outside or net == dummy:
-                    x = x0 + number * pitch
+                x = x0 + number * pitch
+                if net in across:
+                    # a lone head takes its strap in the gap toward the dummy, off the body
+                    if joined(number, side) or number == len(heads) - 2:
+                        xs = x + width + gap / 2
+                    else:
+                        xs = x - gap / 2
+                    crossing.setdefault(net, []).append((xs, side, head[2], x))
+                elif net in outside or net == dummy:
                     exits[side].setdefault(net, []).append(
                         (x + width + gap / 2 if joined(number, side) else x + width / 2, head[2]))
         below, above = list(exits[0]), list(exits[1])
@@ -787,6 +796,24 @@ class BlockDrawing(Drawing):
                 self.box("m1", xs - 0.13, y0 + 3.66 + length, xs + 0.13, centre + 0.16)
                 self.centred("via1", xs, centre, 0.15, 0.15)
             self.bus(net, row, centre, bus, min(xs for xs, _ in exits[1][net]), max(xs for xs, _ in exits[1][net]))
+
+        # buses over the bodies, where met2 is free
+        level = y0 + 2.58
+        for net in (net for net in across if net in crossing):
+            bus = self.wide.get(net, 0.4)
+            centre = level + bus / 2
+            level += bus + BUS_PITCH
+            for xs, side, length, x in crossing[net]:
+                head = (y0 + 0.03, y0 + 2.05) if side == 0 else (y0 + 2.11 + length, y0 + 4.13 + length)
+                if not x < xs < x + width:
+                    self.box("m1", min(xs - 0.13, x + width - 0.02), head[0], max(xs + 0.13, x + 0.02), head[1])
+                if side == 0:
+                    self.box("m1", xs - 0.13, y0 + 0.5, xs + 0.13, centre + 0.16)
+                else:
+                    self.box("m1", xs - 0.13, centre - 0.16, xs + 0.13, y0 + 3.66 + length)
+                self.centred("via1", xs, centre, 0.15, 0.15)
+            self.bus(net, row, centre, bus, min(xs for xs, *_ in crossing[net]), max(xs for xs, *_ in crossing[net]))
+        assert level < y0 + 2.08 + tallest, "buses over the bodies overflow them"
         self.row_tops.append(y)
         return y0, y
 

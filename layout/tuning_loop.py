@@ -75,7 +75,7 @@ canvas.exit("share_emitter", px + 3.35, py + 3.35)
 taps = [f"tap{k}" for k in range(16)]
 segments = [(name, data["w"], data["l"], tuple(data["nets"][:2])) for name, data in devices.items()
             if name.startswith(("xrbase", "xrstep"))]
-base, y = canvas.series_run(0.0, y, segments, set(taps) | {"return"}, "vss")
+base, y = canvas.series_run(0.0, y, segments, {"return"}, "vss", across=taps)
 lying = [(name, data["w"], data["l"], tuple(data["nets"][:2])) for name, data in devices.items()
          if name.startswith("xshres") or name in ("xrgain", "xrzero")]
 run_right = canvas.top.dbbox().right
