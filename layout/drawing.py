@@ -252,15 +252,17 @@ class Drawing:
     # gets a vertical met1 strap down to a met2 bus of its net below the row, and
     # every gate a strap up to a bus above it. Buses of nets used elsewhere run
     # left to a met3 trunk of the net in the channel at x < 0.
-    def row(self, x0, floor, islands, pocket=False, top_tap=None, gap=0.6, group_gap=2.6, below=None):
+    def row(self, x0, floor, islands, pocket=False, top_tap=None, gap=0.6, group_gap=2.6, below=None,
+            foot=1.4, head=1.2):
         """Draws a row above floor and returns the top of what it used. below, if
-        given, orders the lower buses from the row downward."""
+        given, orders the lower buses from the row downward. foot and head are the
+        clearances from the islands to the lower and upper buses."""
         row = len(self.row_tops)
         nets = list(dict.fromkeys(net for item in islands for net in item["regions"]))
         if below is None:
             below = nets
         assert sorted(below) == sorted(nets), set(below) ^ set(nets)
-        y0 = floor + self.stack_height(below) + 1.4 + (2.0 if pocket else 0.0)
+        y0 = floor + self.stack_height(below) + foot + (2.0 if pocket else 0.0)
         height = max(item["w"] for item in islands)
         down, up = {}, {}            # net -> x of straps to the lower and upper buses
         groups = []
@@ -303,7 +305,7 @@ class Drawing:
 
         # buses
         xmax = x + 0.5
-        y = y0 - 1.4
+        y = y0 - foot
         for net in below:
             width = self.wide.get(net, 0.4)
             centre = y - width / 2
@@ -312,7 +314,7 @@ class Drawing:
                 self.box("m1", xs - 0.13, centre - 0.16, xs + 0.13, end)
                 self.centred("via1", xs, centre, 0.15, 0.15)
             self.bus(net, row, centre, width, min(xs for xs, _ in down[net]), max(xs for xs, _ in down[net]))
-        y = y0 + height + 1.2
+        y = y0 + height + head
         for net in up:
             width = self.wide.get(net, 0.4)
             centre = y + width / 2

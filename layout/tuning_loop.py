@@ -14,6 +14,7 @@ PNP = Path(os.environ.get("PDK_ROOT", "/usr/local/share/pdk")) / \
 # pitch and a narrower channel.
 drawing.BUS_PITCH = 0.14
 drawing.TRACK = 2.0
+FOOT, HEAD = 0.7, 0.6        # islands to their lower and upper buses
 
 ports, devices = drawing.subcircuit("tuning_loop")
 assert ports == PORTS, ports
@@ -104,7 +105,7 @@ row += [dummy("n", "xsload1", "vss"), chain("n", devices, ["xsload1", "xsload2"]
 row += [dummy("n", "xshref", "vss"), chain("n", devices, ["xshfol1", "xshfol2", "xshfol3"], "vss"),
         chain("n", devices, ["xshref"], "vss"),
         chain("n", devices, ["xshfol4", "xshfol5", "xshfol6", "xshfol7"], "vss"), dummy("n", "xshref", "vss")]
-y = canvas.row(0.0, y, row)
+y = canvas.row(0.0, y, row, foot=FOOT, head=HEAD)
 
 # CURRENT UNITS
 # Thirty replica units around the two tap units and the share's feed, one island each.
@@ -114,7 +115,7 @@ for name in units:
     drain, gate, source = devices[name]["nets"][:3]
     row.append(island("p", devices[name]["w"], devices[name]["l"], [source, drain], [gate], "vdd"))
 row.append(dummy("p", "xprep1", "vdd"))
-y = canvas.row(0.0, y, row)
+y = canvas.row(0.0, y, row, foot=FOOT, head=HEAD)
 
 # PMOS BIAS, TAILS, PULL-UPS AND SERVO PAIR
 sequence = each("xapull1", "xapull2", "xatail1", "xatail2", "xatail3", "xatail4", "xpbias1", "xpbias2",
@@ -175,14 +176,14 @@ while through or local:
     level += canvas.wide.get(net, 0.4) + drawing.BUS_PITCH
 right = max(x2 for pieces in canvas.buses.values() for number, _, _, _, x2 in pieces
             if number in (len(canvas.row_tops) - 2, len(canvas.row_tops) - 1)) + 4.0
-tree_top = canvas.row(right, floor, tree, below=order[::-1])
+tree_top = canvas.row(right, floor, tree, below=order[::-1], foot=FOOT, head=HEAD)
 assert tree_top - drawing.BUS_PITCH <= crossing[2][1], tree_top
 
 # LOOP AMPLIFIER PAIR, BIAS DIODES AND SHARE MIRROR
 pair = drawing.matched("p", devices, "xain1", "xain2", "amp_tail", ("amp_tail", "amp_tail"), rows=2)
-y = canvas.row(0.0, y, [pair[0], line("p", each("xpref", "xpcopy"), "vdd")])
+y = canvas.row(0.0, y, [pair[0], line("p", each("xpref", "xpcopy"), "vdd")], foot=FOOT, head=HEAD)
 sequence = each(*[f"xshmir{k}" for k in range(1, 9)], "xshtap", *[f"xshmir{k}" for k in range(9, 17)])
-y = canvas.row(0.0, y, [pair[1], line("p", sequence, "vdd")])
+y = canvas.row(0.0, y, [pair[1], line("p", sequence, "vdd")], foot=FOOT, head=HEAD)
 rows_box = canvas.top.dbbox()
 
 # CAPACITORS
