@@ -2,6 +2,8 @@ import os
 import sys
 from pathlib import Path
 
+import klayout.db as db
+
 import drawing
 from drawing import ROOT, island, chain, paired
 
@@ -42,41 +44,12 @@ def standard(item):
     return dict(item, lvt=False, well="standard")
 
 
-# REPLICA POCKET
-# The replica is split into odd and even units, each half in a p-well hole
-# of its own, as every filter resistor is.
-end, mid = replica["xa1"]["nets"][0], replica["xa1"]["nets"][2]
-other = replica["xb1"]["nets"][2]
-halves = []
-for half in (1, 2):
-    regions, gates = [end], []
-    for unit in range(half, 11, 2):
-        gate = replica[f"xa{unit}"]["nets"][1]
-        regions += [mid, other if regions[-1] == end else end]
-        gates += [gate, gate]
-    cell = replica["xa1"]
-    halves.append(dict(island("n", cell["w"], cell["l"], regions, gates, mid), well=half))
-y = canvas.row(0.0, 0.0, halves, pocket=True, group_gap=3.0, top_tap=("n", "vdd"))
-pocket_base = canvas.top.dbbox_per_layer(canvas.index["diff"]).bottom
-
-# TEMPERATURE SHARE PNP
-# Placed right of the pocket with its emitter and its tied base and collector
-# on buses that cross the pocket between its bus stacks.
-pnp = canvas.fixed_cell(PNP, 60.0, pocket_base + 0.7 - 3.35)
-px, py = pnp.left, pnp.bottom
-canvas.box("m1", px + 0.2, py + 1.5, px + 1.25, py + 5.2)
-for yc in drawing.spread(3.7, 0.17, 0.5, 0.2):
-    canvas.centred("mcon", px + 0.38, py + 1.5 + yc, 0.17, 0.17)
-    canvas.centred("mcon", px + 1.125, py + 1.5 + yc, 0.17, 0.17)
-canvas.exit("vss", px + 0.7, py + 2.2)
-canvas.exit("share_emitter", px + 3.35, py + 3.35)
-
 # TAP CHAIN AND R_X
 # Base then steps in one run, R_x, the amplifier's gain resistor and the servo's zero resistor lying beside it.
 taps = [f"tap{k}" for k in range(16)]
 segments = [(name, data["w"], data["l"], tuple(data["nets"][:2])) for name, data in devices.items()
             if name.startswith(("xrbase", "xrstep"))]
-base, y = canvas.series_run(0.0, y, segments, {"return"}, "vss", across=taps)
+base, y = canvas.series_run(0.0, 0.0, segments, {"return"}, "vss", across=taps)
 lying = [(name, data["w"], data["l"], tuple(data["nets"][:2])) for name, data in devices.items()
          if name.startswith("xshres") or name in ("xrgain", "xrzero")]
 run_right = canvas.top.dbbox().right
@@ -181,7 +154,49 @@ assert tree_top - drawing.BUS_PITCH <= crossing[2][1], tree_top
 
 # LOOP AMPLIFIER PAIR, BIAS DIODES AND SHARE MIRROR
 pair = drawing.matched("p", devices, "xain1", "xain2", "amp_tail", ("amp_tail", "amp_tail"), rows=2)
-y = canvas.row(0.0, y, [pair[0], line("p", each("xpref", "xpcopy"), "vdd")], foot=FOOT, head=HEAD)
+amp_row, amp_floor = [pair[0], line("p", each("xpref", "xpcopy"), "vdd")], y
+y = canvas.row(0.0, y, amp_row, foot=FOOT, head=HEAD)
+
+# REPLICA POCKET
+# The replica is split into odd and even units, each half in a p-well hole
+# of its own, as every filter resistor is. The pocket sits right of the
+# amplifier row, with its buses crossing that row over its devices.
+end, mid = replica["xa1"]["nets"][0], replica["xa1"]["nets"][2]
+other = replica["xb1"]["nets"][2]
+halves = []
+for half in (1, 2):
+    regions, gates = [end], []
+    for unit in range(half, 11, 2):
+        gate = replica[f"xa{unit}"]["nets"][1]
+        regions += [mid, other if regions[-1] == end else end]
+        gates += [gate, gate]
+    cell = replica["xa1"]
+    halves.append(dict(island("n", cell["w"], cell["l"], regions, gates, mid), well=half))
+pocket_x = max(item["x2"] for item in amp_row) + 10.0
+pocket_floor = amp_floor + canvas.stack_height(lower_buses(amp_row)) + FOOT - 2.3
+canvas.row(pocket_x, pocket_floor, halves, pocket=True, group_gap=3.0, top_tap=("n", "vdd"))
+pocket_area = db.DBox(pocket_x, pocket_floor, pocket_x + 30.0, pocket_floor + 12.0)
+pocket_diff = db.Region(canvas.top.begin_shapes_rec_touching(canvas.index["diff"], pocket_area))
+pocket_base = pocket_diff.bbox().to_dtype(canvas.layout.dbu).bottom
+
+# The pocket's tap reaches its trunk on met2, since a met1 link would cross
+# the amplifier row's straps.
+net, _, tap_y, tap_x = canvas.links.pop()
+canvas.exit(net, tap_x + 0.5, tap_y)
+
+# TEMPERATURE SHARE PNP
+# Placed right of the pocket with its emitter and its tied base and collector
+# on buses that cross the pocket between its bus stacks.
+pnp = canvas.fixed_cell(PNP, pocket_x + 60.0, pocket_base + 0.7 - 3.35)
+px, py = pnp.left, pnp.bottom
+canvas.box("m1", px + 0.2, py + 1.5, px + 1.25, py + 5.2)
+for yc in drawing.spread(3.7, 0.17, 0.5, 0.2):
+    canvas.centred("mcon", px + 0.38, py + 1.5 + yc, 0.17, 0.17)
+    canvas.centred("mcon", px + 1.125, py + 1.5 + yc, 0.17, 0.17)
+canvas.exit("vss", px + 0.7, py + 2.2)
+canvas.exit("share_emitter", px + 3.35, py + 3.35)
+
+# SECOND PAIR ROW AND SHARE MIRROR
 sequence = each(*[f"xshmir{k}" for k in range(1, 9)], "xshtap", *[f"xshmir{k}" for k in range(9, 17)])
 y = canvas.row(0.0, y, [pair[1], line("p", sequence, "vdd")], foot=FOOT, head=HEAD)
 rows_box = canvas.top.dbbox()
