@@ -172,6 +172,8 @@ for half in (1, 2):
         gates += [gate, gate]
     cell = replica["xa1"]
     halves.append(dict(island("n", cell["w"], cell["l"], regions, gates, mid), well=half))
+# The pocket's lowest bus lies 0.3 um below the row's islands and its tap's
+# bus 6 um above them, both on met2 that the row leaves free.
 pocket_x = max(item["x2"] for item in amp_row) + 10.0
 pocket_floor = amp_floor + canvas.stack_height(lower_buses(amp_row)) + FOOT - 2.3
 canvas.row(pocket_x, pocket_floor, halves, pocket=True, group_gap=3.0, top_tap=("n", "vdd"))
