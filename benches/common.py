@@ -27,18 +27,19 @@ class Corner:
         self.iref = float(os.environ.get("SIGNOFF_IREF", IREF))
 
 
-def defined(netlist, name):
-    path = Path(netlist)
-    return path.is_file() and re.search(rf"^\.subckt\s+{name}\s", path.read_text(), re.M | re.I) is not None
+def defined(netlist):
+    """Subcircuits that a netlist defines, lower case."""
+    return {name.lower() for name in re.findall(r"(?im)^\.subckt\s+(\S+)", Path(netlist).read_text())}
 
 
 def deck(corner, title, body, temp=None, parents=PARENTS):
     """A whole deck: the corner's models and cells, the macro's upper levels, then the bench.
 
-    An upper level that signoff's netlist already holds (the drawn macro) is not included again.
+    A level that signoff's netlist already holds, drawn and extracted, is not included again.
     """
     lines = [f"* {title}", f'.include "{corner.header}"', f'.include "{corner.netlist}"']
-    lines += [f'.include "{ROOT}/circuits/{name}.sp"' for name in parents if not defined(corner.netlist, name)]
+    drawn = defined(corner.netlist)
+    lines += [f'.include "{ROOT}/circuits/{name}.sp"' for name in parents if name.lower() not in drawn]
     if temp is not None:
         # a second .temp after the header wins, so the trim step runs at 27 C
         lines.append(f".temp {temp}")
