@@ -42,28 +42,28 @@ xbias iref ib1 ib2 ib3 ibloop vdd vss bias
 
 * ROUTES
 * Written by tools/route_loads.py from the assembly's extraction, to vss.
-cwinp inp vss 106.6f
-cwinn inn vss 108.1f
+cwinp inp vss 106.3f
+cwinn inn vss 107.8f
 cwa1p a1p vss 80.3f
-cwa1n a1n vss 83.0f
-cwvtune vtune vss 323.9f
-cwch0 ch0 vss 167.8f
-cwch1 ch1 vss 187.4f
-cwch2 ch2 vss 165.1f
-cwch3 ch3 vss 158.3f
-cwch4 ch4 vss 158.2f
-cwvcm vcm vss 257.9f
+cwa1n a1n vss 83.2f
+cwvtune vtune vss 592.3f
+cwch0 ch0 vss 167.5f
+cwch1 ch1 vss 187.1f
+cwch2 ch2 vss 164.7f
+cwch3 ch3 vss 158.0f
+cwch4 ch4 vss 157.8f
+cwvcm vcm vss 256.4f
 cwib1 ib1 vss 95.6f
 cwa2p a2p vss 112.7f
 cwa2n a2n vss 100.7f
 cwib2 ib2 vss 70.0f
-cwoutp outp vss 100.4f
-cwoutn outn vss 119.2f
+cwoutp outp vss 100.1f
+cwoutn outn vss 118.9f
 cwib3 ib3 vss 90.3f
-cwtrim0 trim0 vss 163.0f
-cwtrim1 trim1 vss 178.8f
-cwtrim2 trim2 vss 186.2f
-cwtrim3 trim3 vss 170.6f
-cwibloop ibloop vss 127.2f
-cwiref iref vss 35.7f
+cwtrim0 trim0 vss 195.8f
+cwtrim1 trim1 vss 205.2f
+cwtrim2 trim2 vss 216.3f
+cwtrim3 trim3 vss 202.3f
+cwibloop ibloop vss 154.9f
+cwiref iref vss 35.4f
 .ends tatrim

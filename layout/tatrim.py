@@ -15,7 +15,7 @@ M4_WIDTH, M4_SPACE = 1.2, 0.5
 SUPPLY_WIDTH = 2.6
 PAD4 = 1.2                      # m4 under a via3 and via4 stack
 GAP = 5.0                       # between blocks, and between blocks and the spine
-EDGE = 9.0                      # above the highest block, for the pins and the vss bar
+EDGE = 7.0                      # above the highest block, for the pins and the vss bar
 
 # The spine's lines from left to right, with the loop's nets every other line
 # so that their met5 risers from the loop keep their spacing. The loop's nets

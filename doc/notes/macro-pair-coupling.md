@@ -8,4 +8,4 @@ Each pair's two spine lines lay side by side at 0.5 um spacing. outn's other nei
 
 ## Fix
 
-The spine leaves a free track after every pair, and each negative net is routed beside its positive one where the leaves allow it. The output pair is now 100.4 and 119.2 fF, a2p and a2n 112.7 and 100.7 fF, and the remaining part follows the leaves under the met5 runs. The spine grew by 8.5 um, so the macro is 0.671 mm2 instead of 0.664 mm2.
+The spine leaves a free track after every pair, and each negative net is routed beside its positive one where the leaves allow it. The output pair is now 100.1 and 118.9 fF, a2p and a2n 112.7 and 100.7 fF, and the remaining part follows the leaves under the met5 runs. The spine grew by 8.5 um, which costs about 5,600 um2 of the macro.
