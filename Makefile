@@ -89,11 +89,11 @@ extracted: layout
 	done
 	signoff extract signoff/bias.toml bias
 
-drc: layout
-	for section in $(SECTIONS); do signoff run signoff/$$section.toml --only drc || exit 1; done
+drc: layout macro
+	for config in $(LEAVES) macro; do signoff run signoff/$$config.toml --only drc || exit 1; done
 
-lvs: layout
-	for section in $(SECTIONS); do signoff run signoff/$$section.toml --only lvs || exit 1; done
+lvs: layout macro
+	for config in $(LEAVES) macro; do signoff run signoff/$$config.toml --only lvs || exit 1; done
 
 RUN := build/signoff/tatrim/spec
 
