@@ -169,8 +169,9 @@ the run that made them. Each fix is in the design now.
      - serious
      - Plain capacitors as estimated wire loads in fd_amp_lite, tuning_loop
        and bias, and at section level in biquad_q071 and biquad_q052, scaled
-       from the extraction of biquad_q193. The drawn biquad_q193 carries none
-       in its schematic, since its extraction takes their place.
+       from the extraction of biquad_q193. Every block is now drawn and its
+       schematic carries none, since its extraction takes their place, and
+       the top-level routes' loads come from the assembly's extraction.
      - Every bench, on the loaded schematics and the extraction.
    * - R16. The stability bench edited a schematic copy of fd_amp, which the
        drawn section no longer uses.
@@ -380,9 +381,7 @@ block drawn and the macro assembled. One reviewer read it with the
 specification and the release's circuits, records and check configuration,
 and worked each case by reading and arithmetic. No circuit was simulated. The
 entries below give each finding with what the design now carries and the run
-that covers it. The share and the three drawn sections are built; the drawn
-tuning loop, the drawn bias and the assembly are not, and each entry says
-which part of its fix waits for them.
+that covers it. The share, every drawn block and the assembly are built.
 
 .. list-table::
    :header-rows: 1
@@ -404,16 +403,18 @@ which part of its fix waits for them.
      - Every layout script takes each device's W, L, finger count and nets
        from the block's schematic (``layout/drawing.py`` reads the
        subcircuits, and fd_amp and fd_amp_lite carry their finger counts as
-       nf). Both circuit faults carry ``build = "make extracted
-       PYTHON_EXE=python3"``, so each faulted copy redraws and re-extracts
-       its sections. The channel pin fault first stopped the redraw, since
-       no device of the faulted sections used ch1 any more; a port without
-       devices now gets a trunk of its own
-       (``doc/notes/fault-port-without-devices.md``). The tuning loop is not
-       drawn yet, so the loop fault's redraw touches the sections only.
+       nf, and so does the tuning loop). Both circuit faults carry ``build =
+       "make extracted PYTHON_EXE=python3"``, so each faulted copy redraws
+       and re-extracts every block. The channel pin fault first stopped the
+       redraw, since no device of the faulted sections used ch1 any more; a
+       port without devices now gets a trunk of its own
+       (``doc/notes/fault-port-without-devices.md``). The loop fault's patch
+       was written again against the loop's netlist with finger counts, and
+       its faulted copy redraws the loop with the wider load.
      - The fault check of ``signoff/tatrim.toml`` in the CI run that the
-       README names, with all three sections listed: channel_pin caught by model_agreement, 7.70 % at tt;
-       loop_load_mirror caught by f3db_trimmed, 21.4 to 222.5 % at all five
+       README names (commit 221f588), with every block listed as drawn:
+       channel_pin caught by model_agreement, 7.69 % at tt;
+       loop_load_mirror caught by f3db_trimmed, 23.0 to 237.7 % at all five
        corners.
    * - R34. The assembly's LVS cannot pass with estimates in the top-level
        schematic. ``circuits/tatrim.sp`` holds 18 pocket-junction estimates
@@ -425,12 +426,15 @@ which part of its fix waits for them.
      - The assembly's LVS reads a copy of ``circuits/tatrim.sp`` without the
        estimates, written by make and held to the original by a test.
        replica_mid becomes a port of tuning_loop, so that its estimate moves
-       up to ``circuits/tatrim.sp``. Not yet built: the copy, its test and
-       the new port, which come with the drawn loop and the assembly. The 18
-       pocket estimates now stand for all three drawn sections, none of
-       whose schematics carries an estimate.
-     - LVS of the assembly and of the drawn tuning loop. Not yet run, since
-       neither is drawn.
+       up to ``circuits/tatrim.sp`` (net loop_mid, 43 fF). The copy is
+       ``build/netlists/tatrim.sp`` from ``tools/lvs_schematic.py``, which
+       drops every capacitor line, held to the original by
+       ``tests/test_lvs_schematic.py``. The route estimates that the
+       assembly's extraction gives back sit beside the pocket estimates and
+       are dropped the same way. The whole macro's own row reads the merged
+       extraction with the pocket estimates appended.
+     - LVS of the assembly (1292 devices, 18 ports) and of the drawn tuning
+       loop (245 devices) in the CI run of 221f588.
    * - R35. CI grows past its 30 minutes once every block is extracted finger
        by finger. The release spent 1,106 s on the specification check and
        232 s on faults for ``signoff/tatrim.toml`` on 8 cores, about 8,400 s
@@ -448,11 +452,15 @@ which part of its fix waits for them.
        trim, stability and function runs at tt with the same figures
        (``doc/notes/bench-run-time.md``). One function run at ss_cold with
        all three sections extracted and merged took 192 s on one core,
-       beside seven other runs. No transient was shortened and no row moved.
-       ``.ci/run`` prints its wall time.
-     - The CI run that the README names: 17 min 21 s for the whole of ``bash .ci/run`` on
-       8 cores (commit fff7263, circuits of bc33bbe with comments changed), of which the
-       specification check of ``signoff/tatrim.toml`` took 823 s and its faults 132 s.
+       beside seven other runs, and 246 s with the loop extracted too,
+       beside two other runs. The loop goes from 567 instances to 164. The
+       block and assembly configurations run one job each beside the
+       macro's configuration in ``.ci/run``. No transient was shortened and
+       no row moved. ``.ci/run`` prints its wall time.
+     - The CI run that the README names: 14 min 00 s for the whole of
+       ``bash .ci/run`` on 8 cores (commit 221f588), of which the
+       specification check of ``signoff/tatrim.toml`` took 660 s and its
+       faults 128 s.
    * - R36. The area budget of 0.5 mm2 does not hold at the release's
        density. biquad_q193 is 0.203 mm2 with 35,600 um2 of MIM and
        7,430 um2 of gate. The blocks still to draw hold about 98,500 um2 of
@@ -464,12 +472,16 @@ which part of its fix waits for them.
        than biquad_q193: biquad_q071 and biquad_q052 place their MIM grids
        partly over the device rows. The share runs at 1 uA through seven
        followers onto an R_x of 2.85 x 912 um and is mirrored 16:1 into the
-       tap. Not yet drawn: the tuning loop with the share, the bias and the
-       assembly.
-     - Each section's area from its own signoff run in the CI run that the
-       README names: biquad_q193 201,761 um2, biquad_q071
-       80,473 um2 and biquad_q052 83,290 um2, 0.366 mm2 for the three. The loop, the bias and the assembly have no
-       area figure yet.
+       tap. The loop was first drawn at 862.5 x 214.5 um (185,000 um2),
+       which put the assembly at 0.671 mm2 in every arrangement tried
+       (``doc/notes/macro-area-budget.md``). It was drawn again at 841.7 x
+       138.2 um with narrower bus spacing, the tap lines over the chain's
+       bodies and the replica pocket beside an amplifier row. The budget is
+       a goal of ``signoff/macro.toml``.
+     - Areas from the signoff runs in the CI run of 221f588: biquad_q193
+       201,761 um2, biquad_q071 80,473 um2, biquad_q052 83,290 um2,
+       tuning_loop 116,334 um2, bias 628 um2, and the assembled tatrim
+       913.9 x 655.6 um, 599,123 um2, under 0.6 mm2 by 877 um2.
    * - R37. The plan's section on the cutoff held over temperature had wrong
        figures at ff_cold, for the share and for its residual. Its draft put
        ff_cold at +4.0 % at 27 C, from an older commit, where the release's
@@ -482,15 +494,16 @@ which part of its fix waits for them.
      - minor
      - The share is 0.174 of the tap current at tt (model bench), and the
        window was centred again on the spread that remains (base 0.745 R0,
-       nominal code 7) and once more after the sections were drawn (the
-       capacitor scale 0.9786 lower). The binding rows won where they pulled
+       nominal code 7), once more after the sections were drawn (the
+       capacitor scale 0.9786 lower), and the base became 0.75 R0 when the
+       chain was drawn from unit segments (R40). The binding rows won where they pulled
        apart from the stretch row: the share was not raised beyond the
        kit's figure.
      - The trim bench in the CI run that the README names: the bench prints the share's current at 0, 27
        and 85 C (0.432 uA at 27 C at tt) and the drift from 27 C at every
-       corner (-2.13 % at ss_hot, within 0.38 % elsewhere). f3db_trimmed_tight
-       is met at every corner (3.06 % at worst, ff_cold), tune_headroom at
-       ss_hot reads 210.3 mV and im3 at ff_cold -46.3 dBc. The crossings, the
+       corner (-2.01 % at ss_hot, within 0.31 % elsewhere). f3db_trimmed_tight
+       is met at every corner (2.96 % at worst, ff_cold), tune_headroom at
+       ss_hot reads 210.0 mV and im3 at ff_cold -46.5 dBc. The crossings, the
        spread and the IM3 tone record are summed up in the datasheet.
    * - R38. Drawn, the lite sections' common-mode loop lost its margin at
        one crossing of the ranges: ss transistors with low resistors and
@@ -510,3 +523,29 @@ which part of its fix waits for them.
        run that the README names: pm_cmfb 54.7 deg at worst (ss_cold).
        ``make crossings`` on commit d7dfd01 (circuits of bc33bbe): 45.3 deg
        at x_ss_lorc_cold_lv, 54.9 deg or more at the other six.
+   * - R39. Drawn, the replica servo lost most of its margin. With the
+       loop extracted the servo read 48.5 deg at tt and 45.4 deg at ff_cold
+       against 45 deg. xsink's 0.26 mS put the Miller capacitor's zero at
+       4 MHz in the right half plane, which cost about 15 deg at the 1.1 MHz
+       crossover already in the schematic, and the 800 um rows added 425 fF
+       on servo_diode, 171 fF of it to sink_gate.
+     - serious
+     - A 5 kohm res_high_po (xrzero) in series with xccomp moves the zero
+       into the left half plane (``doc/notes/servo-miller-zero.md``). The
+       tune loop, not the servo, now sets pm_tune at every corner.
+     - The stability bench in the CI run of 221f588: servo 59.1 to 73.8 deg,
+       pm_tune 51.9 deg at worst (ff_cold).
+   * - R40. The tap chain drawn from the schematic's two long base segments
+       and fifteen short steps could not be matched, since the base was 24.8
+       steps once the contact heads were counted.
+     - minor
+     - The chain is 40 identical segments of 10.5 x 18.25 um, 25 below tap
+       0, so every tap is exactly 25 + k segments and the trim's tap base is
+       0.75. The heads are now about 5 % of every tap rather than the plan's
+       2 %. They are the same fraction at every tap, so R(k) keeps its law,
+       and the chain's simulated temperature coefficient falls by about
+       26 ppm/K, which the trim benches include
+       (``doc/notes/chain-unit-segments.md``).
+     - The loop's own row replica_ratio, 0.34 % at tt, and its planted
+       fault, caught at 1.40 %, in the CI run of 221f588; f3db_trimmed at
+       every corner in the same run.

@@ -17,30 +17,33 @@ tatrim is a hard macro for the analog baseband of a multistandard satellite and 
 
 ## Results
 
-The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a clean clone of commit fff7263 with an empty HOME (signoff 1.6c, 8 cores), in which every configuration ended in SIGNOFF PASS and which printed a wall time of 17 min 21 s. Its circuits and layout scripts draw the same cells as those of commit bc33bbe. Every macro bench simulates the three sections from their extractions (capacitance only, parallel fingers merged) and the tuning loop and the bias as schematics with estimated wire loads.
+The datasheet is `doc/datasheet.md`. Its figures come from `bash .ci/run` on a clean clone of commit 221f588 with an empty HOME (signoff 1.6c, 8 cores), in which every configuration ended in SIGNOFF PASS and which printed a wall time of 14 min 00 s. Every macro bench simulates the five drawn blocks (the three sections, tuning_loop and bias) from their extractions (capacitance only, parallel fingers merged), under circuits/tatrim.sp with its pocket-junction estimates and the route loads read from the assembly's extraction. signoff labels these rows "on the schematic", because triode_res, gate_switch, fd_amp and fd_amp_lite stay listed as schematics for the benches' standalone block runs (the filter resistor beside each loop in the trim bench, the amplifier runs of the model bench).
 
 - signoff/biquad_q193.toml, signoff/biquad_q071.toml and signoff/biquad_q052.toml each end in SIGNOFF PASS: DRC clean in both decks, LVS matched (371, 330 and 338 devices), and the section gain row met (-0.34 to -0.45, -0.27 to -0.39 and -0.26 to -0.38 dB against -0.6 to 0.2 dB). The planted layout fault of biquad_q193 is caught by its LVS.
-- signoff/tatrim.toml ends in SIGNOFF PASS: every binding row and every stretch row is met at every corner, and both planted circuit faults are caught with the sections drawn (channel_pin by model_agreement, 7.70 % at tt; loop_load_mirror by f3db_trimmed, 21.4 to 222.5 % at all five corners). `signoff/pending` is empty.
+- signoff/tuning_loop.toml ends in SIGNOFF PASS: DRC clean, LVS matched (245 devices), and the settled replica ratio row met (0.34 % against at most 0.5 %). Its planted layout fault, one chain segment drawn 9 um long, passes LVS and is caught by that row (1.40 %).
+- signoff/bias.toml ends in SIGNOFF PASS: DRC clean, LVS matched (8 devices), copy ratio row met (each amplifier copy 2.0266 times iref, the loop's 1.0133, ratios equal within 1e-8 %).
+- signoff/macro.toml ends in SIGNOFF PASS for the assembled tatrim: DRC clean in both decks, LVS of the whole matched (1292 devices after merging, 18 ports), the LEF view checked, the area goal met (599,123 um2 against 600,000 um2), and the trim bench on the full extraction at tt reads 1.46 % (at most 10 %).
+- signoff/tatrim.toml ends in SIGNOFF PASS: every binding row and every stretch row is met at every corner, and both planted circuit faults are caught with every block drawn (channel_pin by model_agreement, 7.69 % at tt; loop_load_mirror by f3db_trimmed, 23.0 to 237.7 % at all five corners). `signoff/pending` is empty.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- | --- |
-| f3db_trimmed | at most 10 % | 1.45 % | 0.12 % | 2.63 % | 3.06 % | 2.88 % |
-| tune_headroom | at least 200 mV | 519.5 mV | 282.5 mV | 210.3 mV | 768.1 mV | 729.2 mV |
-| atten_2fc | at least 30 dB | 37.7 dB | 36.9 dB | 38.3 dB | 35.7 dB | 35.8 dB |
-| im3 | at most -45 dBc | -50.8 dBc | -48.6 dBc | -56.6 dBc | -46.3 dBc | -50.9 dBc |
-| noise | at most 200 uV | 122.5 uV | 108.6 uV | 130.0 uV | 118.8 uV | 139.7 uV |
-| pm_diff | at least 50 deg | 57.0 deg | 56.8 deg | 59.3 deg | 54.2 deg | 53.9 deg |
-| pm_cmfb | at least 45 deg | 57.0 deg | 54.7 deg | 57.6 deg | 56.0 deg | 58.8 deg |
-| pm_tune | at least 45 deg | 54.1 deg | 56.4 deg | 53.4 deg | 51.7 deg | 51.0 deg |
+| f3db_trimmed | at most 10 % | 1.47 % | 0.24 % | 2.56 % | 2.96 % | 2.94 % |
+| tune_headroom | at least 200 mV | 519.5 mV | 282.8 mV | 210.0 mV | 768.3 mV | 729.1 mV |
+| atten_2fc | at least 30 dB | 37.7 dB | 37.0 dB | 38.3 dB | 35.7 dB | 35.8 dB |
+| im3 | at most -45 dBc | -50.9 dBc | -48.7 dBc | -56.6 dBc | -46.5 dBc | -51.0 dBc |
+| noise | at most 200 uV | 122.5 uV | 108.7 uV | 129.9 uV | 118.9 uV | 139.7 uV |
+| pm_diff | at least 50 deg | 56.6 deg | 56.6 deg | 58.9 deg | 53.8 deg | 53.4 deg |
+| pm_cmfb | at least 45 deg | 56.9 deg | 54.7 deg | 57.5 deg | 55.8 deg | 58.7 deg |
+| pm_tune | at least 45 deg | 54.3 deg | 53.4 deg | 58.3 deg | 51.9 deg | 56.8 deg |
 | function_gain | -1 to 1 dB | -0.22 dB | -0.25 dB | -0.16 dB | -0.26 dB | -0.22 dB |
-| function_reject | at least 30 dB | 38.2 dB | 37.8 dB | 39.4 dB | 35.5 dB | 36.4 dB |
-| startup | at most 10 us | 4.35 us | 4.65 us | 4.38 us | 3.86 us | 3.49 us |
-| model_agreement | at most 5 %, tt | 0.34 % | 0.59 % | 0.80 % | 0.24 % | 0.51 % |
-| restart (own row) | at most 10 us | 5.07 us | 5.58 us | 6.02 us | 4.64 us | 6.39 us |
+| function_reject | at least 30 dB | 38.2 dB | 37.8 dB | 39.4 dB | 35.5 dB | 36.3 dB |
+| startup | at most 10 us | 3.86 us | 4.77 us | 4.46 us | 4.03 us | 3.49 us |
+| model_agreement | at most 5 %, tt | 0.35 % | 0.60 % | 0.79 % | 0.25 % | 0.51 % |
+| restart (own row) | at most 10 us | 5.18 us | 5.75 us | 6.14 us | 4.73 us | 6.47 us |
 | p1db (stretch) | at least 600 mV | 1101 mV | 1129 mV | 1107 mV | 1083 mV | 1005 mV |
-| f3db_trimmed_tight (stretch) | at most 6 % | 1.45 % | 0.12 % | 2.63 % | 3.06 % | 2.88 % |
+| f3db_trimmed_tight (stretch) | at most 6 % | 1.47 % | 0.24 % | 2.56 % | 2.96 % | 2.94 % |
 
-At tt alone: function_gain_tt -0.22 dB, function_reject_tt 38.2 dB, supply_current 11.12 mA (at most 15 mA), offset at most 3.99 mV over 20 mismatch samples (at most 30 mV, sigma 2.40 mV). f3db_trimmed_mismatch, on four mismatch samples each at ff_cold and ss_hot, where the trim saturates, reads at worst 5.80 % at ff_cold (at most 10 %). The model_agreement cells beyond tt are the project's own stretch row model_agreement_corners. The trim sets code 7 at tt, 0 at ss_cold and ss_hot and 15 at ff_cold and ff_hot. At ff it saturates: 27 C leaves the cutoff 2.9 % high at code 15. The records of the crossings, the 200-sample offset, the trim over process spread and IM3 against tone position are summed up in the datasheet.
+At tt alone: function_gain_tt -0.22 dB, function_reject_tt 38.2 dB, supply_current 11.12 mA (at most 15 mA), offset at most 3.98 mV over 20 mismatch samples (at most 30 mV, sigma 2.40 mV). f3db_trimmed_mismatch, on four mismatch samples each at ff_cold and ss_hot, where the trim saturates, reads at worst 3.83 % at ff_cold (at most 10 %). The model_agreement cells beyond tt are the project's own stretch row model_agreement_corners. The trim sets code 7 at tt, 0 at ss_cold and ss_hot and 15 at ff_cold and ff_hot. At ff it saturates: 27 C leaves the cutoff 2.8 % high at code 15. The records of the crossings, the 200-sample offset, the trim over process spread and IM3 against tone position are summed up in the datasheet.
 
 ![Trimmed response at tt](doc/response_tt.png)
 
@@ -52,10 +55,10 @@ Two commands set up a fresh machine and run everything:
 
 ```
 bash tools/setup.sh     # pip packages (numpy, scipy, pytest, matplotlib, klayout); checks ngspice, OpenVAF, signoff and the PDK
-bash .ci/run            # make test, make osdi, make layout extracted, then signoff run on every configuration in signoff/, prints signoff/pending and its own wall time
+bash .ci/run            # make test, make osdi, make layout extracted macro-extracted, then signoff run on every configuration in signoff/, prints signoff/pending and its own wall time
 ```
 
-`make test` runs the unit tests alone. `make sim BENCH=function CORNER=tt` runs one bench at one corner while designing. `make osdi` compiles the Verilog-A model with OpenVAF into build/model. `make layout` draws the three sections into build/gds, and `make extracted` extracts each with signoff's own extraction (capacitance only) and merges its parallel fingers into one instance each (`tatrim/extraction.py`), the netlist that every macro bench simulates. `make design` prints the section capacitors from the predistortion and the noise integral.
+`make test` runs the unit tests alone. `make sim BENCH=function CORNER=tt` runs one bench at one corner while designing. `make osdi` compiles the Verilog-A model with OpenVAF into build/model. `make layout` draws the five leaf blocks into build/gds, and `make extracted` extracts each with signoff's own extraction (capacitance only) and merges its parallel fingers into one instance each (`tatrim/extraction.py`), the netlists that every macro bench simulates. `make macro` assembles them into build/gds/tatrim.gds and writes the LEF view build/lef/tatrim.lef and the LVS copy of the top-level schematic, and `make macro-extracted` extracts the whole macro for its own configuration. The GDS and the LEF are the two views handed to an integrator; both are built, not committed. `make route-loads` writes the top-level routes' capacitance from that extraction back into circuits/tatrim.sp. `make design` prints the section capacitors from the predistortion and the noise integral.
 
 The project needs these tools on the machine: ngspice 45, OpenVAF, the SKY130 PDK (sky130A) under `$PDK_ROOT`, Python 3.11 and the sign-off command `signoff`. `signoff` judges every row of the specification over the corners. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands on `signoff/pending`, and the macro ends there until every row and part of the specification is built.
 
@@ -90,22 +93,33 @@ The procedure in `tatrim/trim.py` takes f-3dB at channel codes 5, 8 and 10 with 
 | tools/ | Set-up, record and plot scripts for the make targets outside CI |
 | tests/ | pytest tests, with the inputs we wrote in tests/cases/ |
 | signoff/ | Configuration, the locked limits and the pending list |
-| layout/ | The klayout.db scripts that draw the sections (biquad_q193.py; lite_section.py for biquad_q071 and biquad_q052) and their shared module of rows, pockets, MIM arrays and channel (drawing.py) |
+| layout/ | The klayout.db scripts that draw each block (biquad_q193.py; lite_section.py for biquad_q071 and biquad_q052; tuning_loop.py; bias.py), the assembly (tatrim.py), the LEF writer (lef.py) and the shared module of rows, pockets, resistor runs, MIM arrays and channel (drawing.py) |
 | doc/ | Datasheet, design review table, crossing, offset, trim-spread and IM3 tone records, layout pictures, notes on each design failure met |
 
 ## Layout
 
-The three sections are drawn by short klayout.db scripts (`make layout`) that take every device's W, L, finger count and nets from the block's schematic and share one module of drawing primitives, `layout/drawing.py` (rows, pockets, MIM arrays and the straight channel runs). `layout/biquad_q193.py` draws biquad_q193 and `layout/lite_section.py` draws biquad_q071 and biquad_q052. In each section the six triode resistors sit in p-well pockets of one deep n-well, each pocket's tap on its resistor's midpoint, with each p and n pair placed about a common centroid, and the amplifier's input pair, loads and CMFB pair are interdigitated with dummies. C1, C2p and C2n are arrays of one MIM unit, C1 split with the plates of one half swapped and C2p and C2n common-centroid. In biquad_q071 and biquad_q052 the units form interleaved grids partly over the device rows, whose wiring stays on met1 and met2. Each section has its own configuration (`signoff/biquad_q193.toml`, `signoff/biquad_q071.toml`, `signoff/biquad_q052.toml`) with DRC in both of the kit's decks, LVS, a capacitance-only extraction and one row on the section alone, and every macro bench simulates all three extractions. The tuning loop and the bias are schematics with estimated wire loads until they are drawn.
+Every block is drawn by a short klayout.db script (`make layout`) that takes every device's W, L, finger count and nets from the block's schematic, and all share one module of drawing primitives, `layout/drawing.py` (rows, pockets, resistor runs, MIM arrays and the straight channel runs). In each section the six triode resistors sit in p-well pockets of one deep n-well, each pocket's tap on its resistor's midpoint, with each p and n pair placed about a common centroid, and the amplifier's input pair, loads and CMFB pair are interdigitated with dummies. C1, C2p and C2n are arrays of one MIM unit, C1 split with the plates of one half swapped and C2p and C2n common-centroid. In the tuning loop the replica is the filter's triode_res cell in a pocket of its own, the 30 + 2 current units form one array with the tap units at its centre and dummies at both ends, the tap chain is one run of 40 identical segments with a dummy at each end and R_x beside it, and the loop amplifier's, the servo's and the share's pairs are interleaved with dummies. The bias copies sit in one row about the diode, with dummies. MIM capacitors lie over device rows whose wiring stays on met1 and met2. Each block has its own configuration with DRC in both of the kit's decks, LVS, a capacitance-only extraction and one row on the block alone.
+
+The assembly (`layout/tatrim.py`) places the three sections in one row in signal order over the loop, with the bias above biquad_q071. Every top-level net runs on met5 from its leaf pin to one line of a met4 spine between biquad_q193 and biquad_q071, each differential pair at equal length and width, vtune between vss shields, and all 18 pins sit on met4 at the top edge. signoff/macro.toml holds DRC and LVS of the whole, the LEF view, the area goal and the trim bench on the full extraction.
 
 | Block | Size | Area | Source |
 | --- | --- | --- | --- |
-| biquad_q193 | 399.2 x 505.4 um | 201,761 um2 | biquad_q193.area_um2 of signoff/biquad_q193.toml in the CI run of fff7263 |
-| biquad_q071 | 219.5 x 366.7 um | 80,473 um2 | biquad_q071.area_um2 of signoff/biquad_q071.toml in the CI run of fff7263 |
-| biquad_q052 | 219.5 x 379.5 um | 83,290 um2 | biquad_q052.area_um2 of signoff/biquad_q052.toml in the CI run of fff7263 |
+| biquad_q193 | 399.2 x 505.4 um | 201,761 um2 | biquad_q193.area_um2 of signoff/biquad_q193.toml |
+| biquad_q071 | 219.5 x 366.7 um | 80,473 um2 | biquad_q071.area_um2 of signoff/biquad_q071.toml |
+| biquad_q052 | 219.5 x 379.5 um | 83,290 um2 | biquad_q052.area_um2 of signoff/biquad_q052.toml |
+| tuning_loop | 841.7 x 138.2 um | 116,334 um2 | tuning_loop.area_um2 of signoff/tuning_loop.toml |
+| bias | 42.0 x 15.0 um | 628 um2 | bias.area_um2 of signoff/bias.toml |
+| tatrim (assembled) | 913.9 x 655.6 um | 599,123 um2 (0.599 mm2, budget 0.6 mm2) | tatrim.area_um2 of signoff/macro.toml |
+
+Every area is from the CI run of 221f588 above.
+
+![tatrim](doc/tatrim_layout.png)
+
+![tuning_loop](doc/tuning_loop_layout.png)
 
 ![biquad_q193](doc/biquad_q193_layout.png) ![biquad_q071](doc/biquad_q071_layout.png) ![biquad_q052](doc/biquad_q052_layout.png)
 
-The pictures are drawn by `layout/render.py` from the GDS that `make layout` writes on commit fff7263, the GDS of the CI run above (drawn again from it, the pictures came out byte for byte the same as those drawn from commit bc33bbe).
+The pictures are drawn by `layout/render.py` from the GDS that `make layout` and `make macro` write on commit 221f588, the GDS of the CI run above; the whole macro's picture adds the top-level met4 and met5 (`--routes`).
 
 ## Records outside CI
 

@@ -23,8 +23,8 @@ tatrim is a fully differential sixth-order Butterworth low-pass channel filter f
 | biquad_q071 | Second section, drawn and extracted. fd_amp_lite (fd_amp with a lighter first stage), six triode resistors of ten units, C1 of 31 and C2 of 14 MIM units of 12.785 um |
 | biquad_q052 | Third section, drawn and extracted. fd_amp_lite, six triode resistors of ten units, C1 of 25 and C2 of 21 MIM units of 12.23 um |
 | triode_res | Ten parallel units of two lvt cells (W/L 1.4/0.75) in series, units 6 to 10 switched by channel, body on the resistor's midpoint in a deep n-well pocket |
-| tuning_loop | Ten-unit replica held about vcm by a servo, 16-tap res_high_po chain, transmission-gate tree for trim[3:0], temperature share (vertical pnp, seven nmos followers onto R_x, 16:1 mirror into the tap), loop amplifier, 16 pF reservoir on vtune; schematic with estimated wire loads |
-| bias | nmos diode on iref and its mirrors to the amplifiers and the loop; schematic with estimated wire loads |
+| tuning_loop | Ten-unit replica held about vcm by a servo, 16-tap res_high_po chain, transmission-gate tree for trim[3:0], temperature share (vertical pnp, seven nmos followers onto R_x, 16:1 mirror into the tap), loop amplifier, servo with a Miller capacitor and zero resistor, 16 pF reservoir on vtune; drawn and extracted |
+| bias | nmos diode on iref and its mirrors to the amplifiers and the loop; drawn and extracted |
 
 ## Pins
 
@@ -55,55 +55,59 @@ Every figure in this datasheet assumes a reference current that is constant over
 
 ## Performance
 
-Every figure below comes from `bash .ci/run` on a clean clone of commit fff7263 with an empty HOME, unless it names another run; its circuits differ from those of commit bc33bbe in comments only. In that run signoff/biquad_q193.toml, signoff/biquad_q071.toml, signoff/biquad_q052.toml and signoff/tatrim.toml all ended in SIGNOFF PASS, and it printed a wall time of 17 min 21 s on 8 cores. The macro benches simulate the three sections from their extractions (capacitance only, with their parallel fingers merged into one instance each) and the tuning loop and the bias as schematics with estimated wire loads, so their source is written as extracted + schematic. The model figures compare the Verilog-A model with that same macro. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
+Every figure below comes from `bash .ci/run` on a clean clone of commit 221f588 with an empty HOME, unless it names another run. In that run signoff/biquad_q193.toml, signoff/biquad_q071.toml, signoff/biquad_q052.toml, signoff/tuning_loop.toml, signoff/bias.toml, signoff/macro.toml and signoff/tatrim.toml all ended in SIGNOFF PASS, and it printed a wall time of 14 min 00 s on 8 cores. The macro benches simulate all five drawn blocks from their extractions (capacitance only, with their parallel fingers merged into one instance each) under the top-level schematic, which carries the pocket-junction estimates and the route loads read from the assembly's extraction. signoff labels these rows as schematic figures because triode_res, gate_switch, fd_amp and fd_amp_lite stay listed as schematics for the benches' standalone block runs, so their source is written as extracted + schematic. The assembly's own row runs on the whole macro's extraction. The model figures compare the Verilog-A model with the same macro as the benches. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
-| f3db_trimmed: f-3dB error after trim, codes 5 to 10 | at most 10 % | 3.06 % | ff_cold (trim code 15, saturated) | extracted + schematic |
-| tune_headroom: vtune from the nearer rail after trim | at least 200 mV | 210.3 mV | ss_hot | extracted + schematic |
+| f3db_trimmed: f-3dB error after trim, codes 5 to 10 | at most 10 % | 2.96 % | ff_cold (trim code 15, saturated) | extracted + schematic |
+| tune_headroom: vtune from the nearer rail after trim | at least 200 mV | 210.0 mV | ss_hot | extracted + schematic |
 | atten_2fc: attenuation at twice the cutoff, codes 5 and 10 | at least 30 dB | 35.7 dB | ff_cold | extracted + schematic |
-| im3: two-tone IM3 at code 10, 2.0 and 2.2 MHz, 150 mV peak differential each | at most -45 dBc | -46.3 dBc | ff_cold | extracted + schematic |
+| im3: two-tone IM3 at code 10, 2.0 and 2.2 MHz, 150 mV peak differential each | at most -45 dBc | -46.5 dBc | ff_cold | extracted + schematic |
 | noise: input-referred, 10 kHz to 10 MHz, code 10 | at most 200 uVrms | 139.7 uVrms | ff_hot | extracted + schematic, .noise |
-| pm_diff: each amplifier's differential loop | at least 50 deg | 53.9 deg | ff_hot (biquad_q052) | extracted + schematic |
+| pm_diff: each amplifier's differential loop | at least 50 deg | 53.4 deg | ff_hot (biquad_q052) | extracted + schematic |
 | pm_cmfb: each amplifier's CMFB loop | at least 45 deg | 54.7 deg | ss_cold (biquad_q052) | extracted + schematic |
-| pm_tune: tuning loop and replica servo | at least 45 deg | 51.0 deg | ff_hot | extracted + schematic |
-| offset: differential output offset, untrimmed, 20 mismatch samples | within 30 mV | 3.99 mV (sigma 2.40 mV) | tt | extracted + schematic |
+| pm_tune: tuning loop and replica servo | at least 45 deg | 51.9 deg | ff_cold (tuning loop) | extracted + schematic |
+| offset: differential output offset, untrimmed, 20 mismatch samples | within 30 mV | 3.98 mV (sigma 2.40 mV) | tt | extracted + schematic |
 | supply_current: idle | at most 15 mA | 11.12 mA | tt | extracted + schematic |
 | power: idle supply current times the 1.8 V supply | none | 20.02 mW | tt | extracted + schematic, from supply_current above |
 | function_gain_tt: 5 MHz tone after a switch from code 5 to 10 | -1 to 1 dB | -0.22 dB | tt | extracted + schematic |
 | function_reject_tt: 20 MHz tone below the 5 MHz tone | at least 30 dB | 38.2 dB | tt | extracted + schematic |
 | function_gain | -1 to 1 dB | -0.26 dB | ff_cold | extracted + schematic |
 | function_reject | at least 30 dB | 35.5 dB | ff_cold | extracted + schematic |
-| startup: supply ramp end to vtune and every output common mode settled | at most 10 us | 4.65 us | ss_cold | extracted + schematic |
-| model_agreement: model against transistors, codes 5 to 10 | at most 5 % | 0.34 % | tt | model against extracted + schematic |
+| startup: supply ramp end to vtune and every output common mode settled | at most 10 us | 4.77 us | ss_cold | extracted + schematic |
+| model_agreement: model against transistors, codes 5 to 10 | at most 5 % | 0.35 % | tt | model against extracted + schematic |
 | p1db (stretch): input 1 dB compression, code 10 | at least 600 mV | 1005 mV | ff_hot | extracted + schematic |
-| f3db_trimmed_tight (stretch) | at most 6 % | 3.06 % | ff_cold | extracted + schematic |
-| restart (own row): settling from every output at 1.55 V, codes 5 and 7 | at most 10 us | 6.39 us | ff_hot | extracted + schematic |
-| f3db_trimmed_mismatch (own row): trimmed error on 4 mismatch samples each | at most 10 % | 5.80 % | ff_cold | extracted + schematic |
-| model_agreement_corners (own stretch row) | at most 5 % | 0.80 % | ss_hot | model against extracted + schematic |
+| f3db_trimmed_tight (stretch) | at most 6 % | 2.96 % | ff_cold | extracted + schematic |
+| restart (own row): settling from every output at 1.55 V, codes 5 and 7 | at most 10 us | 6.47 us | ff_hot | extracted + schematic |
+| f3db_trimmed_mismatch (own row): trimmed error on 4 mismatch samples each | at most 10 % | 3.83 % | ff_cold | extracted + schematic |
+| model_agreement_corners (own stretch row) | at most 5 % | 0.79 % | ss_hot | model against extracted + schematic |
 | section_gain of each section alone (its own configuration) | -0.6 to 0.2 dB | -0.45 dB (biquad_q193), -0.39 dB (biquad_q071), -0.38 dB (biquad_q052) | ff_cold | extracted |
+| replica_ratio: settled replica drop at codes 0 and 15 against code 6 (signoff/tuning_loop.toml) | at most 0.5 % | 0.34 % | tt | extracted |
+| copy_ratio: amplifier copies against twice the loop copy, drains at 1.0 V (signoff/bias.toml) | at most 0.5 % | 7e-9 % | tt | extracted |
+| f3db_trimmed on the whole macro's extraction (signoff/macro.toml) | at most 10 % | 1.46 % | tt | extracted |
 
-Every binding row and every stretch row is met, and signoff/pending is empty. The worst trimmed error sits at the fast corners, where the trim saturates at code 15 with the cutoff 2.9 % high at 27 C, and at ss_hot, where the held cutoff drifts by -2.13 % from its value at 27 C.
+Every binding row and every stretch row is met, and signoff/pending is empty. The worst trimmed error sits at the fast corners, where the trim saturates at code 15 with the cutoff 2.8 % high at 27 C, and at ss_hot, where the held cutoff drifts by -2.01 % from its value at 27 C.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
-| f3db_trimmed (%) | 1.45 | 0.12 | 2.63 | 3.06 | 2.88 |
+| f3db_trimmed (%) | 1.47 | 0.24 | 2.56 | 2.96 | 2.94 |
 | trim code | 7 | 0 | 0 | 15 | 15 |
-| drift from 27 C, worst code (%) | 0 | +0.38 | -2.13 | -0.03 | -0.20 |
+| drift from 27 C, worst code (%) | 0 | +0.31 | -2.01 | -0.07 | -0.09 |
 | temperature share at the corner's temperature (uA) | 0.432 | 0.403 | 0.313 | 0.548 | 0.419 |
-| tune_headroom (mV) | 519.5 | 282.5 | 210.3 | 768.1 | 729.2 |
-| atten_2fc (dB) | 37.7 | 36.9 | 38.3 | 35.7 | 35.8 |
-| im3 (dBc) | -50.8 | -48.6 | -56.6 | -46.3 | -50.9 |
-| noise (uVrms) | 122.5 | 108.6 | 130.0 | 118.8 | 139.7 |
-| pm_diff (deg) | 57.0 | 56.8 | 59.3 | 54.2 | 53.9 |
-| pm_cmfb (deg) | 57.0 | 54.7 | 57.6 | 56.0 | 58.8 |
-| pm_tune (deg) | 54.1 | 56.4 | 53.4 | 51.7 | 51.0 |
+| tune_headroom (mV) | 519.5 | 282.8 | 210.0 | 768.3 | 729.1 |
+| atten_2fc (dB) | 37.7 | 37.0 | 38.3 | 35.7 | 35.8 |
+| im3 (dBc) | -50.9 | -48.7 | -56.6 | -46.5 | -51.0 |
+| noise (uVrms) | 122.5 | 108.7 | 129.9 | 118.9 | 139.7 |
+| pm_diff (deg) | 56.6 | 56.6 | 58.9 | 53.8 | 53.4 |
+| pm_cmfb (deg) | 56.9 | 54.7 | 57.5 | 55.8 | 58.7 |
+| pm_tune (deg) | 54.3 | 53.4 | 58.3 | 51.9 | 56.8 |
+| replica servo alone (deg) | 66.9 | 73.8 | 67.9 | 63.3 | 59.1 |
 | function_gain (dB) | -0.22 | -0.25 | -0.16 | -0.26 | -0.22 |
-| function_reject (dB) | 38.2 | 37.8 | 39.4 | 35.5 | 36.4 |
-| startup (us) | 4.35 | 4.65 | 4.38 | 3.86 | 3.49 |
-| restart (us) | 5.07 | 5.58 | 6.02 | 4.64 | 6.39 |
+| function_reject (dB) | 38.2 | 37.8 | 39.4 | 35.5 | 36.3 |
+| startup (us) | 3.86 | 4.77 | 4.46 | 4.03 | 3.49 |
+| restart (us) | 5.18 | 5.75 | 6.14 | 4.73 | 6.47 |
 | p1db (mV) | 1101 | 1129 | 1107 | 1083 | 1005 |
-| model against transistors (%) | 0.34 | 0.59 | 0.80 | 0.24 | 0.51 |
+| model against transistors (%) | 0.35 | 0.60 | 0.79 | 0.25 | 0.51 |
 
 The linearity, noise, stability, start-up and switching figures come from the transistors only. The model is linear, noiseless and static, and serves the cutoff and the trim.
 
@@ -119,17 +123,18 @@ The three plots are drawn by `make plots RUN=...` (tools/plot_response.py, tools
 
 | Fault | Slip | Row that fails |
 | --- | --- | --- |
-| tests/faults/loop_load_mirror.patch | One device of the loop amplifier's load mirror twice as wide | f3db_trimmed at all five corners (21.4 to 222.5 %) |
-| tests/faults/channel_pin.patch | Unit 7's switch on ch0 in biquad_q071 and in biquad_q052 | model_agreement at tt (7.70 %) |
+| tests/faults/loop_load_mirror.patch | One device of the loop amplifier's load mirror twice as wide | f3db_trimmed at all five corners (23.0 to 237.7 %) |
+| tests/faults/channel_pin.patch | Unit 7's switch on ch0 in biquad_q071 and in biquad_q052 | model_agreement at tt (7.69 %) |
 | tests/faults/c2_wrong_output.patch (signoff/biquad_q193.toml) | C2p strapped to its own side's output in the layout | LVS of biquad_q193 |
+| tests/faults/chain_segment_short.patch (signoff/tuning_loop.toml) | The chain's step from tap 9 to tap 10 drawn 9 um long instead of 18.25 um, which LVS cannot see | replica_ratio at tt (1.40 %) |
 
-Each fault is planted by signoff in a copy of the project, and each was caught in the CI run above. Both circuit faults rebuild the sections' layout and extraction in their copy (`build = "make extracted PYTHON_EXE=python3"`), so the faulted sections are simulated as drawn from the faulted schematics.
+Each fault is planted by signoff in a copy of the project, and each was caught in the CI run above. Both circuit faults rebuild every block's layout and extraction in their copy (`build = "make extracted PYTHON_EXE=python3"`), so the faulted sections and the faulted loop are simulated as drawn from the faulted schematics.
 
 ## Trim procedure
 
 The procedure in `tatrim/trim.py` measures f-3dB at channel codes 5, 8 and 10 with the nominal trim code 7 at 27 C. It fits one common scale factor s to the three ratios of measured to target cutoff and picks the code k whose tap R(k) = R0 (0.75 + 0.03 k) lies nearest to R(7) s, clamped to 0 to 15. It reports the predicted residual and whether the code saturated. It refuses fewer than three measurements, a value that is not a positive finite number, a code outside 5 to 10 and a ratio spread above 10 %. Every bench that judges a trimmed figure runs this procedure on the transistors first, and the trim over spread below runs the same code on the model.
 
-The tap carries a share of its current, V_x / R_x from the kit's vertical pnp, that falls with temperature and cancels the tap chain's +514 ppm/K, so the held cutoff moves little from its value at 27 C. The share also narrows the resistor spread that the window must cover. The window of 15 steps of 0.03 R0 spans 0.78 to 1.25 times the nominal tap R(7). Its low end is where ss at 27 C trims (code 0, 0.47 % slow), and its high end leaves ff at 27 C 2.9 % fast at code 15, saturated, because taking the rest would cost IM3 at ff_cold. Drawing the sections slowed the macro by about 2 %, and the capacitor scale was lowered by 0.9786 to centre the window again (`design/sections.py`). The largest trimmed errors are at ff_cold and ff_hot, from the saturated window, and at ss_hot, where the cutoff drifts by -2.13 % from 27 to 85 C, most of it from the loop amplifier's offset.
+The tap carries a share of its current, V_x / R_x from the kit's vertical pnp, that falls with temperature and cancels the tap chain's +514 ppm/K, so the held cutoff moves little from its value at 27 C. The share also narrows the resistor spread that the window must cover. The window of 15 steps of 0.03 R0 spans 0.78 to 1.25 times the nominal tap R(7). Its low end is where ss at 27 C trims (code 0, 0.53 % slow), and its high end leaves ff at 27 C 2.8 % fast at code 15, saturated, because taking the rest would cost IM3 at ff_cold. Drawing the sections slowed the macro by about 2 %, and the capacitor scale was lowered by 0.9786 to centre the window again (`design/sections.py`). The largest trimmed errors are at ff_cold and ff_hot, from the saturated window, and at ss_hot, where the cutoff drifts by -2.01 % from 27 to 85 C, most of it from the loop amplifier's offset.
 
 ## Behavioural model
 
@@ -138,7 +143,7 @@ The model is Verilog-A under `model/`, compiled by OpenVAF (`make osdi`) and loa
 - `rauch_section` holds one section's nodal equations. Each of its six resistors is a conductance n g(vg - vch), with n = 5 plus the channel pins high, vch the middle of the resistor's two ends, and g = beta x / (1 + theta x), x = knee ln(1 + exp((vg - vch - vt0) / knee)). Each resistor also carries the gate capacitance of its on units as a uniform RC line (cg/2 at each end, -cg/6 across). C1 sits between the x nodes, C2 from each amplifier input to the opposite output, and grounded loads at the input, x, amplifier-input and output nodes. The amplifier is a single pole a0 / (1 + s / 2 pi fp) behind rout on each side, about vcm plus its output common-mode offset.
 - `tuning_loop` holds vtune where the replica's conductance equals the tap's, ln(10 g(vtune - vcm) (1 + d(k)) R(k)) = 0, with R(k) = (rtap0 + rtap_step k) / (1 - share) and d(k) the filter unit against the replica, a parabola in the trim code k. share is the temperature share's part of the tap current: the tap carries the bench copy of iref plus the share, so its voltage is that of the copy alone over 1 - share.
 
-The model bench (`benches/model.py`, signoff bench `model`) fits every parameter at the corner from block runs through the kit's models, with the three drawn sections extracted:
+The model bench (`benches/model.py`, signoff bench `model`) fits every parameter at the corner from block runs through the kit's models, with every drawn block extracted:
 
 | Block run | Parameters |
 | --- | --- |
@@ -151,15 +156,15 @@ The fit code is `tatrim/fit.py`, whose tests recover a known conductance law, a 
 
 | Corner | Trim code, transistors and model | Model against transistors, codes 5 to 10 |
 | --- | --- | --- |
-| tt | 7, 7 | -0.09 to +0.34 % |
-| ss_cold | 0, 0 | +0.15 to +0.59 % |
-| ss_hot | 0, 0 | +0.33 to +0.80 % |
-| ff_cold | 15, 15 | -0.19 to +0.24 % |
+| tt | 7, 7 | -0.09 to +0.35 % |
+| ss_cold | 0, 0 | +0.15 to +0.60 % |
+| ss_hot | 0, 0 | +0.32 to +0.79 % |
+| ff_cold | 15, 15 | -0.19 to +0.25 % |
 | ff_hot | 15, 15 | -0.51 to +0.02 % |
 
 Untrimmed at 27 C, with the nominal trim code, the model stays within -0.23 to +0.37 % of the transistors at codes 5, 8 and 10 at every corner.
 
-The planted fault `tests/faults/channel_pin.patch` wires a channel switch to the wrong pin in two drawn sections, whose layouts are redrawn from the faulted schematics. The block runs tie every gate together and cannot see it, and model_agreement fails at tt (7.70 % in the CI run above).
+The planted fault `tests/faults/channel_pin.patch` wires a channel switch to the wrong pin in two drawn sections, whose layouts are redrawn from the faulted schematics. The block runs tie every gate together and cannot see it, and model_agreement fails at tt (7.69 % in the CI run above).
 
 ## Trim over process spread
 
@@ -175,7 +180,7 @@ The planted fault `tests/faults/channel_pin.patch` wires a channel switch to the
 | Least tuning headroom on the model | 212.0 mV (1.62 V, 85 C, trim code 1) |
 | Corners of the sampled box | +2.74 to +3.74 % with low resistors and capacitors, either transistor corner (trim saturated at 15); within 2.27 % at the other six |
 
-The shares hold for the uniform law of the three positions only. Where all 600 parts lie within a limit, the share is at least 99.5 % at 95 % confidence. The box corners lie beyond every sample. Their fast, low-RC corner reads +3.74 % at 1.98 V and 0 C against 3.06 % for the transistors at ff_cold, and their slow, high-RC corner -1.42 % at 1.62 V and 85 C against -2.63 % for the transistors at ss_hot, whose resistors and capacitors are typical. The model itself stays within 0.80 % of the transistors at the five corners, and its parameters are interpolated without cross terms between the transistor and the resistor and capacitor axes, which accounts for the rest.
+The shares hold for the uniform law of the three positions only. Where all 600 parts lie within a limit, the share is at least 99.5 % at 95 % confidence. The box corners lie beyond every sample. Their fast, low-RC corner reads +3.74 % at 1.98 V and 0 C against 2.96 % for the transistors at ff_cold in the CI run above, and their slow, high-RC corner -1.42 % at 1.62 V and 85 C against -2.56 % for the transistors at ss_hot, whose resistors and capacitors are typical. The model itself stays within 0.80 % of the transistors at the five corners, and its parameters are interpolated without cross terms between the transistor and the resistor and capacitor axes, which accounts for the rest.
 
 ![Trimmed error over process spread](trim_spread.png)
 
@@ -183,7 +188,7 @@ The plot is drawn by `tools/spread.py` in the same run.
 
 ## Records outside CI
 
-The crossings of the ranges that the five corners leave out (`make crossings`, `doc/crossings.md`, commit d7dfd01, whose circuits are those of bc33bbe) run the trim, stability and supply benches at seven corners: ss at 1.98 V and 0 C, ff at 1.62 V and 85 C, ff and tt transistors with high resistors and capacitors at 85 C, and ss transistors with low resistors and capacitors at 0 C, at both supply ends where it matters. Every binding row is met there, and f3db_trimmed stays within 6 % at every crossing. The worst figures are f3db_trimmed 2.51 % (ff, 1.62 V, 85 C), tune_headroom 253.0 mV (tt, high RC, 85 C, 1.62 V), pm_diff 53.8 deg (ss, 1.98 V, 0 C), pm_cmfb 45.3 deg (ss, low RC, 0 C, 1.62 V), pm_tune 49.5 deg (ss, low RC, 0 C, 1.98 V) and 11.67 mA of supply current. The pm_cmfb figure is the one that the crossings first missed with the sections drawn (29.1 deg, `doc/notes/pm-cmfb-lite-crossing.md`) and that the CMFB zero resistor of fd_amp_lite now holds; it has 0.3 deg of margin. The function bench is not among the crossings' benches; run once at that crossing, it could not measure the start-up, since biquad_q193's common mode was still 11 mV from vcm at the channel switch at 6 us.
+The crossings of the ranges that the five corners leave out (`make crossings`, `doc/crossings.md`, commit 221f588, every block drawn) run the trim, stability and supply benches at seven corners: ss at 1.98 V and 0 C, ff at 1.62 V and 85 C, ff and tt transistors with high resistors and capacitors at 85 C, and ss transistors with low resistors and capacitors at 0 C, at both supply ends where it matters. Every binding row is met there, and f3db_trimmed stays within 6 % at every crossing. The worst figures are f3db_trimmed 2.57 % (ff, 1.62 V, 85 C), tune_headroom 252.8 mV (tt, high RC, 85 C, 1.62 V), pm_diff 53.3 deg (ss, low RC, 0 C, 1.98 V), pm_cmfb 45.3 deg (ss, low RC, 0 C, 1.62 V), pm_tune 47.8 deg (ss, high RC, 0 C, 1.98 V, the tune loop at code 5 and trim code 15, the servo 74.6 deg) and 11.67 mA of supply current. The pm_cmfb figure is the one that the crossings first missed with the sections drawn (29.1 deg, `doc/notes/pm-cmfb-lite-crossing.md`) and that the CMFB zero resistor of fd_amp_lite now holds; it has 0.3 deg of margin. With the loop drawn the tune loop's worst crossing moved from 49.5 to 47.8 deg. The function bench is not among the crossings' benches; run once at the low-RC, 1.62 V crossing on the earlier circuits, it could not measure the start-up, since biquad_q193's common mode was still 11 mV from vcm at the channel switch at 6 us. It was not run there again.
 
 IM3 grows as the tones near the cutoff, after every section. `make im3-tones` (`doc/im3_tones.md`, commit d7dfd01, whose circuits are those of bc33bbe) repeats the im3 bench at codes 5 and 10 with the first tone at 0.2, 0.3 and 0.4 of the cutoff and the second 10 % above it, at tt and ff_cold. The pair at 0.2 of code 10 is the bench's own and reads as in CI (-50.8 dBc at tt, -46.3 dBc at ff_cold). The specification holds that pair only. At 0.3 of the cutoff the output reads -45.4 and -45.8 dBc at tt and -41.5 and -41.2 dBc at ff_cold (codes 5 and 10), and at 0.4 between -41.2 and -36.4 dBc. Interpolated linearly between the pairs, the output passes -45 dBc with the first tone at about 0.23 to 0.24 of the cutoff at ff_cold and at about 0.31 to 0.32 at tt. ss_cold, ss_hot and ff_hot were not run.
 
@@ -193,14 +198,28 @@ The untrimmed offset over 200 mismatch samples (`make offset-200`, `doc/offset_2
 
 ## Layout
 
-The three sections are drawn by short klayout.db scripts (`make layout`) that take every device's W, L, finger count and nets from the block's schematic and share one module of drawing primitives, `layout/drawing.py`. `layout/biquad_q193.py` draws biquad_q193 and `layout/lite_section.py` draws biquad_q071 and biquad_q052. In each section the six triode resistors sit in p-well pockets of one deep n-well, each pocket tied to its resistor's midpoint, with each p and n pair placed about a common centroid, and the amplifier's input pair, loads and CMFB pair are interdigitated with dummies. C1, C2p and C2n are arrays of one MIM unit, C1 split with the plates of one half swapped and C2p and C2n common-centroid; in biquad_q071 and biquad_q052 the units form interleaved grids partly over the device rows, whose wiring stays on met1 and met2. Each section's configuration holds its DRC (both of the kit's decks), LVS, a capacitance-only extraction and one row on the section alone. The tuning loop and the bias are schematics with estimated wire loads until they are drawn, so the macro has no assembled layout and no area figure yet.
+Every block is drawn by a short klayout.db script (`make layout`) that takes every device's W, L, finger count and nets from the block's schematic, and all share one module of drawing primitives, `layout/drawing.py`. `layout/biquad_q193.py` draws biquad_q193, `layout/lite_section.py` draws biquad_q071 and biquad_q052, `layout/tuning_loop.py` the loop and `layout/bias.py` the bias.
+
+- Sections: the six triode resistors sit in p-well pockets of one deep n-well, each pocket tied to its resistor's midpoint, with each p and n pair placed about a common centroid. The amplifier's input pair, loads and CMFB pair are interdigitated with dummies. C1, C2p and C2n are arrays of one MIM unit, C1 split with the plates of one half swapped and C2p and C2n common-centroid; in biquad_q071 and biquad_q052 the units form interleaved grids partly over the device rows, whose wiring stays on met1 and met2.
+- Tuning loop: the replica is the filter's triode_res cell in a p-well pocket of its own with its body on replica_mid, which is a port so that its junction estimate sits in the top-level schematic. The 30 replica units and the 2 tap units are one array, tap units at the centre, with dummies at both ends. The tap chain is one run of 40 identical segments (25 below tap 0, one a step) with a dummy segment at each end and R_x, the gain resistor and the servo's zero resistor lying beside it, and the tap lines cross the segments' bodies to the selection tree. The loop amplifier's, the servo's and the share's pairs are interleaved with dummies, and the reservoir, Miller and bootstrap capacitors lie over the rows. The pnp is the kit's fixed cell.
+- Bias: the seven copies and the diode in one row, each amplifier's pair of copies placed about the diode, with a dummy at each end.
+- Assembly (`layout/tatrim.py`): the three sections in one row in signal order over the loop, the bias above biquad_q071. Every top-level net runs on met5 from its leaf pin to its own line of a met4 spine between biquad_q193 and biquad_q071. Each differential pair runs at equal length and width (inp/inn 733.9 um, a1 462.7 um, a2 503.4 um, outp/outn 672.5 um), vtune runs between vss shields, and all 18 pins are met4 pins on the top edge. `make route-loads` (`tools/route_loads.py`) writes each route's capacitance, the net's in the assembly's extraction less the leaves' own, into circuits/tatrim.sp as the estimates that the corner benches see. They run from 35 fF (iref) to 592 fF (vtune), and the output pair differs by 19 fF, from what its met5 runs cross in the leaves.
+
+Each block's configuration holds its DRC (both of the kit's decks), LVS, a capacitance-only extraction and one row on that block alone. signoff/macro.toml holds DRC and LVS of the whole macro, whose LVS reads a copy of circuits/tatrim.sp without the estimates (`tools/lvs_schematic.py`, held to the original by `tests/test_lvs_schematic.py`), the LEF view (`layout/lef.py`, CLASS BLOCK, pins on met4, every other metal under an obstruction), the area goal and the trim bench on the whole extraction with the pocket estimates added back (`tools/bench_netlist.py`). `make macro` writes the GDS and the LEF, the two views handed to an integrator. Neither is committed.
 
 | Block | Size | Area | Devices matched by LVS | Source |
 | --- | --- | --- | --- | --- |
 | biquad_q193 | 399.2 x 505.4 um | 201,761 um2 (0.202 mm2) | 371 | biquad_q193.area_um2 from signoff/biquad_q193.toml in the CI run above, SIGNOFF PASS |
 | biquad_q071 | 219.5 x 366.7 um | 80,473 um2 (0.080 mm2) | 330 | biquad_q071.area_um2 from signoff/biquad_q071.toml in the CI run above, SIGNOFF PASS |
 | biquad_q052 | 219.5 x 379.5 um | 83,290 um2 (0.083 mm2) | 338 | biquad_q052.area_um2 from signoff/biquad_q052.toml in the CI run above, SIGNOFF PASS |
+| tuning_loop | 841.7 x 138.2 um | 116,334 um2 (0.116 mm2) | 245 | tuning_loop.area_um2 from signoff/tuning_loop.toml in the CI run above, SIGNOFF PASS |
+| bias | 42.0 x 15.0 um | 628 um2 | 8 | bias.area_um2 from signoff/bias.toml in the CI run above, SIGNOFF PASS |
+| tatrim, assembled | 913.9 x 655.6 um | 599,123 um2 (0.599 mm2, budget 0.6 mm2) | 1292 | tatrim.area_um2 from signoff/macro.toml in the CI run above, SIGNOFF PASS |
+
+![tatrim layout](tatrim_layout.png)
+
+![tuning_loop layout](tuning_loop_layout.png)
 
 ![biquad_q193 layout](biquad_q193_layout.png) ![biquad_q071 layout](biquad_q071_layout.png) ![biquad_q052 layout](biquad_q052_layout.png)
 
-The pictures are drawn by `layout/render.py` from the GDS that `make layout` writes on commit fff7263, the GDS of the CI run above (drawn again from it, the pictures came out byte for byte the same as those drawn from commit bc33bbe).
+The pictures are drawn by `layout/render.py` from the GDS that `make layout` and `make macro` write on commit 221f588, the GDS of the CI run above; the macro's picture adds the top-level met4 and met5 (`--routes`). The sections' pictures came out byte for byte the same as before.

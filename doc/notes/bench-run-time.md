@@ -34,3 +34,7 @@ The trim figures differ in the third decimal of a percent, within the settling o
 ## All three sections drawn
 
 With biquad_q071 and biquad_q052 drawn and merged as well (697 and 705 instances merged to 230 each), one function run at ss_cold took 192 s on one core beside seven other runs (`signoff sim`, integ merge 159d5a6). The whole of `bash .ci/run` on a clean clone printed a wall time of 15 min 53 s on commit 4a5df0b (716 s in the specification check of `signoff/tatrim.toml`, 172 s in its faults), 11 min 43 s on commit bc33bbe (492 s and 153 s) 13 min 58 s on commit 73fd4ac, whose circuits are those of bc33bbe (628 s and 150 s), 16 min 49 s on commit acec72a, whose circuits differ from those only in comments (749 s and 193 s), and 17 min 21 s on commit fff7263 (823 s and 132 s), on the same machine with nothing else running and with the same figures; the spread between these runs was not traced. No transient was shortened.
+
+## Every block drawn
+
+With the tuning loop and the bias drawn as well, the loop's extraction of 567 instances merges to 164. One function run at ss_cold with every block extracted took 246 s on one core beside two trim runs (`signoff sim`, commit 04b1055). `.ci/run` now starts the block and assembly configurations (bias, the three sections, tuning_loop and macro), one job each, beside the macro's configuration, which takes the remaining cores, and prints their logs when they end. The assembly's configuration alone takes about 5 minutes, 3 of them in its trim bench on the whole extraction. On commit 221f588 the whole of `bash .ci/run` on a clean clone printed a wall time of 14 min 00 s (660 s in the specification check of `signoff/tatrim.toml`, 128 s in its faults). No transient was shortened and no row moved.
