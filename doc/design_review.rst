@@ -521,8 +521,8 @@ that covers it. The share, every drawn block and the assembly are built.
        tried.
      - ``make crossings`` and the stability bench at every corner in the CI
        run that the README names: pm_cmfb 54.7 deg at worst (ss_cold).
-       ``make crossings`` on commit d7dfd01 (circuits of bc33bbe): 45.3 deg
-       at x_ss_lorc_cold_lv, 54.9 deg or more at the other six.
+       ``make crossings`` on commit 221f588, every block drawn: 45.3 deg
+       at x_ss_lorc_cold_lv, 54.8 deg or more at the other six.
    * - R39. Drawn, the replica servo lost most of its margin. With the
        loop extracted the servo read 48.5 deg at tt and 45.4 deg at ff_cold
        against 45 deg. xsink's 0.26 mS put the Miller capacitor's zero at

@@ -168,19 +168,19 @@ The planted fault `tests/faults/channel_pin.patch` wires a channel switch to the
 
 ## Trim over process spread
 
-`make spread` fits the model at five corners of the kit (ss, tt and ff transistors with typical resistors and capacitors, and low and high resistors and capacitors with typical transistors), each at 1.62, 1.8 and 1.98 V and at 0, 27 and 85 C. It then draws 200 parts at each supply, each with a transistor, a resistor-sheet and a MIM position uniform between the kit's corners (seed 1), interpolates the model's parameters for each part, trims the part at 27 C with `tatrim/trim.py` on the model, and holds it at 0, 27 and 85 C. The record is `doc/trim_spread.md`, made on commit dcf7ae8, whose circuits are those of bc33bbe.
+`make spread` fits the model at five corners of the kit (ss, tt and ff transistors with typical resistors and capacitors, and low and high resistors and capacitors with typical transistors), each at 1.62, 1.8 and 1.98 V and at 0, 27 and 85 C. It then draws 200 parts at each supply, each with a transistor, a resistor-sheet and a MIM position uniform between the kit's corners (seed 1), interpolates the model's parameters for each part, trims the part at 27 C with `tatrim/trim.py` on the model, and holds it at 0, 27 and 85 C. The record is `doc/trim_spread.md`, made on commit 221f588, every block drawn.
 
 | Figure | Value |
 | --- | --- |
 | Parts within 10 % at every code and temperature | 600 of 600 |
 | Parts within 6 % | 600 of 600 |
-| Worst part | -3.66 % (code 5, 85 C, 1.62 V, trim code 4) |
-| Mean and sigma of the trimmed error, every code and temperature | -0.79 to -0.13 %, 1.04 to 1.05 % |
-| Parts whose trim saturates | none (untrimmed scale 0.800 to 1.250) |
-| Least tuning headroom on the model | 212.0 mV (1.62 V, 85 C, trim code 1) |
-| Corners of the sampled box | +2.74 to +3.74 % with low resistors and capacitors, either transistor corner (trim saturated at 15); within 2.27 % at the other six |
+| Worst part | -3.49 % (code 5, 85 C, 1.62 V, trim code 4) |
+| Mean and sigma of the trimmed error, every code and temperature | -0.75 to -0.09 %, 1.01 to 1.02 % |
+| Parts whose trim saturates | none (untrimmed scale 0.800 to 1.249) |
+| Least tuning headroom on the model | 211.7 mV (1.62 V, 85 C, trim code 1) |
+| Corners of the sampled box | +2.80 to +3.65 % with low resistors and capacitors, either transistor corner (trim saturated at 15); within 2.23 % at the other six |
 
-The shares hold for the uniform law of the three positions only. Where all 600 parts lie within a limit, the share is at least 99.5 % at 95 % confidence. The box corners lie beyond every sample. Their fast, low-RC corner reads +3.74 % at 1.98 V and 0 C against 2.96 % for the transistors at ff_cold in the CI run above, and their slow, high-RC corner -1.42 % at 1.62 V and 85 C against -2.56 % for the transistors at ss_hot, whose resistors and capacitors are typical. The model itself stays within 0.80 % of the transistors at the five corners, and its parameters are interpolated without cross terms between the transistor and the resistor and capacitor axes, which accounts for the rest.
+The shares hold for the uniform law of the three positions only. Where all 600 parts lie within a limit, the share is at least 99.5 % at 95 % confidence. The box corners lie beyond every sample. Their fast, low-RC corner reads +3.65 % at 1.98 V and 0 C against 2.96 % for the transistors at ff_cold in the CI run above, and their slow, high-RC corner -1.37 % at 1.62 V and 85 C against -2.56 % for the transistors at ss_hot, whose resistors and capacitors are typical. The model itself stays within 0.79 % of the transistors at the five corners, and its parameters are interpolated without cross terms between the transistor and the resistor and capacitor axes, which accounts for the rest.
 
 ![Trimmed error over process spread](trim_spread.png)
 
@@ -190,11 +190,11 @@ The plot is drawn by `tools/spread.py` in the same run.
 
 The crossings of the ranges that the five corners leave out (`make crossings`, `doc/crossings.md`, commit 221f588, every block drawn) run the trim, stability and supply benches at seven corners: ss at 1.98 V and 0 C, ff at 1.62 V and 85 C, ff and tt transistors with high resistors and capacitors at 85 C, and ss transistors with low resistors and capacitors at 0 C, at both supply ends where it matters. Every binding row is met there, and f3db_trimmed stays within 6 % at every crossing. The worst figures are f3db_trimmed 2.57 % (ff, 1.62 V, 85 C), tune_headroom 252.8 mV (tt, high RC, 85 C, 1.62 V), pm_diff 53.3 deg (ss, low RC, 0 C, 1.98 V), pm_cmfb 45.3 deg (ss, low RC, 0 C, 1.62 V), pm_tune 47.8 deg (ss, high RC, 0 C, 1.98 V, the tune loop at code 5 and trim code 15, the servo 74.6 deg) and 11.67 mA of supply current. The pm_cmfb figure is the one that the crossings first missed with the sections drawn (29.1 deg, `doc/notes/pm-cmfb-lite-crossing.md`) and that the CMFB zero resistor of fd_amp_lite now holds; it has 0.3 deg of margin. With the loop drawn the tune loop's worst crossing moved from 49.5 to 47.8 deg. The function bench is not among the crossings' benches; run once at the low-RC, 1.62 V crossing on the earlier circuits, it could not measure the start-up, since biquad_q193's common mode was still 11 mV from vcm at the channel switch at 6 us. It was not run there again.
 
-IM3 grows as the tones near the cutoff, after every section. `make im3-tones` (`doc/im3_tones.md`, commit d7dfd01, whose circuits are those of bc33bbe) repeats the im3 bench at codes 5 and 10 with the first tone at 0.2, 0.3 and 0.4 of the cutoff and the second 10 % above it, at tt and ff_cold. The pair at 0.2 of code 10 is the bench's own and reads as in CI (-50.8 dBc at tt, -46.3 dBc at ff_cold). The specification holds that pair only. At 0.3 of the cutoff the output reads -45.4 and -45.8 dBc at tt and -41.5 and -41.2 dBc at ff_cold (codes 5 and 10), and at 0.4 between -41.2 and -36.4 dBc. Interpolated linearly between the pairs, the output passes -45 dBc with the first tone at about 0.23 to 0.24 of the cutoff at ff_cold and at about 0.31 to 0.32 at tt. ss_cold, ss_hot and ff_hot were not run.
+IM3 grows as the tones near the cutoff, after every section. `make im3-tones` (`doc/im3_tones.md`, commit d7dfd01, whose circuits are those of bc33bbe, with the tuning loop and the bias still schematics) repeats the im3 bench at codes 5 and 10 with the first tone at 0.2, 0.3 and 0.4 of the cutoff and the second 10 % above it, at tt and ff_cold. The pair at 0.2 of code 10 is the bench's own; the record read it at -50.8 dBc at tt and -46.3 dBc at ff_cold, and the CI run above at -50.9 and -46.5 dBc. The record was not run again on the drawn loop. The specification holds that pair only. At 0.3 of the cutoff the output reads -45.4 and -45.8 dBc at tt and -41.5 and -41.2 dBc at ff_cold (codes 5 and 10), and at 0.4 between -41.2 and -36.4 dBc. Interpolated linearly between the pairs, the output passes -45 dBc with the first tone at about 0.23 to 0.24 of the cutoff at ff_cold and at about 0.31 to 0.32 at tt. ss_cold, ss_hot and ff_hot were not run.
 
 ![IM3 against tone position](im3_tones.png)
 
-The untrimmed offset over 200 mismatch samples (`make offset-200`, `doc/offset_200.md`, commit d7dfd01, whose circuits are those of bc33bbe, typical corner, code 10) reads at worst -8.18 mV with a mean of -0.21 mV and a sigma of 2.77 mV, against 30 mV.
+The untrimmed offset over 200 mismatch samples (`make offset-200`, `doc/offset_200.md`, commit 221f588, typical corner, code 10) reads at worst -8.20 mV with a mean of -0.21 mV and a sigma of 2.77 mV, against 30 mV.
 
 ## Layout
 
