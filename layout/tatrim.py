@@ -7,7 +7,7 @@ import drawing
 from drawing import ROOT, snap
 
 LEAVES = ("xs1", "xs2", "xs3", "xloop", "xbias")
-TOP_LAYERS = {"m4": (71, 20), "via4": (71, 44), "m5": (72, 20), "m4pin": (71, 16), "m4text": (71, 5)}
+TOP_LAYERS = {"m4": (71, 20), "via3": (70, 44), "via4": (71, 44), "m5": (72, 20), "m4pin": (71, 16), "m4text": (71, 5)}
 PAIRS = [("inp", "inn"), ("a1p", "a1n"), ("a2p", "a2n"), ("outp", "outn")]
 SUPPLY_DROPS = 3                # m5 straps from every long vdd and vss trunk
 M5_WIDTH, M5_SPACE = 1.6, 1.6
@@ -341,6 +341,145 @@ for positive, negative in PAIRS:
     equalize(positive, negative)
 
 
+# SUPPLY NETWORK
+# The spine's 2.6 um lines alone left some 8 to 12 ohm between a pin and a
+# section. Wide met5 over the leaves, which hold no met5 of their own, now
+# carries the supplies: vdd down the left edge and vss down the right edge,
+# each with a plane beside the trunks it feeds, and fingers with via stacks
+# every few tens of um along every long trunk. Both rails get a pin at the
+# top of their own edge strap and another at the top of the opposite side's
+# plane, so that neither crosses the other on met5.
+EDGE_STRAP = {"vdd": 40.0, "vss": 30.0}
+FINGER = 5.0                    # met5 finger width, and the length of its stack
+FINGER_PITCH = 24.0             # along a trunk
+SPLIT = 330.0                   # vdd below and vss above on the left, the other way round on the right
+
+
+def region_m5(x1, x2, y1, y2):
+    """Other nets' met5 that comes within spacing of a box."""
+    probe = box(x1, y1, x2, y2).enlarged(M5_SPACE - 0.005, M5_SPACE - 0.005)
+    return [shape for net, shape in router.m5 if overlap(probe, shape)]
+
+
+supply_m5 = []                  # (net, box)
+supply_m4 = []
+supply_vias = []                # (layer, box)
+supply_pins = []                # (net, box)
+outline_right = q052.x + q052.box.right
+occupied = [shape for net, shape in router.m5]
+left_edge = min(shape.left for net, shape in router.m5 if shape.bottom > row) - M5_SPACE
+right_edge = max(shape.right for net, shape in router.m5 if shape.bottom > row) + M5_SPACE
+loop_top = max(shape.top for net, shape in router.m5 if net != "vdd" and shape.top < row and shape.left < left_edge)
+low_top = min(shape.bottom for net, shape in router.m5 if net not in ("vss",) and shape.top < row)
+band_bottom = max(shape.top for net, shape in router.m5 if shape.bottom > row and shape.right > bias.x) + M5_SPACE
+
+# planes: left vdd strap and lower plane, left vss upper plane, right vss strap
+# and lower plane, right vdd upper plane with the band over q071, the loop's vss
+strap = EDGE_STRAP["vdd"]
+supply_m5 += [("vdd", box(0, loop_top + M5_SPACE, strap, ceiling)),
+              ("vdd", box(0, loop_top + M5_SPACE, left_edge, SPLIT - M5_SPACE / 2)),
+              ("vss", box(strap + M5_SPACE, SPLIT + M5_SPACE / 2, left_edge, ceiling))]
+strap = EDGE_STRAP["vss"]
+supply_m5 += [("vss", box(outline_right - strap, 1.0, outline_right, ceiling)),
+              ("vss", box(right_edge, row, outline_right, SPLIT - M5_SPACE / 2)),
+              ("vdd", box(right_edge, SPLIT + M5_SPACE / 2, outline_right - strap - M5_SPACE, ceiling)),
+              ("vdd", box(bias.x + bias.box.right + GAP, band_bottom, outline_right - strap - M5_SPACE, ceiling)),
+              ("vss", box(loop.trunk("vss").left - 0.6, 1.0, outline_right, low_top - M5_SPACE))]
+for net, shape in supply_m5:
+    others = [other for other in region_m5(shape.left, shape.right, shape.bottom, shape.top)]
+    assert not [o for o in others if (net, o) not in router.m5], (net, shape)
+
+
+def stack(net, trunk, y, length):
+    """m4 pad over a trunk with a via3 array below and a via4 column above."""
+    pad = box(trunk.left, y - length / 2, trunk.right, y + length / 2)
+    if pad.bottom < trunk.bottom + 0.1 or pad.top > trunk.top - 0.1:
+        return None
+    probe = db.Region(pad.enlarged(0.4, 0.4).to_itype(layout.dbu))
+    if not (probe & leaf_m4).is_empty():
+        return None
+    if not all(apart(pad, shape, 1.0) for other, shape in router.m4 + supply_m4):
+        return None
+    vias = []
+    columns = drawing.spread(trunk.width(), 0.2, 0.4, 0.3)
+    rows = drawing.spread(length, 0.2, 0.4, 0.2)
+    vias += [("via3", square(trunk.left + cx, pad.bottom + cy, 0.2)) for cx in columns for cy in rows]
+    vias += [("via4", square(trunk.center().x, pad.bottom + cy, 0.8)) for cy in drawing.spread(length, 0.8, 1.6, 0.31)]
+    return pad, vias
+
+
+def fingers(net, block, edge, low, high, plane_net_shapes):
+    """Met5 fingers from a plane edge to a trunk, with a stack at the trunk, every FINGER_PITCH."""
+    trunk = block.trunk(net)
+    low, high = max(low, trunk.bottom + FINGER / 2 + 0.2), min(high, trunk.top - FINGER / 2 - 0.2)
+    y = low
+    placed = 0
+    while y <= high:
+        x1, x2 = (edge - 0.8, trunk.right + 0.4) if edge < trunk.left else (trunk.left - 0.4, edge + 0.8)
+        finger = box(x1, y - FINGER / 2, x2, y + FINGER / 2)
+        clear = all(apart(finger, shape, M5_SPACE) or (other == net and overlap(finger, shape))
+                    for other, shape in router.m5 + supply_m5)
+        made = stack(net, trunk, y, FINGER) if clear else None
+        if made:
+            pad, vias = made
+            supply_m5.append((net, finger))
+            supply_m4.append((net, pad))
+            supply_vias.extend(vias)
+            placed += 1
+            y += FINGER_PITCH
+        else:
+            y += 0.5
+    assert placed, (net, block.instance)
+    return placed
+
+
+fingers("vdd", q193, left_edge, row, SPLIT - M5_SPACE, None)
+fingers("vss", q193, left_edge, SPLIT + M5_SPACE, ceiling, None)
+for block in (q071, q052):
+    fingers("vss", block, right_edge, row, SPLIT - M5_SPACE, None)
+    fingers("vdd", block, right_edge, SPLIT + M5_SPACE, ceiling, None)
+
+# the loop's trunks lie under the left strap and the low vss plane
+for net in ("vdd", "vss"):
+    trunk = loop.trunk(net)
+    cover = [shape for other, shape in supply_m5 if other == net and overlap(shape, trunk)]
+    y = trunk.bottom + FINGER / 2 + 0.2
+    while y < trunk.top - FINGER / 2 - 0.2:
+        made = stack(net, trunk, y, FINGER) if any(shape.bottom + 0.31 <= y - FINGER / 2 and y + FINGER / 2 <= shape.top - 0.31
+                                                   for shape in cover) else None
+        if made:
+            supply_m4.append((net, made[0]))
+            supply_vias.extend(made[1])
+            y += FINGER_PITCH
+        else:
+            y += 0.5
+# the narrow strap down the loop's vdd trunk, clear of the runs that start at its other trunks
+trunk = loop.trunk("vdd")
+reach = min(shape.left for net, shape in router.m5 if net != "vdd" and shape.top < row) - M5_SPACE
+supply_m5.append(("vdd", box(0, trunk.bottom, reach, loop_top + M5_SPACE + 1.0)))
+y = trunk.bottom + FINGER / 2 + 0.2
+while y < trunk.top - FINGER / 2 - 0.2:
+    made = stack("vdd", trunk, y, FINGER)
+    if made:
+        supply_m4.append(("vdd", made[0]))
+        supply_vias.extend(made[1])
+        y += FINGER_PITCH
+    else:
+        y += 0.5
+
+# pins at the top of every strap and upper plane, met4 under a via4 row
+for net in ("vdd", "vss"):
+    tops = db.Region()
+    for other, shape in supply_m5:
+        if other == net and abs(shape.top - ceiling) < 0.01 and shape.height() > 100:
+            tops.insert(box(shape.left, ceiling - 2.6, shape.right, ceiling).to_itype(layout.dbu))
+    for piece in tops.merged().each():
+        pin = piece.bbox().to_dtype(layout.dbu)
+        supply_pins.append((net, pin))
+        for cx in drawing.spread(pin.width(), 0.8, 1.6, 0.31):
+            supply_vias.append(("via4", square(pin.left + cx, ceiling - 1.3, 0.8)))
+
+
 # DRAWING
 def draw(layer, shape):
     top.shapes(index[layer]).insert(shape)
@@ -365,7 +504,12 @@ spans = {net: [] for net in spine_x}
 for net, routes in router.routes.items():
     for route in routes:
         x, y_drop, y_line = route["x"], route["y_drop"], route["y_line"]
-        draw("via3", square(x, y_drop, 0.2))
+        if net in ("vdd", "vss"):
+            # a single cut carries 0.48 mA at most
+            for dx in (-0.2, 0.2):
+                draw("via3", square(x + dx, y_drop, 0.2))
+        else:
+            draw("via3", square(x, y_drop, 0.2))
         via4(x, y_line if route["jog"] == "m4" else y_drop)
         riser = route["block"].side == "below"
         joint = spine_bottom if riser else y_line
@@ -395,11 +539,23 @@ draw("m5", box(spine_x["vss_shield"] - 0.8, bar - M5_WIDTH / 2, spine_x["vss"] +
 for net in ("vss_shield", "vss"):
     via4(spine_x[net], bar)
 
+for net, shape in supply_m5:
+    draw("m5", shape)
+for net, shape in supply_m4:
+    draw("m4", shape)
+for layer, shape in supply_vias:
+    draw(layer, shape)
+
 # PINS
 for net in ports:
     width = SUPPLY_WIDTH if net in ("vdd", "vss") else M4_WIDTH
     draw("m4pin", box(spine_x[net] - width / 2, ceiling - width, spine_x[net] + width / 2, ceiling))
     top.shapes(index["m4text"]).insert(db.DText(net, db.DTrans(db.DVector(spine_x[net], ceiling - width / 2))))
+
+for net, pin in supply_pins:
+    draw("m4pin", pin)
+    draw("m4", pin)
+    top.shapes(index["m4text"]).insert(db.DText(net, db.DTrans(db.DVector(pin.center().x, pin.center().y))))
 
 output = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build/gds/tatrim.gds"
 output.parent.mkdir(parents=True, exist_ok=True)

@@ -104,7 +104,7 @@ def record(found, folder, path):
              f" signoff/im3_tones/tatrim_im3_tones.toml, run by `signoff sim` into {folder}/CORNER"
              f" ({listed(commits) or 'no run'}). Do not edit by hand.", "",
              "Each corner runs the trim step at 27 C, then one two-tone transient for each pair on the macro with"
-             " its three sections extracted and the tuning loop and the bias as schematics (extracted + schematic)."
+             " every block drawn and extracted (the three sections, the tuning loop and the bias)."
              " The tones carry"
              f" {im3.TONE_PEAK * 1e3:.0f} mV peak differential each, the first at"
              f" {listed([f'{position:g}' for position in positions]) or 'no position'} of the code's"
