@@ -117,7 +117,7 @@ offset-200: extracted
 	signoff sim $(CONFIG) offset --corner tt --samples 200 -j $(JOBS) --out build/offset200
 	$(PYTHON) -m tools.offset_stats build/offset200/spec/offset --samples 200 --record doc/offset_200.md
 
-# Outside CI: the trim procedure on the model over process spread, recorded in doc/
+# Outside CI: the trim procedure and the self-trim on the model over process spread, recorded in doc/
 SPREAD_CORNERS := $(foreach process,ss_typ tt_typ ff_typ tt_low tt_high,$(foreach supply,lv nv hv,s_$(process)_$(supply)))
 SPREAD_SAMPLES ?= 200
 

@@ -42,6 +42,7 @@ module selftrim #(
 
     // DECODE
     logic       enable, start, boundary, thermometer, lags;
+    logic       inverted;                     // entry's Q periods on the inverted LO
     logic [4:0] entry;
     logic [5:0] quad_count, length;
     logic [6:0] residue_sum;
@@ -64,7 +65,7 @@ module selftrim #(
             entry = 5'd17;
         else
             entry = 5'd16;
-        {quad_count, length} = target(channel, entry);
+        {inverted, quad_count, length} = target(channel, entry);
     end
 
     assign residue_sum     = {1'b0, residue} + {1'b0, quad_count};
@@ -227,7 +228,7 @@ module selftrim #(
             int_rst     <= int_rst_next;
             cmp_clk     <= cmp_clk_next;
             tone        <= busy_next && !phase_next[1];
-            lo          <= busy_next && (quadrature_next ? phase_next[1] ^ phase_next[0] : !phase_next[1]);
+            lo          <= busy_next && (quadrature_next ? phase_next[1] ^ phase_next[0] ^ inverted : !phase_next[1]);
             trial       <= busy_next ? code_next : 4'd0;
         end
     end

@@ -57,12 +57,12 @@ module selftrim_tb;
 
     // row is the table's channel index, pins high (code - 5)
     function automatic real decision_phase(input int row, input int entry);
-        logic [11:0] pair;
+        logic [12:0] pair;
         real m, n;
         pair = target(row[2:0], entry[4:0]);
         m = pair[11:6];
         n = pair[5:0];
-        return -1.5 * PI - $atan(m / (n - m));
+        return pair[12] ? -1.5 * PI + $atan(m / (n - m)) : -1.5 * PI - $atan(m / (n - m));
     endfunction
 
     function automatic real slope(input int k);
@@ -82,6 +82,18 @@ module selftrim_tb;
     // quarter q of a tone period of B sin(wt + phi), tone rising at wt = 0
     function automatic real quarter_area(input int q, input real phi);
         return $cos(q * PI / 2.0 + phi) - $cos((q + 1) * PI / 2.0 + phi);
+    endfunction
+
+    // LO of one tone period from its four quarters, bit q for quarter q
+    localparam int IN_PHASE = 0, QUADRATURE = 1, INVERTED = 2, NEITHER = 3;
+
+    function automatic int lo_kind(input logic [3:0] pattern);
+        case (pattern)
+            4'b0011: return IN_PHASE;
+            4'b0110: return QUADRATURE;
+            4'b1001: return INVERTED;
+            default: return NEITHER;
+        endcase
     endfunction
 
     // the tree's code through the cal_interface selection
@@ -116,13 +128,16 @@ module selftrim_tb;
     // MONITOR
     // Sampled at the middle of every cal_clk period.
     int  quarter = -1;
-    bit  quadrature_period;
+    logic [3:0] lo_pattern;
+    int  kind;
+    bit  quadrature_due;
     bit  tone_last, int_rst_last, busy_last;
     int  decision = 0;
     int  period = -1;
     int  quad_periods;
-    logic [11:0] entry;
+    logic [12:0] entry;
     int  entry_m, entry_n;
+    bit  entry_inverted;
     real integral = 0.0;
 
     always @(negedge clk) begin
@@ -145,9 +160,14 @@ module selftrim_tb;
                 if (quarter < 0 || quarter > 3 || tone != (quarter < 2))
                     fail($sformatf("tone is not cal_clk / 4 (quarter %0d)", quarter));
                 if (quarter == 0)
-                    quadrature_period = !lo;
-                if (lo != (quadrature_period ? (quarter == 1 || quarter == 2) : (quarter == 0 || quarter == 1)))
-                    fail($sformatf("lo is neither tone nor tone a cal_clk later (quarter %0d)", quarter));
+                    lo_pattern = 4'b0;
+                if (quarter >= 0 && quarter <= 3)
+                    lo_pattern[quarter] = lo;
+                if (quarter == 3) begin
+                    kind = lo_kind(lo_pattern);
+                    if (kind == NEITHER)
+                        fail($sformatf("lo %b is not the tone one or three cal_clk periods later, nor the tone", lo_pattern));
+                end
 
                 if (int_rst_last && !int_rst) begin
                     if (quarter != 0)
@@ -157,6 +177,7 @@ module selftrim_tb;
                     else if (trial != expected_trial[decision])
                         fail($sformatf("decision %0d on trial %0d, expected %0d", decision, trial, expected_trial[decision]));
                     entry = target(3'(channel - 5), decision == 4 ? (trial == 15 ? 5'd17 : 5'd16) : 5'(trial));
+                    entry_inverted = entry[12];
                     entry_m = entry[11:6];
                     entry_n = entry[5:0];
                     period = -1;
@@ -168,15 +189,16 @@ module selftrim_tb;
                 if (int_rst) begin
                     integral = 0.0;
                 end else begin
-                    if (quarter == 0) begin
+                    if (quarter == 0)
                         period++;
-                        if (period < entry_n) begin
-                            if (quadrature_period != ((period + 1) * entry_m / entry_n > period * entry_m / entry_n))
-                                fail($sformatf("period %0d of %0d on the wrong LO (m = %0d)", period, entry_n, entry_m));
-                            quad_periods += quadrature_period;
-                        end
-                    end
                     integral += (lo ? 1.0 : -1.0) * quarter_area(quarter, filter_phase(channel - 5, trim_eff, position));
+                    if (quarter == 3 && period >= 0 && period < entry_n) begin
+                        quadrature_due = (period + 1) * entry_m / entry_n > period * entry_m / entry_n;
+                        if (kind != (!quadrature_due ? IN_PHASE : entry_inverted ? INVERTED : QUADRATURE))
+                            fail($sformatf("period %0d of %0d on the wrong LO %b (m = %0d, inverted %0d)",
+                                           period, entry_n, lo_pattern, entry_m, entry_inverted));
+                        quad_periods += kind != IN_PHASE;
+                    end
                 end
             end
             tone_last = tone;
@@ -287,8 +309,12 @@ module selftrim_tb;
         search(LIMIT_HIGH - 0.01, 10, "high end just within");
         search(LIMIT_HIGH + 0.01, 10, "high end just beyond");
         search(20.0, 10, "high end saturated");
-        search(LIMIT_HIGH + 0.01, 5, "high end beyond at code 5");
-        search(LIMIT_LOW - 0.01, 5, "low end beyond at code 5");
+        for (int channel_code = 5; channel_code <= 9; channel_code++) begin
+            search(LIMIT_HIGH - 0.01, channel_code, "high end just within");
+            search(LIMIT_HIGH + 0.01, channel_code, "high end just beyond");
+            search(LIMIT_LOW + 0.01, channel_code, "low end just within");
+            search(LIMIT_LOW - 0.01, channel_code, "low end just beyond");
+        end
 
         // non-thermometer channel code
         search(6.2, 10, "before non-thermometer");

@@ -29,20 +29,34 @@ def test_decision_phase_refuses_impossible_pairs(m, n):
         table.decision_phase(m, n)
 
 
+@pytest.mark.parametrize("m, n, phase", [(2, 32, -266.1859), (1, 36, -268.3634), (0, 32, -270.0)])
+def test_inverted_pairs_lead_minus_270(m, n, phase):
+    assert table.decision_phase(m, n, inverted=True) == pytest.approx(phase, abs=1e-3)
+
+
 def test_choose_pair_finds_an_exact_pair():
-    m, n, rounding = table.choose_pair(table.decision_phase(7, 29))
-    assert (m, n) == (7, 29)
+    m, n, inverted, rounding = table.choose_pair(table.decision_phase(7, 29))
+    assert (m, n, inverted) == (7, 29, False)
     assert rounding == pytest.approx(0.0, abs=1e-9)
 
 
+def test_choose_pair_takes_the_inverted_lo_above_minus_270():
+    m, n, inverted, rounding = table.choose_pair(table.decision_phase(3, 30, inverted=True))
+    assert inverted and m / n == pytest.approx(0.1)
+    assert rounding == pytest.approx(0.0, abs=1e-9)
+    assert table.choose_pair(-270.0)[:3] == (0, 28, False)
+
+
 def test_choose_pair_stays_within_tolerance_over_the_targets():
-    worst = max(abs(table.choose_pair(phase)[2]) for phase in np.linspace(-310.0, -272.0, 381))
+    worst = max(abs(table.choose_pair(phase)[3]) for phase in np.linspace(-310.0, -272.0, 381))
+    assert worst < table.TOLERANCE_DEG
+    worst = max(abs(table.choose_pair(phase)[3]) for phase in np.linspace(-268.0, -255.0, 131))
     assert worst < table.TOLERANCE_DEG
 
 
 def test_choose_pair_orders_phases():
-    early = table.decision_phase(*table.choose_pair(-280.0)[:2])
-    late = table.decision_phase(*table.choose_pair(-300.0)[:2])
+    early = table.decision_phase(*table.choose_pair(-280.0)[:3])
+    late = table.decision_phase(*table.choose_pair(-300.0)[:3])
     assert early == pytest.approx(-280.0, abs=0.7)
     assert late == pytest.approx(-300.0, abs=0.7)
 
@@ -115,11 +129,49 @@ def test_wanted_phase_lags_for_a_lower_threshold():
     assert table.wanted_phase(curves, 10, 1.041) > -270.0
 
 
-def test_clamped_only_at_the_high_end_near_minus_270():
-    assert table.clamped(table.HIGH_END, -266.0)
-    assert table.clamped(table.HIGH_END, -270.9)
-    assert not table.clamped(table.HIGH_END, -272.0)
-    assert not table.clamped(table.LOW_END, -266.0)
+def test_gap_spans_the_nearest_pairs_either_side_of_minus_270():
+    assert table.in_gap(-270.9) and table.in_gap(-269.1)
+    assert not table.in_gap(-271.7) and not table.in_gap(-268.3)
+
+
+def test_only_an_entry_in_the_gap_that_misses_is_excused():
+    assert table.excused((7, table.HIGH_END, -270.86, 1, 36, False, -0.78))
+    assert not table.excused((7, table.HIGH_END, -270.3, 0, 28, False, 0.3))
+    assert not table.excused((7, 3, -290.0, 8, 30, False, 0.8))
+
+
+# HEADER FILE
+
+def test_read_header_reads_every_entry_of_the_committed_table():
+    pairs = table.read_header()
+    assert len(pairs) == len(table.CODES) * 18
+    for (code, entry), (m, n, inverted) in pairs.items():
+        assert 0 <= m < n and n in table.LENGTHS
+        # only the fifth decision at code 15 may lead -270 degrees
+        assert not inverted or entry == table.HIGH_END
+
+
+def test_read_header_returns_what_header_text_wrote(tmp_path):
+    rows = [(code, entry, -280.0, entry % 5, 28 + code, entry == table.HIGH_END and code < 7, 0.1)
+            for code in table.CODES for entry in (*table.TRIALS, table.LOW_END, table.HIGH_END)]
+    own = {"tt": {code: -280.0 for code in table.CODES}}
+    errors = {"tt": {code: 0.0 for code in table.CODES}}
+    path = tmp_path / "targets.svh"
+    path.write_text(table.header_text(rows, own, errors, {code: 0.0 for code in table.CODES}, ("tt",)))
+    pairs = table.read_header(path)
+    assert pairs == {(row[0], row[1]): (row[3], row[4], row[5]) for row in rows}
+
+
+def test_read_header_refuses_a_missing_or_doubled_entry(tmp_path):
+    text = table.OUTPUT.read_text()
+    line = next(line for line in text.splitlines() if "{3'd2, 5'd7}" in line)
+    path = tmp_path / "targets.svh"
+    path.write_text(text.replace(line + "\n", ""))
+    with pytest.raises(table.TableError, match="lacks 1"):
+        table.read_header(path)
+    path.write_text(text.replace(line, line + "\n" + line))
+    with pytest.raises(table.TableError, match="twice"):
+        table.read_header(path)
 
 
 # INPUTS
@@ -141,3 +193,13 @@ def test_load_refuses_a_garbled_table(tmp_path):
 def test_middle_refuses_no_values():
     with pytest.raises(table.TableError):
         table.middle([])
+
+
+def test_read_middles_reads_the_header_comment(tmp_path):
+    middles = table.read_middles()
+    assert sorted(middles) == list(table.CODES)
+    assert all(-320.0 < value < -270.0 for value in middles.values())
+    path = tmp_path / "targets.svh"
+    path.write_text("\n".join(line for line in table.OUTPUT.read_text().splitlines() if not line.startswith("//     10 ")))
+    with pytest.raises(table.TableError):
+        table.read_middles(path)

@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 from pathlib import Path
 
@@ -124,40 +125,87 @@ def wanted_phase(curves, code, ratio):
     return middle(phases)
 
 
-def decision_phase(m, n):
-    """Phase where the integral of N periods with m of them on the quadrature LO crosses zero."""
+def decision_phase(m, n, inverted=False):
+    """Phase where the integral of N periods with m of them on the quadrature LO crosses zero.
+
+    On the inverted quadrature LO (the tone three cal_clk periods later) the
+    m periods pull the other way, so the crossing leads -270 degrees.
+    """
     if not 0 <= m < n:
         raise TableError(f"m = {m} must lie in 0 to N - 1 for N = {n}")
-    return -270.0 - math.degrees(math.atan(m / (n - m)))
+    angle = math.degrees(math.atan(m / (n - m)))
+    return -270.0 + angle if inverted else -270.0 - angle
 
 
 def choose_pair(phase, lengths=LENGTHS):
-    """(m, N, rounding in degrees) closest to phase, shorter N first on a tie."""
+    """(m, N, inverted, rounding in degrees) closest to phase, the plain LO and then shorter N first on a tie."""
     if not math.isfinite(phase):
         raise TableError(f"wanted phase {phase} is not finite")
     best = None
-    for n in lengths:
-        for m in range(n):
-            rounding = decision_phase(m, n) - phase
-            key = (round(abs(rounding), 9), n)
-            if best is None or key < best[0]:
-                best = (key, m, n, rounding)
-    return best[1], best[2], best[3]
+    for inverted in (False, True):
+        for n in lengths:
+            for m in range(1 if inverted else 0, n):
+                rounding = decision_phase(m, n, inverted) - phase
+                key = (round(abs(rounding), 9), inverted, n)
+                if best is None or key < best[0]:
+                    best = (key, m, n, inverted, rounding)
+    return best[1:]
 
 
-def clamped(entry, phase):
-    """A high-end entry too close to -270 degrees for the pairs to follow.
+def in_gap(phase, lengths=LENGTHS):
+    """A wanted phase so close to -270 degrees that the nearest pair may miss the tolerance.
 
-    No pair lies between -270 (m = 0) and -270 - atan(1 / 35), and none above
-    -270 without an inverted LO, so the nearest pair may miss the tolerance.
+    The pairs nearest -270 (m = 0) lie atan(1 / (N - 1)) either side of it
+    at the longest N, and none lies between.
     """
-    return entry == HIGH_END and phase > decision_phase(1, max(LENGTHS)) + TOLERANCE_DEG
+    return abs(phase + 270.0) < math.degrees(math.atan(1 / (max(lengths) - 1)))
+
+
+def excused(row):
+    """An entry in the gap around -270 degrees whose nearest pair misses the tolerance."""
+    return in_gap(row[2]) and abs(row[6]) > TOLERANCE_DEG
+
+
+# HEADER FILE
+
+ENTRY_LINE = r"\{3'd(\d+), 5'd(\d+)\}: target = \{1'b([01]), 6'd(\d+), 6'd(\d+)\};"
+
+
+def read_header(path=OUTPUT):
+    """The controller's pairs as {(channel code, entry): (m, N, inverted)}, read from the generated header."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    pairs = {}
+    for row, entry, inverted, m, n in re.findall(ENTRY_LINE, text):
+        key = (CODES[0] + int(row), int(entry))
+        if key in pairs:
+            raise TableError(f"{path} lists channel code {key[0]}, entry {key[1]} twice")
+        decision_phase(int(m), int(n))
+        pairs[key] = (int(m), int(n), inverted == "1")
+    wanted = {(code, entry) for code in CODES for entry in (*TRIALS, LOW_END, HIGH_END)}
+    if set(pairs) != wanted:
+        raise TableError(f"{path} lacks {len(wanted - set(pairs))} entries and has {len(set(pairs) - wanted)} others")
+    return pairs
+
+
+def read_middles(path=OUTPUT):
+    """Middle over the corners of the phase at each code's own f-3dB, read from the header's comment."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TableError(f"cannot read {path}: {error}") from None
+    middles = {int(code): float(value) for code, value in re.findall(r"(?m)^//\s+(\d+)\s.*\s(-\d+\.\d+)\s+[-+]\d+\.\d+$", text)}
+    if sorted(middles) != list(CODES):
+        raise TableError(f"{path} gives the middle phase of codes {sorted(middles)}")
+    return middles
 
 
 # HEADER
 
 def build(curves):
-    """Every entry as (code, entry, wanted phase, m, N, rounding), with the figures that the header lists."""
+    """Every entry as (code, entry, wanted phase, m, N, inverted, rounding), with the figures that the header lists."""
     errors = {corner: {code: cutoff_error_pct(*table[code], code) for code in CODES} for corner, table in curves.items()}
     own = {corner: {code: phase_at(*table[code], measure.f3db(*table[code])) for code in CODES}
            for corner, table in curves.items()}
@@ -168,8 +216,8 @@ def build(curves):
         for entry in (*TRIALS, LOW_END, HIGH_END):
             ratio = threshold_ratio(entry, centrings[code]) if entry in TRIALS else end_ratio(entry, centrings[code])
             phase = wanted_phase(curves, code, ratio)
-            m, n, rounding = choose_pair(phase)
-            rows.append((code, entry, phase, m, n, rounding))
+            m, n, inverted, rounding = choose_pair(phase)
+            rows.append((code, entry, phase, m, n, inverted, rounding))
     return rows, own, errors, centrings
 
 
@@ -184,14 +232,17 @@ def header_text(rows, own, errors, centrings, corners):
         lines.append(f"//   {code:4d}  {cells}{middle(own[corner][code] for corner in corners):9.2f}  {centrings[code]:+7.3f}")
     lines += ["//",
               "// Entries 0 to 15 are the trial codes, 16 and 17 the fifth decision at code 0 and 15.",
+              "// An entry is {inverted, m, N}. With inverted set its m quadrature periods take the tone three",
+              "// cal_clk periods later, which moves the decision phase above -270 degrees.",
               "// Each line gives the wanted phase at the tone and the pair's rounding in degrees.",
-              "function automatic logic [11:0] target(input logic [2:0] channel, input logic [4:0] entry);",
+              "function automatic logic [12:0] target(input logic [2:0] channel, input logic [4:0] entry);",
               "    case ({channel, entry})"]
-    for code, entry, phase, m, n, rounding in rows:
-        note = " nearest pair to -270" if clamped(entry, phase) else ""
-        lines.append(f"        {{3'd{code - 5}, 5'd{entry}}}: target = {{6'd{m}, 6'd{n}}};"
+    for row in rows:
+        code, entry, phase, m, n, inverted, rounding = row
+        note = f" nearest pair, none within {TOLERANCE_DEG}" if excused(row) else ""
+        lines.append(f"        {{3'd{code - 5}, 5'd{entry}}}: target = {{1'b{int(inverted)}, 6'd{m}, 6'd{n}}};"
                      f"  // {phase:8.2f} {rounding:+5.2f}{note}")
-    lines += ["        default: target = {6'd0, 6'd32};", "    endcase", "endfunction", ""]
+    lines += ["        default: target = {1'b0, 6'd0, 6'd32};", "    endcase", "endfunction", ""]
     return "\n".join(lines)
 
 
@@ -207,18 +258,21 @@ def main():
         sys.exit(f"target_table: {error}")
     arguments.out.write_text(header_text(rows, own, errors, centrings, CORNERS))
 
-    reached = [row for row in rows if not clamped(row[1], row[2])]
-    worst = max(reached, key=lambda row: abs(row[5]))
-    print(f"worst rounding = {worst[5]:+.3f} deg (code {worst[0]}, entry {worst[1]}, wanted {worst[2]:.2f} deg)")
-    normal = max((row for row in rows if row[1] in TRIALS), key=lambda row: abs(row[5]))
-    print(f"worst rounding of the trial entries = {normal[5]:+.3f} deg (code {normal[0]}, entry {normal[1]})")
-    for code, entry, phase, m, n, rounding in rows:
-        if clamped(entry, phase):
-            # a threshold that lags the wanted phase raises err on parts closer to the target
-            side = "inward" if rounding < 0 else "outward"
-            print(f"code {code} high end: wanted {phase:.2f} deg, set at {decision_phase(m, n):.2f} deg"
-                  f" ({abs(rounding) / SLOPE_DEG_PER_PCT:.2f} % of cutoff {side})")
-    outside = [row for row in reached if abs(row[5]) > TOLERANCE_DEG]
+    reached = [row for row in rows if not excused(row)]
+    worst = max(reached, key=lambda row: abs(row[6]))
+    print(f"worst rounding = {worst[6]:+.3f} deg (code {worst[0]}, entry {worst[1]}, wanted {worst[2]:.2f} deg)")
+    normal = max((row for row in rows if row[1] in TRIALS), key=lambda row: abs(row[6]))
+    print(f"worst rounding of the trial entries = {normal[6]:+.3f} deg (code {normal[0]}, entry {normal[1]})")
+    for row in rows:
+        code, entry, phase, m, n, inverted, rounding = row
+        if entry in (LOW_END, HIGH_END):
+            # a high-end threshold that lags the wanted phase raises err on parts closer to the target
+            inward = rounding < 0 if entry == HIGH_END else rounding > 0
+            print(f"code {code} {'high' if entry == HIGH_END else 'low'} end: wanted {phase:.2f} deg,"
+                  f" set at {decision_phase(m, n, inverted):.2f} deg by ({m}, {n}{', inverted' if inverted else ''}),"
+                  f" {abs(rounding) / SLOPE_DEG_PER_PCT:.2f} % of cutoff {'inward' if inward else 'outward'}"
+                  f"{', outside the tolerance' if excused(row) else ''}")
+    outside = [row for row in reached if abs(row[6]) > TOLERANCE_DEG]
     if outside:
         sys.exit(f"target_table: {len(outside)} entries lie more than {TOLERANCE_DEG} deg from their pair")
 
