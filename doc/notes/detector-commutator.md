@@ -23,3 +23,7 @@ With everything above, the charge crosses zero about 1.06 degree early at ff_hot
 - Period by period, the in-phase periods lose about 7 % of their charge against the ideal integrator and the quadrature periods about 1 %. The in-phase periods have their LO edges where the tone current is near its peak, so the loss follows the current at the edges. Each edge also carries a common-mode spike of about 8 uA for a few hundred ps into both summing nodes.
 
 The next steps are a look at the amplifiers' transient response to those edge spikes (their output swing and slew at ff_hot), and a two-stage or folded amplifier with a lower summing-node impedance at high frequency.
+
+## Open: mismatch
+
+On the 20 fixed-seed samples at tt the decision spreads with a sigma of 1.22 degree (worst 3.24 degree, sample 12), against 0.48 degree nominal. At 74 mV per degree that is far more than the comparator's own offset, so most of it is mismatch that the commutator does not chop. On sample 12 the charge alone crosses zero about 2.3 degree early, and sinks at l = 2 in place of l = 0.5 moved that by only 0.2 degree, so the Gm's output conductance against the amplifiers' offset is not the main term. The commutator's gates and the integrator amplifiers are the next suspects.
