@@ -314,3 +314,58 @@ def drift(held, reference):
     if set(held) != set(reference):
         raise MeasurementError(f"held codes {sorted(held)} differ from reference codes {sorted(reference)}")
     return {code: held[code] - reference[code] for code in sorted(held)}
+
+
+# LOGIC EDGES
+
+def crossings(t, v, level, edge):
+    """Times where v crosses level upward (edge "rise") or downward ("fall"), interpolated linearly."""
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    _matched(t, v, ("t", "v"))
+    _increasing(t, "t")
+    level = _scalar(level, "level")
+    if edge not in ("rise", "fall"):
+        raise MeasurementError(f"edge must be 'rise' or 'fall', got {edge!r}")
+    above = v > level
+    if edge == "rise":
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - v[index]) / (v[index + 1] - v[index])
+    return t[index] + fraction * (t[index + 1] - t[index])
+
+
+def edge_delays(source, delayed, limit):
+    """Delay from each source edge to the first delayed edge that follows it within limit.
+
+    Every source edge must have its partner, and no delayed edge may serve two.
+    """
+    source = _vector(source, "source", min_length=1)
+    delayed = _vector(delayed, "delayed", min_length=1)
+    limit = _scalar(limit, "limit", positive=True)
+    for array, name in ((source, "source"), (delayed, "delayed")):
+        if array.size > 1:
+            _increasing(array, name)
+    index = np.searchsorted(delayed, source, side="left")
+    if np.any(index >= delayed.size):
+        raise MeasurementError("a source edge has no delayed edge after it")
+    delays = delayed[index] - source
+    if np.any(delays > limit):
+        raise MeasurementError(f"a source edge has no delayed edge within {limit:g} s")
+    if np.unique(index).size != index.size:
+        raise MeasurementError("two source edges share one delayed edge")
+    return delays
+
+
+def wrong_levels(values, expected, vdd, margin=0.2):
+    """Count of samples that do not sit within margin * vdd of their expected rail."""
+    values = _vector(values, "values", min_length=1)
+    expected = _vector(expected, "expected", min_length=1)
+    _matched(values, expected, ("values", "expected"))
+    vdd = _scalar(vdd, "vdd", positive=True)
+    margin = _scalar(margin, "margin", positive=True)
+    if not np.all((expected == 0) | (expected == 1)):
+        raise MeasurementError("expected levels must be 0 or 1")
+    right = np.where(expected == 1, values > (1 - margin) * vdd, values < margin * vdd)
+    return int(np.count_nonzero(~right))

@@ -5,6 +5,8 @@ from scipy import optimize, signal
 from tatrim.measure import (
     MeasurementError,
     attenuation_db,
+    crossings,
+    edge_delays,
     drift,
     f3db,
     im3_dbc,
@@ -15,6 +17,7 @@ from tatrim.measure import (
     settling_time,
     spectrum_dbc,
     tone_amplitude,
+    wrong_levels,
 )
 
 THREE_DB = 10 ** 0.3 - 1  # |H|^2 = 1 / (1 + x) at exactly -3 dB
@@ -466,3 +469,73 @@ def test_drift_sign_follows_the_held_temperature():
 def test_drift_refuses_missing_or_garbled_errors(held, reference):
     with pytest.raises(MeasurementError):
         drift(held, reference)
+
+
+# LOGIC EDGES
+
+def test_crossings_of_a_triangle():
+    t = np.linspace(0.0, 4.0, 401)
+    v = np.abs(((t + 1.0) % 2.0) - 1.0)  # 0 at t = 0, 2, 4 and 1 at t = 1, 3
+    assert crossings(t, v, 0.25, "rise") == pytest.approx([0.25, 2.25])
+    assert crossings(t, v, 0.25, "fall") == pytest.approx([1.75, 3.75])
+
+
+def test_crossings_interpolate_between_samples():
+    t = np.array([0.0, 1.0, 2.0])
+    v = np.array([0.0, 0.0, 1.0])
+    assert crossings(t, v, 0.3, "rise") == pytest.approx([1.3])
+    assert crossings(t, v, 0.3, "fall").size == 0
+
+
+@pytest.mark.parametrize("t, v, edge", [
+    ([0.0, 1.0, 2.0], [0.0, 1.0], "rise"),
+    ([0.0, 2.0, 1.0], [0.0, 1.0, 0.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, np.nan, 0.0], "rise"),
+    ([0.0, 1.0, 2.0], [0.0, 1.0, 0.0], "up"),
+])
+def test_crossings_refuse_bad_records(t, v, edge):
+    with pytest.raises(MeasurementError):
+        crossings(t, v, 0.5, edge)
+
+
+def test_edge_delays_known_answer():
+    source = np.array([1.0, 3.0, 5.0])
+    delayed = np.array([1.25, 3.5, 5.125, 9.0])
+    assert edge_delays(source, delayed, 1.0) == pytest.approx([0.25, 0.5, 0.125])
+
+
+def test_edge_delays_keep_their_sign_and_order():
+    early = edge_delays([0.0, 10.0], [2.0, 11.0], 5.0)
+    late = edge_delays([0.0, 10.0], [1.0, 12.0], 5.0)
+    assert early == pytest.approx([2.0, 1.0])
+    assert late == pytest.approx([1.0, 2.0])
+
+
+@pytest.mark.parametrize("source, delayed", [
+    ([1.0, 3.0], [1.5]),
+    ([1.0, 3.0], [1.5, 30.0]),
+    ([1.0, 1.2], [1.5, 3.0]),
+    ([], [1.0]),
+    ([1.0], [np.nan]),
+])
+def test_edge_delays_refuse_missing_edges(source, delayed):
+    with pytest.raises(MeasurementError):
+        edge_delays(source, delayed, 1.0)
+
+
+def test_wrong_levels_counts_each_miss():
+    values = np.array([1.79, 0.01, 0.9, 0.02, 1.5])
+    expected = np.array([1, 0, 1, 1, 1])
+    assert wrong_levels(values, expected, 1.8) == 2
+    assert wrong_levels(values[::-1], expected[::-1], 1.8) == 2
+    assert wrong_levels([1.7, 0.1], [1, 0], 1.8) == 0
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([1.0, 0.0], [1]),
+    ([1.0], [2]),
+    ([np.nan], [1]),
+])
+def test_wrong_levels_refuse_garbled_input(values, expected):
+    with pytest.raises(MeasurementError):
+        wrong_levels(values, expected, 1.8)
