@@ -28,7 +28,9 @@ xtone_nand_p2 tone_gated en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 a
 * The complement takes a transmission gate in place of the first inverter,
 * so both sides pass three stages of nearly equal delay.
 * pmos 2.5 to 3 times the nmos from here on. At 2 times the rising edges
-* lagged the falling ones, and the pair parted by 23 ps at ss_cold.
+* lagged the falling ones, and the pair parted by 23 ps at ss_cold. The last
+* inverter sits at 2.75 times, between ss_cold and ss_hot, which pull the pair
+* about 25 ps apart at any one ratio.
 xtone_inv1_n tone_1 tone_gated vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtone_inv1_p tone_1 tone_gated vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 xtone_pass_n tone_gated vdd tone_1b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -38,18 +40,18 @@ xtone_inv2_p tone_2 tone_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609
 xtone_inv2b_n tone_2b tone_1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xtone_inv2b_p tone_2b tone_1b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xtone_inv3_n tone_d tone_2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtone_inv3_p tone_d tone_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xtone_inv3_p tone_d tone_2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xtone_inv3b_n tone_db tone_2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtone_inv3b_p tone_db tone_2b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* Cross-coupled pairs at half the drive pull the crossings together
+xtone_inv3b_p tone_db tone_2b vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
+* Cross-coupled pairs pull the crossings together, the last at 0.7 of the final inverter
 xtone_keep2_n tone_2 tone_2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtone_keep2_p tone_2 tone_2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xtone_keep2b_n tone_2b tone_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtone_keep2b_p tone_2b tone_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xtone_keep3_n tone_d tone_db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtone_keep3_p tone_d tone_db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xtone_keep3b_n tone_db tone_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtone_keep3b_p tone_db tone_d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xtone_keep3_n tone_d tone_db vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xtone_keep3_p tone_d tone_db vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=0.15 ad=1.1165 as=1.1165 pd=8.28 ps=8.28
+xtone_keep3b_n tone_db tone_d vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xtone_keep3b_p tone_db tone_d vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=0.15 ad=1.1165 as=1.1165 pd=8.28 ps=8.28
 
 * LO DRIVER, IDENTICAL TO THE TONE DRIVER
 xlo_nand_n1 lo_gated lo lo_nand_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,17 +67,17 @@ xlo_inv2_p lo_2 lo_1 vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.
 xlo_inv2b_n lo_2b lo_1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xlo_inv2b_p lo_2b lo_1b vdd vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
 xlo_inv3_n lo_d lo_2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlo_inv3_p lo_d lo_2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlo_inv3_p lo_d lo_2 vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xlo_inv3b_n lo_db lo_2b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlo_inv3b_p lo_db lo_2b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xlo_inv3b_p lo_db lo_2b vdd vdd sky130_fd_pr__pfet_01v8 w=5.5 l=0.15 ad=1.595 as=1.595 pd=11.58 ps=11.58
 xlo_keep2_n lo_2 lo_2b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlo_keep2_p lo_2 lo_2b vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
 xlo_keep2b_n lo_2b lo_2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlo_keep2b_p lo_2b lo_2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68
-xlo_keep3_n lo_d lo_db vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlo_keep3_p lo_d lo_db vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xlo_keep3b_n lo_db lo_d vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xlo_keep3b_p lo_db lo_d vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlo_keep3_n lo_d lo_db vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlo_keep3_p lo_d lo_db vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=0.15 ad=1.1165 as=1.1165 pd=8.28 ps=8.28
+xlo_keep3b_n lo_db lo_d vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xlo_keep3b_p lo_db lo_d vdd vdd sky130_fd_pr__pfet_01v8 w=3.85 l=0.15 ad=1.1165 as=1.1165 pd=8.28 ps=8.28
 
 * TRIM SELECTION
 xsrc_inv_n trim_src_b trim_src vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
