@@ -7,7 +7,7 @@ from pathlib import Path
 from tatrim import measure, spice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = ["tuning_loop", "tatrim"]
+PARENTS = ["selftrim_idle", "tuning_loop", "tatrim"]
 TRIM_CODES = (5, 8, 10)
 NOMINAL_TRIM = 7
 TRIM_TEMP = 27.0
@@ -45,6 +45,26 @@ def deck(corner, title, body, temp=None, parents=PARENTS):
         lines.append(f".temp {temp}")
     lines += [body, ".end", ""]
     return "\n".join(lines)
+
+
+def macro_ports(cell="tatrim"):
+    """Ports of the macro that a deck instantiates: the netlist's own where it holds one, else the schematic's."""
+    sources = [Path(os.environ["SIGNOFF_NETLIST"])] if os.environ.get("SIGNOFF_NETLIST") else []
+    for path in sources + [ROOT / f"circuits/{cell}.sp", ROOT / f"model/{cell}.sp"]:
+        if not path.is_file():
+            continue
+        text = re.sub(r"\n\+", " ", path.read_text())
+        found = re.search(rf"(?im)^\.subckt\s+{cell}\s+(.*)$", text)
+        if found:
+            return found.group(1).split()
+    raise ValueError(f"no subcircuit {cell}")
+
+
+def selftrim_rest(tag="", cell="tatrim"):
+    """The self-trim pins at rest, for a macro that has them: cal_clk, cal_en, rst_n and trim_src low."""
+    if "cal_clk" not in macro_ports(cell):
+        return ""
+    return f" 0 0 0 0 cd{tag} ce{tag} cc{tag}0 cc{tag}1 cc{tag}2 cc{tag}3"
 
 
 def pins_high(code):
@@ -90,7 +110,7 @@ vs{tag}n s{tag}n 0 dc 0.5 ac 0.5 180
 rs{tag}p s{tag}p i{tag}p 50
 rs{tag}n s{tag}n i{tag}n 50
 iref{tag} 0 iref{tag} dc {iref:.6g}
-xdut{tag} i{tag}p i{tag}n o{tag}p o{tag}n vdd 0 iref{tag} vcm {channels} {trims} vt{tag} {cell}
+xdut{tag} i{tag}p i{tag}n o{tag}p o{tag}n vdd 0 iref{tag} vcm {channels} {trims} vt{tag}{selftrim_rest(tag, cell)} {cell}
 cl{tag}p o{tag}p 0 1p
 cl{tag}n o{tag}n 0 1p
 """ + (nodesets(f"xdut{tag}", f"o{tag}p", f"o{tag}n") if nodeset else "")
@@ -172,20 +192,21 @@ def tran_macro(tag, code, trim_code, tones, supply_ramp=None, switch=None, nodes
             lines.append(f"vch{tag}{index} {node}d 0 pwl(0 {low} {switch[0]} {low} {switch[0] + 1e-9} {high})")
         lines.append(f"rch{tag}{index} {node}d {node} 100")
     trims = " ".join("vdd" if high else "0" for high in trim_bits(trim_code))
-    lines.append(f"xdut{tag} i{tag}p i{tag}n o{tag}p o{tag}n vdd 0 iref{tag} vcm {' '.join(channels)} {trims} vt{tag} tatrim")
+    lines.append(f"xdut{tag} i{tag}p i{tag}n o{tag}p o{tag}n vdd 0 iref{tag} vcm {' '.join(channels)} {trims} vt{tag}{selftrim_rest(tag)} tatrim")
     lines.append(f"cl{tag}p o{tag}p 0 1p")
     lines.append(f"cl{tag}n o{tag}n 0 1p")
     return "\n".join(lines) + "\n" + (nodesets(f"xdut{tag}", f"o{tag}p", f"o{tag}n") if nodeset else "")
 
 
-def transient(corner, name, macros, stop, step, start, vectors, supply=None, temp=None, extra="", uic=False):
+def transient(corner, name, macros, stop, step, start, vectors, supply=None, temp=None, extra="", uic=False,
+              parents=PARENTS):
     """Run a transient and return {vector: samples} on a uniform grid of step from start to stop."""
     supplies = supply or SUPPLIES
     saves = " ".join(vectors)
     control = [FAST_SOLVER, ".control", "set num_threads=1", "set wr_singlescale", f"save {saves}",
                f"tran {step} {stop} 0 {step}" + (" uic" if uic else ""), f"linearize {saves}",
                f"wrdata {name}.txt {saves}", ".endc"]
-    text = deck(corner, f"{name} at {corner.name}", "\n".join([supplies, *macros, extra, *control]), temp)
+    text = deck(corner, f"{name} at {corner.name}", "\n".join([supplies, *macros, extra, *control]), temp, parents)
     spice.run(text, corner.folder, name, timeout_s=3600)
     table = spice.read_table(corner.folder / f"{name}.txt", len(vectors) + 1)
     time = table[:, 0]

@@ -1,5 +1,6 @@
 * idle_macro: the macro at rest, code 10, nominal trim, for the offset and supply decks
 .include ../circuits/tatrim.sp
+.include ../circuits/selftrim_idle.sp
 
 .param vdd=1.8
 vdd vdd 0 dc {vdd}
@@ -9,8 +10,8 @@ vsn sn 0 dc 0.5
 rsp sp ip 50
 rsn sn in 50
 iref 0 iref dc 10u
-* code 10, trim code 7 (0111)
-xdut ip in op on vdd 0 iref vcm vdd vdd vdd vdd vdd vdd vdd vdd 0 vt tatrim
+* code 10, trim code 7 (0111), self-trim at rest
+xdut ip in op on vdd 0 iref vcm vdd vdd vdd vdd vdd vdd vdd vdd 0 vt 0 0 0 0 cd ce cc0 cc1 cc2 cc3 tatrim
 clp op 0 1p
 cln on 0 1p
 * fd_amp_lite has a latched state with its outputs at vdd, so the operating point starts at the common mode

@@ -25,7 +25,7 @@ esn sn cm d 0 -0.5
 rsp sp ip 50 noisy=0
 rsn sn in 50 noisy=0
 iref 0 iref dc 10u
-xdut ip in op on vdd 0 iref vcm {channels} {trims} vt tatrim
+xdut ip in op on vdd 0 iref vcm {channels} {trims} vt{common.selftrim_rest()} tatrim
 clp op 0 1p
 cln on 0 1p
 {common.nodesets('xdut', 'op', 'on')}.control

@@ -17,7 +17,7 @@ STOP = 4e-6
 REST = (0.2e-6, 0.4e-6)
 RECORD = (1.5e-6, 2.5e-6)
 IDLE = (3.5e-6, 4.0e-6)
-VECTORS = ["v(op)", "v(on)", "v(ip)", "v(in)", "i(vtone)", "v(vt)"]
+VECTORS = ["v(op)", "v(on)", "v(ip)", "v(in)", "i(vdd)", "v(vt)"]
 
 
 def logic(name, rise, fall=None):
@@ -28,10 +28,30 @@ def logic(name, rise, fall=None):
 
 
 def bench(trim_code):
+    """The macro at code 10 with its controller replaced by a fixture that runs the tone at the production code."""
     bits = common.trim_bits(trim_code)
     channels = " ".join("vdd" if high else "0" for high in common.pins_high(10))
     levels = " ".join("vdd" if high else "0" for high in bits)
+    trials = "\n".join(f"vtrial{bit} trial{bit} vss dc {'{vdd}' if high else 0}" for bit, high in enumerate(bits))
     return f"""
+* CONTROLLER FIXTURE
+* busy for a window, the tone and the quadrature LO running, the trial code at the production code
+.subckt selftrim clk rst_n cal_en ch0 ch1 ch2 ch3 ch4 cmp busy tone lo int_rst cmp_clk
++ trial0 trial1 trial2 trial3 code0 code1 code2 code3 done err vdd vss
+{logic("busy", BUSY_RISE, BUSY_FALL).replace(" 0 pwl", " vss pwl", 1)}
+vtone_clock tone vss pulse(0 {{vdd}} {TONE_START:.4e} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.4e} {PERIOD:.4e})
+vlo_clock lo vss pulse(0 {{vdd}} {TONE_START + PERIOD / 4:.4e} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.4e} {PERIOD:.4e})
+vint int_rst vss dc 0
+vcmp_clock cmp_clk vss dc 0
+{trials}
+vcode0 code0 vss dc 0
+vcode1 code1 vss dc 0
+vcode2 code2 vss dc 0
+vcode3 code3 vss dc 0
+vdone done vss dc 0
+verr err vss dc 0
+.ends selftrim
+
 * SOURCE AT REST
 vsp sp 0 dc 0.5
 vsn sn 0 dc 0.5
@@ -39,24 +59,12 @@ rsp sp ip 50
 rsn sn in 50
 iref 0 iref dc 10u
 
-* MACRO, CODE 10, TRIM {trim_code} THROUGH THE INTERFACE
-xdut ip in op on vdd 0 iref vcm {channels} trim_eff0 trim_eff1 trim_eff2 trim_eff3 vt tatrim
+* MACRO, CODE 10, TRIM {trim_code}
+xdut ip in op on vdd 0 iref vcm {channels} {levels} vt 0 cal_en 0 0 cd ce cc0 cc1 cc2 cc3 tatrim
 clp op 0 1p
 cln on 0 1p
 {common.nodesets("xdut", "op", "on")}
-* SELF-TRIM BLOCKS
-* The tone source has a supply of its own, so that its current can be read
-vtone vddtone 0 dc {{vdd}}
-xtone ip in tone_d tone_db en en_b iref vddtone 0 tone_source
-xinterface cal_en busy tone lo {levels} 0 0 0 0 {levels} 0 en en_b tone_d tone_db lo_d lo_db trim_eff0 trim_eff1 trim_eff2 trim_eff3 vdd 0 cal_interface
-clo_d lo_d 0 30f
-clo_db lo_db 0 30f
-cen en 0 50f
-cen_b en_b 0 50f
 {logic("cal_en", CAL_EN_RISE)}
-{logic("busy", BUSY_RISE, BUSY_FALL)}
-vtone_clock tone 0 pulse(0 {{vdd}} {TONE_START:.4e} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.4e} {PERIOD:.4e})
-vlo_clock lo 0 pulse(0 {{vdd}} {TONE_START + PERIOD / 4:.4e} 0.2n 0.2n {PERIOD / 2 - 0.2e-9:.4e} {PERIOD:.4e})
 """
 
 
@@ -68,7 +76,8 @@ def window(wave, span):
 def main():
     corner = common.Corner()
     result, _ = common.trim_step(corner)
-    wave = common.transient(corner, "tone_amplitude", [bench(result.code)], STOP, STEP, 0.0, VECTORS)
+    parents = [name for name in common.PARENTS if name != "selftrim_idle"]
+    wave = common.transient(corner, "tone_amplitude", [bench(result.code)], STOP, STEP, 0.0, VECTORS, parents=parents)
 
     record = window(wave, RECORD)
     rest = window(wave, REST)
@@ -78,15 +87,15 @@ def main():
     output = (wave["v(op)"] - wave["v(on)"])[record]
     differential_in = (wave["v(ip)"] - wave["v(in)"])[record]
     common_mode = (wave["v(ip)"] + wave["v(in)"]) / 2
-    current = -wave["i(vtone)"]
+    current = -wave["i(vdd)"]
 
     figures = {
         "trim_code": result.code,
         "tone_out_mv": 1e3 * measure.tone_amplitude(output, STEP, TONE),
         "tone_in_mv": 1e3 * measure.tone_amplitude(differential_in, STEP, TONE),
         "cm_shift_signed_mv": 1e3 * (np.mean(common_mode[record]) - np.mean(common_mode[rest])),
-        "tone_supply_ma": 1e3 * np.mean(current[record]),
-        "tone_idle_na": 1e9 * np.mean(current[idle]),
+        "selftrim_supply_ma": 1e3 * (np.mean(current[record]) - np.mean(current[rest])),
+        "idle_after_ua": 1e6 * (np.mean(current[idle]) - np.mean(current[rest])),
         "vtune_v": float(np.mean(wave["v(vt)"][record])),
     }
     figures["cm_shift_mv"] = abs(figures["cm_shift_signed_mv"])

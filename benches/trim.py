@@ -32,7 +32,7 @@ vsn sn 0 dc 0.5
 rsp sp ip 50
 rsn sn in 50
 iref 0 iref dc 10u
-xdut ip in op on vdd 0 iref vcm {channels} {trims} vt tatrim
+xdut ip in op on vdd 0 iref vcm {channels} {trims} vt{common.selftrim_rest()} tatrim
 clp op 0 1p
 cln on 0 1p
 {common.FAST_SOLVER}

@@ -1,5 +1,6 @@
 * tatrim: sixth-order Butterworth MOSFET-C channel filter
 .subckt tatrim inp inn outp outn vdd vss iref vcm ch0 ch1 ch2 ch3 ch4 trim0 trim1 trim2 trim3 vtune
++ cal_clk cal_en rst_n trim_src cal_done cal_err cal_code0 cal_code1 cal_code2 cal_code3
 * Sections in falling Q, so the two later ones filter the noise that the
 * high-Q section raises near the cutoff.
 
@@ -35,10 +36,42 @@ cj3m3n s3m3n vdd 38.7f
 cjloop loop_mid vdd 43f
 
 * TUNING
-xloop vtune trim0 trim1 trim2 trim3 vcm ibloop loop_mid vdd vss tuning_loop
+* The loop's trim inverters take the tree's code from the self-trim interface.
+xloop vtune trim_eff0 trim_eff1 trim_eff2 trim_eff3 vcm ibloop loop_mid vdd vss tuning_loop
 
 * BIAS
 xbias iref ib1 ib2 ib3 ibloop vdd vss bias
+
+* SELF-TRIM
+* cal_en AND busy enables the tone and the detector on transistors, and the
+* tree takes the pins whenever cal_en is low and trim_src is low, so that no
+* analog node depends on the controller's outputs then.
+xctl cal_clk rst_n cal_en ch0 ch1 ch2 ch3 ch4 cmp busy tone lo int_rst cmp_clk
++ trial0 trial1 trial2 trial3 cal_code0 cal_code1 cal_code2 cal_code3 cal_done cal_err vdd vss selftrim
+xcal cal_en busy tone lo trial0 trial1 trial2 trial3 cal_code0 cal_code1 cal_code2 cal_code3
++ trim0 trim1 trim2 trim3 trim_src en en_b tone_d tone_db lo_d lo_db trim_eff0 trim_eff1 trim_eff2 trim_eff3 vdd vss cal_interface
+xtone inp inn tone_d tone_db en en_b iref vdd vss tone_source
+xpd outp outn lo_d lo_db int_rst cmp_clk en en_b cmp iref vdd vss phase_detector
+
+* SELF-TRIM ROUTES
+* Estimated until the self-trim blocks are drawn: the blocks beside the loop's
+* trim inverters, about 200 um from the input and output pairs.
+csinp inp vss 30f
+csinn inn vss 30f
+csoutp outp vss 30f
+csoutn outn vss 30f
+csiref iref vss 30f
+cstrim_eff0 trim_eff0 vss 60f
+cstrim_eff1 trim_eff1 vss 60f
+cstrim_eff2 trim_eff2 vss 60f
+cstrim_eff3 trim_eff3 vss 60f
+csen en vss 60f
+csen_b en_b vss 60f
+cstone_d tone_d vss 60f
+cstone_db tone_db vss 60f
+cslo_d lo_d vss 60f
+cslo_db lo_db vss 60f
+cscmp cmp vss 20f
 
 * ROUTES
 * Written by tools/route_loads.py from the assembly's extraction, to vss.

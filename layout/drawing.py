@@ -37,9 +37,10 @@ def region_width(length):
 
 
 # NETLISTS
-def subcircuit(name):
-    """Ports and devices of circuits/NAME.sp: nets, model, w, l and finger count."""
-    text = (ROOT / "circuits" / f"{name}.sp").read_text()
+def subcircuit(name, text=None):
+    """Ports and devices of circuits/NAME.sp, or of text: nets, model, w, l and finger count."""
+    text = (ROOT / "circuits" / f"{name}.sp").read_text() if text is None else text
+    text = re.sub(r"\n\+", " ", text)
     block = re.search(rf"^\.subckt {name} (.*?)$(.*?)^\.ends", text, re.S | re.M)
     devices = {}
     for line in block.group(2).splitlines():

@@ -46,7 +46,11 @@ def overlap(first, second):
 
 
 # NETLIST
-ports, instances = drawing.subcircuit("tatrim")
+# The assembly holds the drawn filter alone, as its LVS copy does.
+sys.path.insert(0, str(ROOT))
+from tools.lvs_schematic import without_estimates  # noqa: E402
+
+ports, instances = drawing.subcircuit("tatrim", without_estimates((ROOT / "circuits/tatrim.sp").read_text()))
 leaves = {name: instances[name] for name in LEAVES}
 
 layout = db.Layout()

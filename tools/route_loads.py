@@ -8,9 +8,12 @@ import re
 import sys
 from pathlib import Path
 
+from tools.lvs_schematic import without_estimates
+
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "circuits" / "tatrim.sp"
 EXTRACTED = ROOT / "build" / "extracted"
+
 HEADING = "* ROUTES"
 NOTE = "* Written by tools/route_loads.py from the assembly's extraction, to vss."
 SUPPLIES = ("vdd", "vss")
@@ -82,7 +85,7 @@ def rewrite(schematic, values):
 def main():
     extracted = Path(sys.argv[1]) if len(sys.argv) > 1 else EXTRACTED
     text = SCHEMATIC.read_text()
-    values = routes(text, extracted)
+    values = routes(without_estimates(text), extracted)
     for net, value in values.items():
         if value < 0:
             raise SystemExit(f"{net}: the leaves hold more than the assembly ({1e15 * value:.1f} fF)")

@@ -1,0 +1,200 @@
+"""Self-trim of the whole macro at code 10 through the controller's RTL, then the cutoff at the code it reached."""
+
+import os
+import re
+import shutil
+import subprocess
+
+import numpy as np
+
+from tatrim import measure, spice
+
+from benches import common
+
+CHANNEL = 10
+CLOCK = 40e6
+CLOCK_EDGE = 2e-9               # every edge is a breakpoint, so the edges are kept as slow as a clock tree gives
+CLOCK_SOURCE = 50.0             # ohm, the clock's driver
+RESET_RELEASE = 0.1e-6
+START = 0.5e-6                  # cal_en rising
+SEARCH_MAX = 31e-6              # five decisions of at most 20 + 36 + 4 tone periods at 10 MHz
+OFFSET_DELAY, OFFSET_WINDOW = 0.5e-6, 1.0e-6
+STOP_ENV = "SELFTRIM_STOP_US"   # a shorter run, for timing a stub
+RTL = ("rtl/selftrim.sv",)
+OUTPUTS = ["cal_done", "cal_err", "cal_code0", "cal_code1", "cal_code2", "cal_code3"]
+
+
+class SelftrimError(RuntimeError):
+    pass
+
+
+def compile_controller(corner):
+    """The controller's image for d_cosim, compiled in the run folder."""
+    tool = shutil.which("iverilog")
+    if tool is None:
+        raise SelftrimError("iverilog is not on the path")
+    image = corner.folder / "selftrim.vvp"
+    result = subprocess.run([tool, "-g2012", "-I", str(common.ROOT / "rtl"), "-s", "selftrim_cosim", "-o", str(image),
+                             *(str(common.ROOT / path) for path in RTL)], capture_output=True, text=True)
+    if result.returncode != 0 or not image.is_file():
+        raise SelftrimError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def controller_view(corner):
+    """circuits/selftrim.sp with its bridges at the corner's supply."""
+    text = (common.ROOT / "circuits/selftrim.sp").read_text()
+    text, count = re.subn(r"params:\s*vsupply=\S+", f"params: vsupply={corner.vdd:g}", text)
+    if count != 1:
+        raise SelftrimError("circuits/selftrim.sp has no vsupply parameter")
+    path = corner.folder / "selftrim_view.sp"
+    path.write_text(text)
+    return path
+
+
+def last_point(path):
+    """{vector: value} at the last point of an ASCII raw file."""
+    lines = path.read_text(errors="replace").splitlines()
+    start = next(number for number, line in enumerate(lines) if line.startswith("Variables:"))
+    values_at = next(number for number, line in enumerate(lines) if line.startswith("Values:"))
+    # node voltages only
+    names = [line.split()[1] if line.split()[2] == "voltage" else None for line in lines[start + 1:values_at]]
+    numbers = [float(line.split()[-1]) for line in lines[values_at + 1:] if line.strip()]
+    if len(numbers) < len(names):
+        raise SelftrimError(f"{path} holds no whole point")
+    return {name: value for name, value in zip(names, numbers[-len(names):]) if name}
+
+
+def settled_state(corner, production):
+    """Every node of the macro at rest at code 10, from a transient of the idle view, for the nodeset."""
+    channels, trims = common.static_pins(CHANNEL, production)
+    body = f"""{common.SUPPLIES}
+vsp sp 0 dc 0.5
+vsn sn 0 dc 0.5
+rsp sp ip 50
+rsn sn in 50
+iref 0 iref dc 10u
+xdut ip in op on vdd 0 iref vcm {channels} {trims} vt{common.selftrim_rest()} tatrim
+clp op 0 1p
+cln on 0 1p
+{common.nodesets('xdut', 'op', 'on')}
+{common.FAST_SOLVER}
+.control
+set num_threads=1
+set filetype=ascii
+tran 10n 4u 3.97u
+write settled.raw
+.endc
+"""
+    text = common.deck(corner, f"settled macro at {corner.name}", body)
+    spice.run(text, corner.folder, "settled", timeout_s=1800)
+    values = {}
+    for name, value in last_point(corner.folder / "settled.raw").items():
+        found = re.fullmatch(r"v\((.+)\)", name)
+        values[found.group(1) if found else name] = value
+    if len(values) < 100:
+        raise SelftrimError(f"the settled run gave {len(values)} node voltages")
+    return values
+
+
+def calibration(corner, production, state, stop):
+    """One transient: rst_n released, cal_en rising at START, the search at code 10."""
+    image = compile_controller(corner)
+    view = controller_view(corner)
+    channels, trims = common.static_pins(CHANNEL, production)
+    period = 1 / CLOCK
+    high = period / 2 - CLOCK_EDGE
+    # the macro's own nets and the bench nets that this deck shares, no device-internal node
+    shared = ("op", "on", "ip", "in", "sp", "sn", "vt", "iref", "vcm")
+    nodes = " ".join(f"v({name})={value:.6g}" for name, value in state.items()
+                     if "#" not in name and not name.startswith("xdut.xctl") and (name.startswith("xdut.") or name in shared))
+    body = f"""{common.SUPPLIES}
+.include "{view}"
+.model selftrim_rtl d_cosim simulation="ivlng" sim_args=["{image}"]
+vsp sp 0 dc 0.5
+vsn sn 0 dc 0.5
+rsp sp ip 50
+rsn sn in 50
+iref 0 iref dc 10u
+
+* CLOCK, RESET AND START
+vclk clock_source 0 pulse(0 {corner.vdd:g} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {period:g})
+rclk clock_source clk {CLOCK_SOURCE:g}
+vrst rst_n 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {corner.vdd:g})
+* trim_src rises with cal_en, so the tree holds the register after the search
+ven cal_en 0 pwl(0 0 {START:g} 0 {START + 1e-9:g} {corner.vdd:g})
+
+xdut ip in op on vdd 0 iref vcm {channels} {trims} vt clk cal_en rst_n cal_en
++ cal_done cal_err cal_code0 cal_code1 cal_code2 cal_code3 tatrim
+clp op 0 1p
+cln on 0 1p
+.nodeset {nodes}
+{common.FAST_SOLVER}
+.control
+set num_threads=1
+save v(op) v(on) i(vdd) {' '.join(f'v({name})' for name in OUTPUTS)}
+tran 5n {stop:g}
+set wr_singlescale
+let out = v(op) - v(on)
+wrdata calibration.txt out i(vdd) {' '.join(f'v({name})' for name in OUTPUTS)}
+.endc
+"""
+    parents = [name for name in common.PARENTS if name != "selftrim_idle"]
+    text = common.deck(corner, f"calibration at {corner.name}", body, parents=parents)
+    spice.run(text, corner.folder, "calibration", timeout_s=3600)
+    table = spice.read_table(corner.folder / "calibration.txt", 3 + len(OUTPUTS))
+    return {"time": table[:, 0], "out": table[:, 1], "idd": -table[:, 2],
+            **{name: table[:, 3 + index] for index, name in enumerate(OUTPUTS)}}
+
+
+def read_search(wave, vdd):
+    """Time of cal_done, the code and cal_err then, the offset and the current while searching."""
+    time = wave["time"]
+    high = wave["cal_done"] > vdd / 2
+    if not high.any():
+        raise SelftrimError("cal_done never rose")
+    done = time[np.argmax(high)]
+    settled = time >= done + 2e-9
+    code = sum((1 << bit) for bit in range(4) if wave[f"cal_code{bit}"][settled][0] > vdd / 2)
+    error = int(wave["cal_err"][settled][0] > vdd / 2)
+    window = (time >= done + OFFSET_DELAY) & (time <= done + OFFSET_DELAY + OFFSET_WINDOW)
+    if time[-1] < done + OFFSET_DELAY + OFFSET_WINDOW:
+        raise SelftrimError("the run stopped before the offset window after cal_done")
+    searching = (time >= START + 0.2e-6) & (time <= done)
+    return {"selftrim_us": 1e6 * (done - START), "selftrim_code": code, "selftrim_err": error,
+            "offset_after_done_mv": 1e3 * average(time, wave["out"], window),
+            "idd_searching_ma": 1e3 * average(time, wave["idd"], searching)}
+
+
+def average(time, values, window):
+    """Time average over the points in window."""
+    if window.sum() < 2:
+        raise SelftrimError("too few points to average")
+    return np.trapz(values[window], time[window]) / (time[window][-1] - time[window][0])
+
+
+def main():
+    corner = common.Corner()
+    production, _ = common.trim_step(corner)
+    figures = {"production_code": production.code}
+    state = settled_state(corner, production.code)
+    stub = os.environ.get(STOP_ENV)
+    stop = float(stub) * 1e-6 if stub else START + SEARCH_MAX + OFFSET_DELAY + OFFSET_WINDOW + 0.1e-6
+    wave = calibration(corner, production.code, state, stop)
+    if stub:
+        figures["stub_us"] = 1e6 * wave["time"][-1]
+        common.report(figures)
+        return
+    figures |= read_search(wave, corner.vdd)
+
+    # CUTOFF AT THE CODE REACHED
+    codes = range(5, 11)
+    responses = common.ac_sweep(corner, "selftrimmed", [(f"c{code}", code, figures["selftrim_code"]) for code in codes])
+    for code in codes:
+        figures[f"selftrim_error_code{code}_pct"] = 100 * (measure.f3db(*responses[f"c{code}"]) / (code * 1e6) - 1)
+    figures["selftrim_f3db_pct"] = max(abs(figures[f"selftrim_error_code{code}_pct"]) for code in codes)
+    common.report(figures)
+
+
+if __name__ == "__main__":
+    main()
