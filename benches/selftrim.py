@@ -13,8 +13,7 @@ from benches import common
 
 CHANNEL = 10
 CLOCK = 40e6
-CLOCK_EDGE = 2e-9               # every edge is a breakpoint, so the edges are kept as slow as a clock tree gives
-CLOCK_SOURCE = 50.0             # ohm, the clock's driver
+CLOCK_SOURCE = 50.0             # ohm, the reference oscillator's output
 RESET_RELEASE = 0.1e-6
 START = 0.5e-6                  # cal_en rising
 SEARCH_MAX = 31e-6              # five decisions of at most 20 + 36 + 4 tone periods at 10 MHz
@@ -102,8 +101,6 @@ def calibration(corner, production, state, stop):
     image = compile_controller(corner)
     view = controller_view(corner)
     channels, trims = common.static_pins(CHANNEL, production)
-    period = 1 / CLOCK
-    high = period / 2 - CLOCK_EDGE
     # the macro's own nets and the bench nets that this deck shares, no device-internal node
     shared = ("op", "on", "ip", "in", "sp", "sn", "vt", "iref", "vcm")
     nodes = " ".join(f"v({name})={value:.6g}" for name, value in state.items()
@@ -118,7 +115,9 @@ rsn sn in 50
 iref 0 iref dc 10u
 
 * CLOCK, RESET AND START
-vclk clock_source 0 pulse(0 {corner.vdd:g} 0 {CLOCK_EDGE:g} {CLOCK_EDGE:g} {high:g} {period:g})
+* A sine from the reference oscillator: a pulse source's corners are breakpoints
+* that cut every step about them, and the bridge squares the clock anyway.
+vclk clock_source 0 sin({corner.vdd / 2:g} {corner.vdd / 2:g} {CLOCK:g})
 rclk clock_source clk {CLOCK_SOURCE:g}
 vrst rst_n 0 pwl(0 0 {RESET_RELEASE:g} 0 {RESET_RELEASE + 1e-9:g} {corner.vdd:g})
 * trim_src rises with cal_en, so the tree holds the register after the search

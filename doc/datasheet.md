@@ -38,6 +38,13 @@ tatrim is a fully differential sixth-order Butterworth low-pass channel filter f
 | ch0 to ch4 | input | Thermometer channel code. With k pins high the cutoff is 5 + k MHz |
 | trim0 to trim3 | input | Binary trim code, 0 to 15, trim0 the LSB |
 | vtune | output | Tuning voltage, for test only |
+| cal_clk | input | Self-trim clock, four times the cutoff of the channel code while calibrating (40 MHz at code 10) |
+| cal_en | input | A rising edge starts a self-trim. Falling before cal_done aborts it and restores the register |
+| rst_n | input | Clears the self-trim controller, active low |
+| trim_src | input | High: the tuning loop takes the self-trim register. Low: the trim pins. During a search it takes the trial code |
+| cal_done | output | Self-trim finished, until the next rising edge of cal_en or rst_n |
+| cal_err | output | Channel code not thermometer, or the search saturated beyond the self-trim budget |
+| cal_code0 to cal_code3 | output | The self-trim register, cal_code0 the LSB |
 
 ## Operating conditions
 
