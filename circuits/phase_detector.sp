@@ -13,8 +13,13 @@ xref_enable pbias en ref_copy vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 xpbias pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; unit, 10 uA
 xpbias_off pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xnbias_source nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; narrow like the sinks it feeds
+xnbias nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; as the sinks it feeds
 xnbias_off nbias en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xncas_source ncas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xncas ncas ncas vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38 ; 1.07 V, sinks keep about 0.23 V
+xncas_off ncas en_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcas_source pcas pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpcas_res pcas vss vss sky130_fd_pr__res_high_po w=0.5 l=9.25 ; 6 kohm, about 70 mV
 
 * REFERENCE, 0.45 V
 * Virtual grounds and the comparator's common mode sit near the filter's 0.5 V
@@ -29,20 +34,31 @@ xtail_p1 gsp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 p
 xtail_p2 gsp pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail_n1 gsn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtail_n2 gsn pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgm_p dp outp gsp gsp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 15 fF on each pin
-xgm_n dn outn gsn gsn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgm_p gdp outp gsp gsp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 15 fF on each pin
+xgm_n gdn outn gsn gsn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdegeneration gsp gsn vss sky130_fd_pr__res_high_po w=0.5 l=13.85 ; 9 kohm
+
+* GM CASCODES
+* The two amplifiers' offsets differ, and dp and dn alternate between sp and sn,
+* so any output conductance here draws a current that is never chopped.
+* Without the cascodes this was 0.22 deg per mV of offset difference.
+* The gate sits just above vss, because at vss the cascode is in triode with
+* dp near 0.47 V and much higher it pushes the Gm pair into triode.
+xgm_cas_p dp pcas gdp gdp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xgm_cas_n dn pcas gdn gdn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * GM SINKS
 * Half of each sink is fixed, the other half follows the integrators' common
 * mode. Both sit ahead of the commutator, so their mismatch is chopped. No
 * switch sits in series, because every fF on dp and dn costs phase.
-xsink_fixed_p dp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA
-xsink_fixed_n dn nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_cm_p1 dp cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 10 uA with its twin
-xsink_cm_p2 dp cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_cm_n1 dn cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsink_cm_n2 dn cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsink_fixed_p kp nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA
+xsink_fixed_n kn nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_cm_p1 kp cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 10 uA with its twin
+xsink_cm_p2 kp cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_cm_n1 kn cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_cm_n2 kn cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsink_cas_p dp ncas kp vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same reason as the Gm cascodes
+xsink_cas_n dn ncas kn vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMMUTATOR
 * lo_d high steers dp to sp and dn to sn
@@ -96,8 +112,8 @@ xcm_sense_p cmfb ip cm_t vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58
 xcm_sense_n cmfb in cm_t vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcm_ref_1 cm_r vref cm_t vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcm_ref_2 cm_r vref cm_t vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcm_diode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 5 uA
-xcm_load cm_r cm_r vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcm_diode cmfb cmfb vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 5 uA
+xcm_load cm_r cm_r vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * COMPARATOR CLOCK
 * The tail only fires while en is high
@@ -148,6 +164,12 @@ cw_sn sn vss 3f
 cw_ip ip vss 5f
 cw_in in vss 5f
 cw_gsp gsp vss 3f
+cw_gdp gdp vss 2f
+cw_gdn gdn vss 2f
+cw_kp kp vss 2f
+cw_kn kn vss 2f
+cw_pcas pcas vss 5f
+cw_ncas ncas vss 5f
 cw_gsn gsn vss 3f
 cw_vref vref vss 5f
 cw_pbias pbias vss 10f

@@ -27,3 +27,42 @@ The next steps are a look at the amplifiers' transient response to those edge sp
 ## Open: mismatch
 
 On the 20 fixed-seed samples at tt the decision spreads with a sigma of 1.22 degree (worst 3.24 degree, sample 12), against 0.48 degree nominal. At 74 mV per degree that is far more than the comparator's own offset, so most of it is mismatch that the commutator does not chop. On sample 12 the charge alone crosses zero about 2.3 degree early, and sinks at l = 2 in place of l = 0.5 moved that by only 0.2 degree, so the Gm's output conductance against the amplifiers' offset is not the main term. The commutator's gates and the integrator amplifiers are the next suspects.
+
+## Attempt 2: cascoded Gm outputs
+
+A second run of one mismatch sample draws exactly the same devices. Two operating points of sample 12 with different tone phases gave identical node voltages to seven digits, so every step of a bisection sees the same part.
+
+With the mismatch switched off in every group but one (a large `mult` on the others removes their draw and keeps the draw order), sample 12's charge crossing moved as follows against -0.52 degree nominal:
+
+| Mismatch only in | Charge crossing (deg) |
+|---|---|
+| integrator amplifiers | -2.44 |
+| Gm sinks | -0.34 |
+| Gm pair and tails | -0.58 |
+| commutator, bias, CMFB, reset, capacitors | -0.49 to -0.53 |
+| comparator and latch (bisection) | -0.80, against -0.48 |
+
+So the commutator's gates are not the term. The two amplifiers' offsets put their difference on sp and sn, and dp and dn alternate between them. The Gm's output conductance turns that difference into a current that follows no LO edge and is never chopped. A 5 mV source in series with one amplifier's reference moved the crossing by 1.12 degree at tt (0.225 deg/mV, an output conductance of about 5 uS a side). The comparator's own offset added another 0.33 degree on sample 12.
+
+We cascoded both ends of dp and dn:
+
+- an lvt pmos cascode (w = 4, l = 0.5) on each Gm drain, its gate at about 70 mV from a pbias copy into 6 kohm, because a gate at vss leaves the cascode in triode with dp at 0.47 V and a higher gate puts the Gm pair into triode;
+- the sinks at w = 4, l = 2 with an nmos cascode (w = 4, l = 1) at about 1.07 V from a diode (w = 1.4, l = 4). A w = 2, l = 4 diode put the sinks into triode (0.11 V on their drains) and the integrators saturated.
+
+The sensitivity fell from 0.225 to 0.066 deg/mV. Every cascode also moved the nominal crossing later, from -0.52 to +0.72 degree at tt, which we take to be the pole at the Gm drain (its capacitance over the cascode's gm, about 0.13 ns or 0.5 degree).
+
+Figures of attempt 2 with the detector bench, the nominal by `signoff sim signoff/phase_detector.toml detector_phase --corner CORNER --samples 0` and the spread by `signoff sim signoff/phase_detector.toml detector_phase --corner tt --samples 20`. The signed error is the decision less the target, so a positive figure is late.
+
+| Corner | Attempt 1 (deg) | Attempt 2 (deg) |
+|---|---|---|
+| tt | -0.48 | +0.76 |
+| ss_cold | -0.26 | +0.76 |
+| ss_hot | -0.27 | +0.95 |
+| ff_cold | -1.02 | +0.65 |
+| ff_hot | -1.02 | +0.32 |
+| 20 samples at tt, sigma | 1.22 | 0.42 |
+| 20 samples at tt, worst error | 3.24 | 1.57 |
+
+These runs had no wire estimate on the six new nets. With 2 to 5 fF on each, tt reads +0.73 degree. The integrators swing 0.28 to 0.65 V at the decision and the widest run of a search spans 0.72 V differential at ff_cold. The supply current is 166 to 189 uA over the corners.
+
+The row is still missed. The spread over the corners shrank from 0.76 to 0.63 degree, but every corner now decides late, and the residual sigma of 0.42 degree is still the amplifiers' offsets (0.066 deg/mV against about 6 mV between them) and the comparator's. Next steps are a faster cascode (shorter channel at the same current) or a lead at the Gm drain to cancel the pole, amplifier inputs with less mismatch, and larger latch devices in the comparator.
