@@ -63,6 +63,6 @@ Figures of attempt 2 with the detector bench, the nominal by `signoff sim signof
 | 20 samples at tt, sigma | 1.22 | 0.42 |
 | 20 samples at tt, worst error | 3.24 | 1.57 |
 
-These runs had no wire estimate on the six new nets. With 2 to 5 fF on each, tt reads +0.73 degree. The integrators swing 0.28 to 0.65 V at the decision and the widest run of a search spans 0.72 V differential at ff_cold. The supply current is 166 to 189 uA over the corners.
+These runs had no wire estimate on the six new nets. With 2 to 5 fF on each, tt reads +0.73 degree. The integrators swing 0.28 to 0.65 V and the widest run of a search spans 0.72 V differential at ff_cold. The supply current is 166 to 193 uA over the corners.
 
 The row is still missed. The spread over the corners shrank from 0.76 to 0.63 degree, but every corner now decides late, and the residual sigma of 0.42 degree is still the amplifiers' offsets (0.066 deg/mV against about 6 mV between them) and the comparator's. Next steps are a faster cascode (shorter channel at the same current) or a lead at the Gm drain to cancel the pole, amplifier inputs with less mismatch, and larger latch devices in the comparator.
