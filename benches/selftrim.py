@@ -127,11 +127,18 @@ xdut ip in op on vdd 0 iref vcm {channels} {trims} vt clk cal_en rst_n cal_en
 + cal_done cal_err cal_code0 cal_code1 cal_code2 cal_code3 tatrim
 clp op 0 1p
 cln on 0 1p
+
+* STOP AFTER THE OFFSET WINDOW
+* A ramp starts at cal_done and halts the run once the window after it has passed.
+bwindow 0 after i = v(cal_done) > {corner.vdd / 2:g} ? 1u : 0
+cwindow after 0 1p
+rwindow after 0 1g
 .nodeset {nodes}
 {common.FAST_SOLVER}
 .control
 set num_threads=1
-save v(op) v(on) i(vdd) {' '.join(f'v({name})' for name in OUTPUTS)}
+save v(op) v(on) i(vdd) v(after) {' '.join(f'v({name})' for name in OUTPUTS)}
+stop when v(after) > {1e6 * (OFFSET_DELAY + OFFSET_WINDOW + 0.1e-6):g}
 tran 5n {stop:g}
 set wr_singlescale
 let out = v(op) - v(on)
@@ -169,7 +176,7 @@ def average(time, values, window):
     """Time average over the points in window."""
     if window.sum() < 2:
         raise SelftrimError("too few points to average")
-    return np.trapz(values[window], time[window]) / (time[window][-1] - time[window][0])
+    return np.trapezoid(values[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 def main():

@@ -19,10 +19,10 @@ actl [dclk drst_n dcal_en dch0 dch1 dch2 dch3 dch4 dcmp]
 * OUTPUT BRIDGES
 * tone and lo share one bridge and one delay so that their edges stay aligned
 atone [dtone dlo] [tone lo] tone_out
-.model tone_out dac_bridge out_low=0 out_high={vsupply} out_undef={vsupply / 2} t_rise=1n t_fall=1n
+.model tone_out dac_bridge out_low=0 out_high={vsupply} out_undef={vsupply / 2} t_rise=2n t_fall=2n
 aout [dbusy dint_rst dcmp_clk dtrial0 dtrial1 dtrial2 dtrial3 dcode0 dcode1 dcode2 dcode3 ddone derr]
 + [busy int_rst cmp_clk trial0 trial1 trial2 trial3 code0 code1 code2 code3 done err] logic_out
-.model logic_out dac_bridge out_low=0 out_high={vsupply} out_undef={vsupply / 2} t_rise=1n t_fall=1n
+.model logic_out dac_bridge out_low=0 out_high={vsupply} out_undef={vsupply / 2} t_rise=2n t_fall=2n
 
 * WIRE LOADS
 * input pins of the synthesised cells and the routes that reach them
