@@ -66,3 +66,38 @@ Figures of attempt 2 with the detector bench, the nominal by `signoff sim signof
 These runs had no wire estimate on the six new nets. With 2 to 5 fF on each, tt reads +0.73 degree. The integrators swing 0.28 to 0.65 V and the widest run of a search spans 0.72 V differential at ff_cold. The supply current is 166 to 193 uA over the corners.
 
 The row is still missed. The spread over the corners shrank from 0.76 to 0.63 degree, but every corner now decides late, and the residual sigma of 0.42 degree is still the amplifiers' offsets (0.066 deg/mV against about 6 mV between them) and the comparator's. Next steps are a faster cascode (shorter channel at the same current) or a lead at the Gm drain to cancel the pole, amplifier inputs with less mismatch, and larger latch devices in the comparator.
+
+## Attempt 3: a lead in the Gm and larger amplifiers
+
+We first confirmed the late shift. Each extra fF on gdp and gdn moved the charge crossing 0.029 degree later at tt, which is the pole of the Gm drain with a cascode gm of about 0.13 mS. The cascode runs at 20 uA with about 0.3 V of overdrive, so a faster cascode would need a shorter channel than the lvt pmos allows (0.35 um), and l = 0.35 bought only 0.17 degree. We cancelled the pole instead with a 74 fF MIM across the degeneration resistor, which puts a zero in the Gm. 58 fF moved the crossing from +0.78 to -0.01 degree at tt.
+
+The offset sensitivity was then traced with operating points of the bench's deck, a current probe in series with each cascode and ideal amplifiers (a VCVS of gain 10^4 each), so that only dp moved. 5 mV on dp changed the Gm's differential output by 4.6 nA and the sinks' by 2.2 nA. The Gm cascodes have an intrinsic gain of only about 7, and the sink cascodes were in triode (0.23 V across at 1.07 V on ncas). Ideal amplifiers kept 0.070 deg/mV, so the term sits in the Gm and its cascodes. 10 fF more on dp and dn added 0.013 deg/mV.
+
+What we changed:
+
+- the lead capacitor, 74 fF between gsp and gsn;
+- the ncas diode at w = 2 (0.97 V) and the sink cascodes at w = 8, l = 1, saturated with about 0.25 V across;
+- the amplifiers' input pairs at w = 32, l = 2 and their mirrors at w = 32, l = 4;
+- the comparator's four input devices at w = 16, l = 1 and its cross-coupled pair at w = 2, l = 0.3.
+
+What did not work:
+
+- The Gm pair at w = 8, l = 1 halved the sensitivity (0.035 deg/mV), but it added 0.7 degree of lag. With 107 fF of lead to cancel it the corners spread from -0.30 (ss_cold) to +0.65 degree (ff_hot), because the lead follows the resistor and capacitor corners and the lag follows the transistors.
+- The pair at w = 4, l = 1 gave 0.043 deg/mV and 0.5 degree more lag.
+- A higher cascode gate (0.15 V, ideal) changed nothing, and a gate at -0.2 V raised the sensitivity to 0.11 deg/mV.
+
+Figures of attempt 3, on the committed netlist with its wire estimates, by `signoff sim signoff/phase_detector.toml detector_phase --corner CORNER --samples 0` and `signoff sim signoff/phase_detector.toml detector_phase --corner tt --samples 20`. The signed error is the decision less the target.
+
+| Corner | Attempt 2 (deg) | Attempt 3 (deg) |
+|---|---|---|
+| tt | +0.73 | +0.02 |
+| ss_cold | +0.76 | -0.29 |
+| ss_hot | +0.95 | -0.05 |
+| ff_cold | +0.65 | -0.15 |
+| ff_hot | +0.32 | -0.01 |
+| 20 samples at tt, sigma of the decision | 0.42 | 0.21 |
+| 20 samples at tt, worst error | 1.57 (sample 3) | 0.37 (sample 3) |
+
+The attempt 2 corners other than tt had no wire estimate on the six new nets. The integrators swing 225 to 375 mV differential at the decision, and the widest run of a search spans 0.72 V differential at ff_cold, with both outputs between 0.26 and 0.68 V. The supply current is 165 to 193 uA over the corners and up to 200 uA over the samples, and each filter pin still sees about 17 fF, the 10 fF wire estimate included.
+
+The detector_phase row (20 samples within 0.5 degree) is met with 0.13 degree to spare. The budget's own wording, 0.5 degree at 3 sigma, is not: the samples centre on the nominal (mean +0.02 degree), but their sigma of 0.21 degree gives 0.62 degree. What remains is mostly the amplifiers' offset difference at 0.06 deg/mV, so the next step is a Gm with a higher output resistance that does not add lag, for example a regulated cascode, or an offset-storing reset of the integrators.
