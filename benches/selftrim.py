@@ -18,6 +18,7 @@ RESET_RELEASE = 0.1e-6
 START = 0.5e-6                  # cal_en rising
 SEARCH_MAX = 31e-6              # five decisions of at most 20 + 36 + 4 tone periods at 10 MHz
 OFFSET_DELAY, OFFSET_WINDOW = 0.5e-6, 1.0e-6
+TONE_RECORD, TONE_GUARD, TONE_STEP = 2e-6, 0.2e-6, 0.25e-9
 STOP_ENV = "SELFTRIM_STOP_US"   # a shorter run, for timing a stub
 RTL = ("rtl/selftrim.sv",)
 OUTPUTS = ["cal_done", "cal_err", "cal_code0", "cal_code1", "cal_code2", "cal_code3"]
@@ -81,7 +82,7 @@ cln on 0 1p
 .control
 set num_threads=1
 set filetype=ascii
-tran 10n 4u 3.97u
+tran 10n 2u 1.97u
 write settled.raw
 .endc
 """
@@ -137,20 +138,21 @@ rwindow after 0 1g
 {common.FAST_SOLVER}
 .control
 set num_threads=1
-save v(op) v(on) i(vdd) v(after) {' '.join(f'v({name})' for name in OUTPUTS)}
+save v(op) v(on) v(ip) v(in) i(vdd) v(after) {' '.join(f'v({name})' for name in OUTPUTS)}
 stop when v(after) > {1e6 * (OFFSET_DELAY + OFFSET_WINDOW + 0.1e-6):g}
 tran 5n {stop:g}
 set wr_singlescale
 let out = v(op) - v(on)
-wrdata calibration.txt out i(vdd) {' '.join(f'v({name})' for name in OUTPUTS)}
+let incm = (v(ip) + v(in)) / 2
+wrdata calibration.txt out i(vdd) incm {' '.join(f'v({name})' for name in OUTPUTS)}
 .endc
 """
     parents = [name for name in common.PARENTS if name != "selftrim_idle"]
     text = common.deck(corner, f"calibration at {corner.name}", body, parents=parents)
     spice.run(text, corner.folder, "calibration", timeout_s=3600)
-    table = spice.read_table(corner.folder / "calibration.txt", 3 + len(OUTPUTS))
-    return {"time": table[:, 0], "out": table[:, 1], "idd": -table[:, 2],
-            **{name: table[:, 3 + index] for index, name in enumerate(OUTPUTS)}}
+    table = spice.read_table(corner.folder / "calibration.txt", 4 + len(OUTPUTS))
+    return {"time": table[:, 0], "out": table[:, 1], "idd": -table[:, 2], "incm": table[:, 3],
+            **{name: table[:, 4 + index] for index, name in enumerate(OUTPUTS)}}
 
 
 def read_search(wave, vdd):
@@ -167,7 +169,14 @@ def read_search(wave, vdd):
     if time[-1] < done + OFFSET_DELAY + OFFSET_WINDOW:
         raise SelftrimError("the run stopped before the offset window after cal_done")
     searching = (time >= START + 0.2e-6) & (time <= done)
-    return {"selftrim_us": 1e6 * (done - START), "selftrim_code": code, "selftrim_err": error,
+    # the last integration, at a code within one step of the one reached
+    grid = done - TONE_RECORD - TONE_GUARD + np.arange(round(TONE_RECORD / TONE_STEP)) * TONE_STEP
+    tone = np.interp(grid, time, wave["out"])
+    rest = (time >= RESET_RELEASE) & (time <= START)
+    running = (time >= grid[0]) & (time <= grid[-1])
+    return {"tone_out_mv": 1e3 * measure.tone_amplitude(tone, TONE_STEP, CLOCK / 4),
+            "cm_shift_mv": 1e3 * abs(average(time, wave["incm"], running) - average(time, wave["incm"], rest)),
+            "selftrim_us": 1e6 * (done - START), "selftrim_code": code, "selftrim_err": error,
             "offset_after_done_mv": 1e3 * average(time, wave["out"], window),
             "idd_searching_ma": 1e3 * average(time, wave["idd"], searching)}
 

@@ -2,7 +2,7 @@
 
 // Self-trim controller of the filter's trim code, clocked by cal_clk.
 module selftrim #(
-    parameter int SETTLE = 20                 // tone periods of settling before each integration
+    parameter int SETTLE = 12                 // tone periods of settling before each integration
 ) (
     input  logic       clk,
     input  logic       rst_n,

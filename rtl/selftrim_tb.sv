@@ -372,7 +372,7 @@ module selftrim_tb;
         plan_search(9.7);
         cal_en = 1'b1;
         for (int stall = 0; stall < 4; stall++) begin
-            clocks(150 + 37 * stall);
+            clocks(100 + 23 * stall);
             clock_running = 1'b0;
             #(3000.0);
             if (!busy)
