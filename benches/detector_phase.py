@@ -18,8 +18,8 @@ RESET = 0.3e-6
 STROBE_HIGH = 50e-9
 EDGE = 100e-12
 STEP = 0.25e-9
-SPAN_DEG = 4.0
-HALVINGS = 9
+SPAN_DEG = 2.0
+HALVINGS = 7
 LOAD = 1e-12
 # The last section's closed-loop output impedance near 10 MHz, read on
 # biquad_q052's schematic at tt with its inputs held: 3.3 + j4.4 ohm a side.

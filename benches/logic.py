@@ -83,7 +83,7 @@ def run(folder):
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic"))
     try:
-        check_view(os.environ.get("SIGNOFF_NETLIST", ROOT / "circuits" / "selftrim.sp"))
+        check_view(ROOT / "circuits" / "selftrim.sp")
         output = run(folder)
         figures = counts(output)
     except LogicError as error:

@@ -238,6 +238,7 @@ def probed_netlist(corner):
     loop = break_gates(loop, SERVO_DRAIN, SERVO_GATE, "servo")
     loops["servo"] = ([Probe("xdut.xloop", SERVO_GATE, "servo", internal_is_load=True)], [1])
     texts.append(loop)
+    texts.append((common.ROOT / "circuits" / "selftrim_idle.sp").read_text())
     texts.append(top)
     return "\n".join(texts), loops, amplifiers
 

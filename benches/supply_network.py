@@ -46,7 +46,7 @@ rsp sp ip 50
 rsn sn in 50
 iref 0 iref dc 10u
 .include "{corner.folder / 'tatrim_split.sp'}"
-xdut ip in op on vdd 0 iref vcm {channels} {trims} vt{common.selftrim_rest()} tatrim_split
+xdut ip in op on vdd 0 iref vcm {channels} {trims} vt 0 0 0 0 cd ce cc0 cc1 cc2 cc3 tatrim_split
 clp op 0 1p
 cln on 0 1p
 {common.nodesets('xdut', 'op', 'on')}
