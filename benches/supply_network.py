@@ -12,6 +12,8 @@ from benches import common
 
 LEAVES = ("xs1", "xs2", "xs3", "xloop", "xbias")
 WINDOW = (3e-6, 4e-6)
+SCHEMATICS = ["triode_res", "gate_switch", "fd_amp", "fd_amp_lite", "biquad_q193", "biquad_q071", "biquad_q052",
+              "tuning_loop", "bias", "tone_source", "phase_detector", "cal_interface"]
 
 
 def split_macro(text):
@@ -62,7 +64,9 @@ tran 10n {WINDOW[1]}
             body += f"meas tran {name} avg i(v.xdut.v{instance}_{rail}) from={WINDOW[0]} to={WINDOW[1]}\n"
             names.append(name)
     body += ".endc\n"
-    parents = [name for name in common.PARENTS if name != "tatrim"]
+    # The leaves' currents come from their schematics, since the configuration holds the macro's
+    # extraction alone.
+    parents = SCHEMATICS + [name for name in common.PARENTS if name != "tatrim"]
     text = common.deck(corner, f"leaf currents at {corner.name}", body, parents=parents)
     values, _ = spice.run(text, corner.folder, "leaf_currents", timeout_s=1800, expect=names)
     return {(instance, rail): values[f"i_{instance}_{rail}"] for instance in LEAVES for rail in ("vdd", "vss")}, models
