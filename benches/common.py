@@ -47,9 +47,12 @@ def deck(corner, title, body, temp=None, parents=PARENTS):
     return "\n".join(lines)
 
 
-def macro_ports(cell="tatrim"):
+def macro_ports(cell="tatrim", source=None):
     """Ports of the macro that a deck instantiates: the netlist's own where it holds one, else the schematic's."""
-    sources = [Path(os.environ["SIGNOFF_NETLIST"])] if os.environ.get("SIGNOFF_NETLIST") else []
+    if source is not None:
+        sources = [Path(source)]
+    else:
+        sources = [Path(os.environ["SIGNOFF_NETLIST"])] if os.environ.get("SIGNOFF_NETLIST") else []
     for path in sources + [ROOT / f"circuits/{cell}.sp", ROOT / f"model/{cell}.sp"]:
         if not path.is_file():
             continue
@@ -60,11 +63,24 @@ def macro_ports(cell="tatrim"):
     raise ValueError(f"no subcircuit {cell}")
 
 
-def selftrim_rest(tag="", cell="tatrim"):
+def selftrim_rest(tag="", cell="tatrim", source=None):
     """The self-trim pins at rest, for a macro that has them: cal_clk, cal_en, rst_n and trim_src low."""
-    if "cal_clk" not in macro_ports(cell):
+    if "cal_clk" not in macro_ports(cell, source):
         return ""
     return f" 0 0 0 0 cd{tag} ce{tag} cc{tag}0 cc{tag}1 cc{tag}2 cc{tag}3"
+
+
+def macro_at_rest(channels, trims, cell="tatrim", rest=None):
+    """The source at rest through 50 ohm a side, iref, the macro and its 1 pF loads."""
+    rest = selftrim_rest(cell=cell) if rest is None else rest
+    return f"""vsp sp 0 dc 0.5
+vsn sn 0 dc 0.5
+rsp sp ip 50
+rsn sn in 50
+iref 0 iref dc 10u
+xdut ip in op on vdd 0 iref vcm {channels} {trims} vt{rest} {cell}
+clp op 0 1p
+cln on 0 1p"""
 
 
 def pins_high(code):

@@ -16,7 +16,7 @@ CLOCK = 40e6
 CLOCK_SOURCE = 50.0             # ohm, the reference oscillator's output
 RESET_RELEASE = 0.1e-6
 START = 0.5e-6                  # cal_en rising
-SEARCH_MAX = 31e-6              # five decisions of at most 20 + 36 + 4 tone periods at 10 MHz
+SEARCH_MAX = 28e-6              # five decisions of at most 12 + 36 + 4 tone periods at 10 MHz, with margin
 OFFSET_DELAY, OFFSET_WINDOW = 0.3e-6, 0.5e-6
 TONE_RECORD, TONE_GUARD, TONE_STEP = 2e-6, 0.2e-6, 0.25e-9
 STOP_ENV = "SELFTRIM_STOP_US"   # a shorter run, for timing a stub
@@ -69,14 +69,7 @@ def settled_state(corner, production):
     """Every node of the macro at rest at code 10, from a transient of the idle view, for the nodeset."""
     channels, trims = common.static_pins(CHANNEL, production)
     body = f"""{common.SUPPLIES}
-vsp sp 0 dc 0.5
-vsn sn 0 dc 0.5
-rsp sp ip 50
-rsn sn in 50
-iref 0 iref dc 10u
-xdut ip in op on vdd 0 iref vcm {channels} {trims} vt{common.selftrim_rest()} tatrim
-clp op 0 1p
-cln on 0 1p
+{common.macro_at_rest(channels, trims)}
 {common.nodesets('xdut', 'op', 'on')}
 {common.FAST_SOLVER}
 .control

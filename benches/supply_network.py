@@ -42,15 +42,8 @@ def leaf_currents(corner):
     (corner.folder / "tatrim_split.sp").write_text(split)
     channels, trims = common.static_pins(10, common.NOMINAL_TRIM)
     body = f"""{common.SUPPLIES}
-vsp sp 0 dc 0.5
-vsn sn 0 dc 0.5
-rsp sp ip 50
-rsn sn in 50
-iref 0 iref dc 10u
 .include "{corner.folder / 'tatrim_split.sp'}"
-xdut ip in op on vdd 0 iref vcm {channels} {trims} vt 0 0 0 0 cd ce cc0 cc1 cc2 cc3 tatrim_split
-clp op 0 1p
-cln on 0 1p
+{common.macro_at_rest(channels, trims, cell="tatrim_split", rest=common.selftrim_rest(cell="tatrim", source=common.ROOT / "circuits/tatrim.sp"))}
 {common.nodesets('xdut', 'op', 'on')}
 {common.FAST_SOLVER}
 .control

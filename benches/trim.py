@@ -27,14 +27,7 @@ def common_modes(corner, code):
     """
     channels, trims = common.static_pins(10, code)
     body = f"""{common.SUPPLIES}
-vsp sp 0 dc 0.5
-vsn sn 0 dc 0.5
-rsp sp ip 50
-rsn sn in 50
-iref 0 iref dc 10u
-xdut ip in op on vdd 0 iref vcm {channels} {trims} vt{common.selftrim_rest()} tatrim
-clp op 0 1p
-cln on 0 1p
+{common.macro_at_rest(channels, trims)}
 {common.FAST_SOLVER}
 .control
 set num_threads=1

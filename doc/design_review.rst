@@ -621,7 +621,7 @@ is drawn yet.
      - serious
      - The calibration starts from the settled macro (nodeset from a
        transient of the idle macro, cal_en rising at 0.5 us) and stops
-       1.6 us after cal_done. The clock is a 40 MHz sine through 50 ohm,
+       0.9 us after cal_done. The clock is a 40 MHz sine through 50 ohm,
        since a pulse source's corners held the run at breakpoints, and
        the self-trim job is listed first. The 5 us stub at ss_cold took
        138 s (``doc/notes/selftrim-stub-time.md``).

@@ -11,3 +11,5 @@ Before the self-trim rows were listed, the calibration deck of `benches/selftrim
 - Run 1 also wrote a 551 MB log: the nodeset from the settled run named device-internal nodes and bench nets that the calibration deck lacks, and ngspice printed the whole 190 kB line with each of 9,196 warnings. The nodeset now holds the macro's own nets and the bench nets that both decks share.
 - Every corner of a pulse source is a breakpoint, and ngspice restarts at a tenth of the step after each one, so a 40 MHz pulse clock alone held the idle macro at about 1,400 points a us. The clock is now a 40 MHz sine through 50 ohm, the form of a clipped-sine reference oscillator, which the controller's input bridge squares at half the supply. Idle, the macro then takes about 590 points a us.
 - Run 3 is about 27 s of one core a us of search. The plan's five decisions of 2 us of settling and up to 3.6 us of integration take about 30 us, some 14 minutes a corner, so the self-trim jobs start first in CI.
+
+After the stub the controller's settling before each integration went from 20 to 12 tone periods (1.2 us at code 10), and the run now stops 0.9 us after cal_done. In the CI run of commit 9039e4c one calibration took 13 to 17 minutes of one core beside seven other jobs, and the whole CI 36 min 25 s.
