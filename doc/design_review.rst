@@ -584,7 +584,7 @@ is drawn yet.
        sits 0.22 % inward (``doc/notes/selftrim-high-end-pairs.md``).
      - The logic bench's cases at both ends, saturated and nearly
        saturated, at every channel code (logic_failures 0); cal_err printed
-       by the selftrim bench at every corner (CI run of 9039e4c: 0 at four corners, 1 at ff_cold on a part within the budget, ``doc/notes/selftrim-err-ff-cold.md``, in signoff/pending).
+       by the selftrim bench at every corner (CI run of 49455b3: 0 at four corners, 1 at ff_cold on a part within the budget, ``doc/notes/selftrim-err-ff-cold.md``, in signoff/pending).
    * - R42. The tone's sources followed cal_en, not the search, so 0.6 mA
        a side stayed in 50 ohm after cal_done with cal_en high, about 58 mV
        at the output. cal_en falling mid-search left the tree on a trial
@@ -598,7 +598,7 @@ is drawn yet.
      - The logic bench (abort, trim_src low, clock stopped) and its planted
        fault, an abort that forgets the shadow; interface_bits 0 over
        every selection case; the selftrim bench's offset after cal_done
-       with cal_en high (0.06 mV at worst in the CI run of 9039e4c).
+       with cal_en high (0.06 mV at worst in the CI run of 49455b3).
    * - R43. With N = 32 the decision steps by 2.5 to 3.2 deg near the
        targets, a fixed half-step offset leaves 2.54 % at the low end, and
        the single-code trim carries the code 5 to 10 shape. The worst sum
@@ -613,7 +613,7 @@ is drawn yet.
        some 3 to 5 deg beyond the plan's figures, which came from earlier
        circuits, and the table uses the measured phases.
      - selftrim_f3db and selftrim_f3db_tight at every corner
-       (0.24 to 2.95 % in the CI run of 9039e4c, the code reached equal to the production trim's at every corner); the self-trim over spread on the model in
+       (0.24 to 2.95 % in the CI run of 49455b3, the code reached equal to the production trim's at every corner); the self-trim over spread on the model in
        ``doc/trim_spread.md`` (600 parts within 5 %, worst 4.34 %).
    * - R44. The plan took 8 s of one core a us of the whole macro, while
        the project's notes measured about 14 s at ss_cold, and a 40 MHz
@@ -625,7 +625,7 @@ is drawn yet.
        since a pulse source's corners held the run at breakpoints, and
        the self-trim job is listed first. The 5 us stub at ss_cold took
        138 s (``doc/notes/selftrim-stub-time.md``).
-     - ``.ci/run``'s printed wall time (36 min 25 s in the CI run of 9039e4c, over the 25 minutes, in signoff/pending; one calibration takes 13 to 17 minutes of one core).
+     - ``.ci/run``'s printed wall time (42 min 27 s in the CI run of 49455b3, 36 min 25 s in that of 9039e4c, over the 25 minutes, in signoff/pending; one calibration takes 13 to 17 minutes of one core).
    * - R45. d_cosim holds every controller output at 0 in an operating
        point and at time zero, and unknowns before rst_n drive the
        interface at mid-level.
@@ -638,4 +638,4 @@ is drawn yet.
        controller's outputs at half the supply with cal_en low and reads
        every output on its rail.
      - Every row of the specification at every corner with the self-trim in
-       the macro (SIGNOFF PASS for signoff/tatrim.toml in the CI run of 9039e4c); interface_bits 0.
+       the macro (SIGNOFF PASS for signoff/tatrim.toml in the CI run of 49455b3); interface_bits 0.

@@ -63,7 +63,7 @@ Every figure in this datasheet assumes a reference current that is constant over
 
 ## Performance
 
-The self-trim and supply network sections name the CI run of commit 9039e4c, in which signoff/tatrim.toml and every block configuration ended in SIGNOFF PASS with every row below within 0.3 deg, 0.02 percentage points and 0.05 mA of the figures given here. The table below was not rewritten from that run and still gives the figures of `bash .ci/run` on a clean clone of commit 221f588, where every configuration ended in SIGNOFF PASS in 14 min 00 s on 8 cores; the README's table gives every row at every corner from the run of 9039e4c with each moved figure. The macro benches simulate all five drawn blocks from their extractions (capacitance only, with their parallel fingers merged into one instance each) under the top-level schematic, which carries the pocket-junction estimates and the route loads read from the assembly's extraction. signoff labels these rows as schematic figures because triode_res, gate_switch, fd_amp and fd_amp_lite stay listed as schematics for the benches' standalone block runs, so their source is written as extracted + schematic. The assembly's own row runs on the whole macro's extraction. The model figures compare the Verilog-A model with the same macro as the benches. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
+The self-trim and supply network sections name the CI run of commit 49455b3, in which every configuration ended in SIGNOFF PASS with every row below within 0.3 deg, 0.02 percentage points and 0.05 mA of the figures given here. The table below was not rewritten from that run and still gives the figures of `bash .ci/run` on a clean clone of commit 221f588, where every configuration ended in SIGNOFF PASS in 14 min 00 s on 8 cores; the README's table gives every row at every corner from the run of 49455b3 with each moved figure. The macro benches simulate all five drawn blocks from their extractions (capacitance only, with their parallel fingers merged into one instance each) under the top-level schematic, which carries the pocket-junction estimates and the route loads read from the assembly's extraction. signoff labels these rows as schematic figures because triode_res, gate_switch, fd_amp and fd_amp_lite stay listed as schematics for the benches' standalone block runs, so their source is written as extracted + schematic. The assembly's own row runs on the whole macro's extraction. The model figures compare the Verilog-A model with the same macro as the benches. Each trimmed figure is taken at the code that the trim procedure sets on the transistors at 27 C for the corner's process and supply.
 
 | Row | Limit | Worst | Where | Source |
 | --- | --- | --- | --- | --- |
@@ -172,7 +172,7 @@ A code trimmed at one temperature drifts as the production trim's does from 27 C
 
 ### Results
 
-The selftrim bench (`benches/selftrim.py`) runs one calibration a corner on the whole macro, every drawn block extracted and the controller's RTL in Icarus through d_cosim, at code 10 with cal_clk a 40 MHz sine through 50 ohm, rst_n released at 0.1 us and cal_en rising at 0.5 us from the settled macro. The source stays at rest. It then runs AC at the code reached at codes 5 to 10 at the corner's temperature. Figures from the CI run of 9039e4c:
+The selftrim bench (`benches/selftrim.py`) runs one calibration a corner on the whole macro, every drawn block extracted and the controller's RTL in Icarus through d_cosim, at code 10 with cal_clk a 40 MHz sine through 50 ohm, rst_n released at 0.1 us and cal_en rising at 0.5 us from the settled macro. The source stays at rest. It then runs AC at the code reached at codes 5 to 10 at the corner's temperature. Figures from the CI run of 49455b3:
 
 | Corner | Production code | Code reached | cal_err | cal_en to cal_done | Worst f-3dB error, codes 5 to 10 | Output tone | Offset after cal_done | Supply current searching |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -263,13 +263,13 @@ Every block is drawn by a short klayout.db script (`make layout`) that takes eve
 - Supplies: vdd and vss run on wide met5 over the leaves, vdd down the left edge (40 um) and vss down the right edge (30 um), each with a plane beside the trunks that it feeds and 5 um fingers every 24 um along every long trunk, each finger ending in a pad with a via3 array and a via4 column. Each rail has a pin at the top of its own edge strap and one over the opposite side's plane, so the rails never cross on met5, and the spine's 2.6 um lines remain as a parallel path with two via3 cuts at every drop. The first assembly fed every leaf from those lines alone and read 7 to 22 ohm from a pin to a leaf, 67 mV of drop and 2.3 mA through a single via3 against 0.48 mA (`doc/notes/supply-network.md`).
 - The assembly holds the drawn filter alone until the self-trim blocks are drawn. By that choice its LVS copy leaves out the four self-trim blocks and their ten pins and ties the loop's trim inputs to the trim pins.
 
-`tools/supply_network.py` reads the assembled GDS, follows each rail from its pins through met3 to met5 and their cuts (a via3 over capm lands on a MIM plate and is left out), models each metal piece by its squares at the kit's sheet resistance and each cut at the kit's cut resistance, and draws each leaf's current evenly from ten taps along each of its trunks that the assembly's cuts land on. The supply_network bench of signoff/macro.toml reads each leaf's current at the corner from a transient of the macro with a 0 V source in each leaf's supplies, and its two rows hold the worst drop at tt to 10 mV and every cut and strap under the average current limits of the kit's technology LEF (at 90 C) at every corner. Figures from the CI run of 9039e4c:
+`tools/supply_network.py` reads the assembled GDS, follows each rail from its pins through met3 to met5 and their cuts (a via3 over capm lands on a MIM plate and is left out), models each metal piece by its squares at the kit's sheet resistance and each cut at the kit's cut resistance, and draws each leaf's current evenly from ten taps along each of its trunks that the assembly's cuts land on. The supply_network bench of signoff/macro.toml reads each leaf's current at the corner from a transient of the macro with a 0 V source in each leaf's supplies, and its two rows hold the worst drop at tt to 10 mV and every cut and strap under the average current limits of the kit's technology LEF (at 90 C) at every corner. Figures from the CI run of 49455b3:
 
 | Corner | Worst drop, either rail | Worst cut or strap against its limit | Source |
 | --- | --- | --- | --- |
-| tt | 6.48 mV (vss at biquad_q052) | 69.3 % (a via3 of the spine's drops) | `signoff sim signoff/macro.toml supply_network --corner tt` after the run above |
-| ss_hot | 6.31 mV | 67.4 % | the same at ss_hot |
-| ff_cold | 6.69 mV | 71.5 % | the same at ff_cold |
+| tt | 6.48 mV (vss at biquad_q052) | 69.3 % (a via3 of the spine's drops) | signoff/macro.toml in the CI run above |
+| ss_hot | 6.31 mV | 67.4 % | `signoff sim signoff/macro.toml supply_network --corner ss_hot` on 9039e4c; the CI run judges the drop at tt alone and printed 67.4 % |
+| ff_cold | 6.69 mV | 71.5 % | the same at ff_cold; the CI run printed 71.5 % |
 
 At tt each leaf sees 0.38 to 1.06 ohm from the pins (biquad_q193 0.60 ohm on vdd, 0.38 ohm on vss, at 4.85 mA).
 
