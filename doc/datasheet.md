@@ -94,7 +94,7 @@ The self-trim and supply network sections name the CI run of commit 49455b3, in 
 | copy_ratio: amplifier copies against twice the loop copy, drains at 1.0 V (signoff/bias.toml) | at most 0.5 % | 7e-9 % | tt | extracted |
 | f3db_trimmed on the whole macro's extraction (signoff/macro.toml) | at most 10 % | 1.46 % | tt | extracted |
 
-Every binding row and every stretch row is met, and signoff/pending is empty. The worst trimmed error sits at the fast corners, where the trim saturates at code 15 with the cutoff 2.8 % high at 27 C, and at ss_hot, where the held cutoff drifts by -2.01 % from its value at 27 C.
+Every binding row and every stretch row is met. signoff/pending still lists the self-trim's layout and OpenROAD flow, the power-down, the CI time and cal_err at ff_cold, so the assembly and its LEF hold the filter alone, without the four self-trim blocks and their ten pins. The worst trimmed error sits at the fast corners, where the trim saturates at code 15 with the cutoff 2.8 % high at 27 C, and at ss_hot, where the held cutoff drifts by -2.01 % from its value at 27 C.
 
 | Row | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 | --- | --- | --- | --- | --- | --- |
